@@ -1,0 +1,83 @@
+import sys
+
+import numpy as np
+
+from benches import runlog
+from kowda import spectrum
+
+F0 = 1.85e9
+WINDOW_PERIODS = 20
+PAST_COMPRESSION_DB = 3.0
+
+
+def staircase(t, v_out, i_vdd, i_vddpa, deck):
+    """Input, output and dc supply power of each step, all from the step's last 20 periods."""
+    steps = int(deck["steps"])
+    t_step = deck["t_step_ns"] * 1e-9
+    window = WINDOW_PERIODS / F0
+    sample = spectrum.uniform_step(t)
+
+    p_in = deck["p_first_dbm"] + np.arange(steps)
+    p_out = np.empty(steps)
+    p_dc = np.empty(steps)
+    for step in range(steps):
+        start = (step + 1) * t_step - window
+        p_out[step] = spectrum.single_tone((t, v_out), start, window, F0)
+
+        # half a sample of slack keeps the mean on the tone's whole periods
+        inside = (t >= start - sample / 2) & (t < start + window - sample / 2)
+        p_dc[step] = -np.mean(deck["vdd_v"] * i_vdd[inside] + deck["vddpa_v"] * i_vddpa[inside])
+    return p_in, p_out, p_dc
+
+
+def figures(p_in, p_out, p_dc, t_mid, mids, deck):
+    """Figures of the staircase, and a note when one of them cannot be given."""
+    gain = p_out - p_in
+    compression = gain[0] - gain
+    found = {"gain_ss_db": gain[0], "vds_cs_off_v": deck["vds_cs_off_v"]}
+
+    # 1 dB point between the steps around it
+    over = np.nonzero(compression >= 1.0)[0]
+    if over.size == 0:
+        return found, "the staircase never crossed 1 dB of compression, so no op1db is given"
+    high = over[0]
+    low = high - 1
+    share = (1.0 - compression[low]) / (compression[high] - compression[low])
+    op1db_in = p_in[low] + share * (p_in[high] - p_in[low])
+    op1db_out = p_out[low] + share * (p_out[high] - p_out[low])
+    dc_at_op1db = p_dc[low] + share * (p_dc[high] - p_dc[low])
+    found["op1db_in_dbm"] = op1db_in
+    found["op1db_dbm"] = op1db_out
+    found["pae_pct"] = (10 ** (op1db_out / 10) - 10 ** (op1db_in / 10)) * 1e-3 / dc_at_op1db * 100
+
+    # cs drain peak through the step 3 dB past the 1 dB input
+    last_in = op1db_in + PAST_COMPRESSION_DB
+    if last_in > p_in[-1]:
+        return found, f"the staircase ends at {p_in[-1]:.1f} dBm, short of {last_in:.1f} dBm, so no vds_cs_max_v is given"
+    last_step = int(np.searchsorted(p_in, last_in))
+    until = (last_step + 1) * deck["t_step_ns"] * 1e-9 - spectrum.uniform_step(t_mid) / 2
+    found["vds_cs_drive_v"] = float(mids[:, t_mid < until].max())
+    found["vds_cs_max_v"] = max(found["vds_cs_drive_v"], deck["vds_cs_off_v"])
+    return found, None
+
+
+def main():
+    run = runlog.folder()
+    deck = runlog.figures(["p_first_dbm", "steps", "t_step_ns", "vdd_v", "vddpa_v", "vds_cs_off_v"])
+    t, (v_out, i_vdd, i_vddpa) = spectrum.read_wrdata(run / "compression_rfout.txt")
+    t_mid, mids = spectrum.read_wrdata(run / "compression_mid.txt")
+
+    p_in, p_out, p_dc = staircase(t, v_out, i_vdd, i_vddpa, deck)
+    for step, gain in enumerate(p_out - p_in):
+        print(f"step_{step:02d}: pin {p_in[step]:.1f} dBm, pout {p_out[step]:.3f} dBm, gain {gain:.3f} dB, pdc {p_dc[step] * 1e3:.1f} mW")
+
+    found, note = figures(p_in, p_out, p_dc, t_mid, mids, deck)
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}")
+    if note:
+        print(f"note: {note}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

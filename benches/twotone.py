@@ -1,0 +1,161 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from benches import runlog
+from kowda import spectrum
+
+F_CW = 1.85e9
+F_LOW = 1.825e9
+F_HIGH = 1.875e9
+GRID = 25e6
+
+# twotone.spice records at a fixed 5 ps, and 37 periods (20 ns) is the
+# shortest cw window that holds a whole number of those samples
+RECORD_STEP = 5e-12
+CW_PERIODS = 37
+CW_SETTLE = 12e-9
+SMALL_SIGNAL_DBM = -20.0
+BISECTION_STEPS = 7
+
+TWO_TONE_SETTLE = 20e-9
+TWO_TONE_WINDOW = 40e-9
+BACKOFF_TOLERANCE_DB = 0.1
+SEARCH_STEPS = 6
+
+
+class Bench:
+    def __init__(self):
+        self.root = Path.cwd()
+        self.folder = runlog.folder()
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.runs = 0
+
+    def run(self, tones, p_tone, t_start, t_stop, t_step):
+        self.runs += 1
+        name = f"tone_{self.runs:02d}"
+        deck = self.folder / f"{name}.spice"
+        deck.write_text(
+            f"kowda tone run {self.runs}\n"
+            f".include {self.header}\n"
+            f".include {self.netlist}\n"
+            f".param p_tone = {p_tone:.4f}\n"
+            f".param tones = {tones}\n"
+            f".param t_start = {t_start:.6e}\n"
+            f".param t_stop = {t_stop:.6e}\n"
+            f".param t_step = {t_step:.6e}\n"
+            f".include {self.root}/benches/twotone.spice\n"
+            ".end\n"
+        )
+        record = self.folder / "tone_rfout.txt"
+        record.unlink(missing_ok=True)
+        log = self.folder / f"{name}.log"
+        environment = dict(os.environ, ROOT=str(self.root))
+        with open(log, "w") as stream:
+            result = subprocess.run(
+                ["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
+                stdout=stream, stderr=subprocess.STDOUT, timeout=1200,
+            )
+        text = log.read_text(errors="replace")
+        if result.returncode != 0 or any(line.lower().startswith("error") for line in text.splitlines()):
+            raise RuntimeError(f"ngspice failed in {log}")
+        if not record.exists():
+            raise RuntimeError(f"ngspice wrote no record in {log}")
+        kept = self.folder / f"{name}_rfout.txt"
+        record.replace(kept)
+        return kept
+
+    def cw_gain(self, p_in):
+        window = CW_PERIODS / F_CW
+        t_stop = CW_SETTLE + window
+        record = self.run(1, p_in, 0.0, t_stop, RECORD_STEP)
+        p_out = spectrum.single_tone(record, start=t_stop - window, window=window, frequency=F_CW, grid=F_CW / CW_PERIODS)
+        return p_out - p_in, p_out
+
+    def two_tone(self, p_tone):
+        t_stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
+        record = self.run(2, p_tone, TWO_TONE_SETTLE / 2, t_stop, RECORD_STEP)
+        return spectrum.two_tone(record, start=t_stop - TWO_TONE_WINDOW, window=TWO_TONE_WINDOW,
+                                 f_low=F_LOW, f_high=F_HIGH, grid=GRID)
+
+
+def find_op1db(bench):
+    gain_ss, _ = bench.cw_gain(SMALL_SIGNAL_DBM)
+    low, high = -10.0, 12.0
+    compression = {}
+    for p in (low, high):
+        gain, p_out = bench.cw_gain(p)
+        compression[p] = (gain_ss - gain, p_out)
+    if compression[low][0] >= 1.0 or compression[high][0] <= 1.0:
+        raise RuntimeError(f"1 dB compression is not between {low} and {high} dBm of input")
+    for _ in range(BISECTION_STEPS):
+        middle = (low + high) / 2
+        gain, p_out = bench.cw_gain(middle)
+        compression[middle] = (gain_ss - gain, p_out)
+        if compression[middle][0] < 1.0:
+            low = middle
+        else:
+            high = middle
+    c_low, out_low = compression[low]
+    c_high, out_high = compression[high]
+    share = (1.0 - c_low) / (c_high - c_low)
+    p_in = low + share * (high - low)
+    p_out = out_low + share * (out_high - out_low)
+    return gain_ss, p_in, p_out
+
+
+def at_backoff(bench, op1db_out, op1db_in, backoff):
+    target = op1db_out - backoff
+    p_tone = op1db_in - backoff - 3.0
+    for _ in range(SEARCH_STEPS):
+        result = bench.two_tone(p_tone)
+        miss = target - result.total_dbm
+        if abs(miss) <= BACKOFF_TOLERANCE_DB:
+            return p_tone, result
+        p_tone += miss
+    return None, None
+
+
+def backoff_figures(backoff, p_tone, result):
+    """Figures of the two-tone run at one back-off; the 3 dB one gives asym_db and the 6 dB one imd3_6db_dbc."""
+    tag = f"{backoff}db"
+    found = {
+        f"p_tone_in_{tag}_dbm": p_tone,
+        f"total_out_{tag}_dbm": result.total_dbm,
+        f"tone_low_{tag}_dbm": result.tone_lower_dbm,
+        f"tone_high_{tag}_dbm": result.tone_upper_dbm,
+        f"imd3_lower_{tag}_dbc": result.imd3_lower_dbc,
+        f"imd3_upper_{tag}_dbc": result.imd3_upper_dbc,
+        f"asym_signed_{tag}_db": result.asym_db,
+    }
+    if backoff == 3:
+        found["asym_db"] = abs(result.asym_db)
+    else:
+        found["imd3_6db_dbc"] = result.imd3_worst_dbc
+    return found
+
+
+def main():
+    bench = Bench()
+    gain_ss, op1db_in, op1db_out = find_op1db(bench)
+    print(f"gain_ss_db = {gain_ss:.3f}")
+    print(f"op1db_in_dbm = {op1db_in:.3f}")
+    print(f"op1db_out_dbm = {op1db_out:.3f}")
+
+    failed = False
+    for backoff in (3, 6):
+        p_tone, result = at_backoff(bench, op1db_out, op1db_in, backoff)
+        if result is None:
+            print(f"note: no input within {BACKOFF_TOLERANCE_DB} dB of {backoff} dB back-off", file=sys.stderr)
+            failed = True
+            continue
+        for name, value in backoff_figures(backoff, p_tone, result).items():
+            print(f"{name} = {value:.3f}")
+    print(f"runs = {bench.runs}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

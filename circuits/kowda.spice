@@ -1,0 +1,49 @@
+* kowda analog top
+* Wire loads are estimates for the routes between blocks, and sit outside pa_array so that
+* they can be dropped once the core is drawn and extracted.
+.subckt kowda RFIN RFOUT VDDPA VDD VSS TGND VCG TEST REF_EN BIAS_EN DET_EN SEL_DET SEL_REP
+
+* rf pads
+cpad_rfin RFIN VSS 80f
+cpad_rfout RFOUT VSS 80f
+
+* input balun, centre tap at the cs gate bias
+xbalun_in RFIN vgcs inp_w inn_w VSS balun_in
+
+* core input routes
+rinp inp_w inp 0.3
+cinp inp VSS 40f
+rinn inn_w inn 0.3
+cinn inn VSS 40f
+
+* core
+xcore inp inn outp outn cgp cgn trap0 trap1 trap2 trap3 trap4 trap5 trap6 trap7 VSS pa_array
+
+* core output routes
+routp outp outp_w 0.2
+coutp outp VSS 60f
+routn outn outn_w 0.2
+coutn outn VSS 60f
+
+* output balun, centre tap on VDDPA
+xbalun_out outp_w outn_w VDDPA RFOUT TGND balun_out
+
+* cg rails from the divider tap
+xcg_bias VDDPA VCG VSS cg_bias
+rcgp VCG cgp 1
+ccgp cgp VSS 100f
+rcgn VCG cgn 1
+ccgn cgn VSS 100f
+
+* trap down-bonds
+xtrap trap0 trap1 trap2 trap3 trap4 trap5 trap6 trap7 TGND trap_l
+
+* bias
+xbias_ref VDD VSS REF_EN iref idet bias_ref
+xcs_bias VDD VSS BIAS_EN iref vgcs cs_bias
+xreplica VDDPA VDD VSS vgcs VCG rep replica
+
+* test pin
+xenv_det outp outn DET_EN idet det VDD VSS env_det
+xtest_mux det rep SEL_DET SEL_REP TEST VDD VDDPA VSS test_mux
+.ends kowda

@@ -1,0 +1,41 @@
+* trap down-bonds
+.subckt trap_l TRAP0 TRAP1 TRAP2 TRAP3 TRAP4 TRAP5 TRAP6 TRAP7 TGND
+
+* each half has four 0.45 mm down-bonds at a 0.25 mm pitch in one row along its side of the core.
+* the two rows lie on opposite sides of the centre line, so coupling between the halves is left out.
+* self inductance is taken as 1 nH/mm. mutuals follow the parallel-filament formula
+* 0.2 l (asinh(l/d) - sqrt(1 + (d/l)^2) + d/l) nH, with l and d in mm.
+* in the even mode each bond carries about 0.6 nH, and 1.4 ohm gives it a Q of 10 at 3.7 GHz.
+
+* bonds
+L0 TRAP0 n0 0.45n
+R0 n0 TGND 1.4
+L1 TRAP1 n1 0.45n
+R1 n1 TGND 1.4
+L2 TRAP2 n2 0.45n
+R2 n2 TGND 1.4
+L3 TRAP3 n3 0.45n
+R3 n3 TGND 1.4
+L4 TRAP4 n4 0.45n
+R4 n4 TGND 1.4
+L5 TRAP5 n5 0.45n
+R5 n5 TGND 1.4
+L6 TRAP6 n6 0.45n
+R6 n6 TGND 1.4
+L7 TRAP7 n7 0.45n
+R7 n7 TGND 1.4
+
+* mutuals within a half, 0.069, 0.038 and 0.026 nH at 1, 2 and 3 pitches
+K01 L0 L1 0.1524
+K02 L0 L2 0.0851
+K03 L0 L3 0.0584
+K12 L1 L2 0.1524
+K13 L1 L3 0.0851
+K23 L2 L3 0.1524
+K45 L4 L5 0.1524
+K46 L4 L6 0.0851
+K47 L4 L7 0.0584
+K56 L5 L6 0.1524
+K57 L5 L7 0.0851
+K67 L6 L7 0.1524
+.ends trap_l

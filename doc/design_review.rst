@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, from the specification and the plan alone, and again later by a second reading of the same two documents. Each finding below was worked by hand and is closed by the fix shown and by the row, bench or run that covers it. Rows are those of the locked limits, benches are those of ``signoff/kowda.toml``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A CG device of 90/0.5 um at 5.5 mA with its body at VSS left the CS drain near 0.4 V at tt and near 0.1 V at the OP1dB current peak, so the CS devices sat in triode.
+     - serious
+     - CG of 320 um a cell, four times the CS width, tap near 0.75 VDDPA, ratio set from one cell's operating points at ss_cold with 2.5 times the quiescent current and at ff_hot with the CS off.
+     - cs_rating row, whose figure includes the CS-off state; gain and op1db rows; the cell_op bench at ss_cold and ff_hot (results in the README).
+   * - 2
+     - A beta multiplier scaling as 1/(mobility x R^2) gave 0.5 times the typical array current at ss_cold, so OP1dB fell to about 12 dBm. 22 mA of bias a half could not carry 35 mA of fundamental.
+     - serious
+     - 7 mA a cell (56 mA), a reference resistor whose temperature coefficient offsets mobility, and a pnp correction current in cs_bias if ss_cold still falls short.
+     - op1db row at every corner; iq row; compression at ss_cold and ff_hot run once outside CI (README).
+   * - 3
+     - The centre-tapped baluns hide the even mode from the two-port S-parameters, so K and delta pass whether or not the even mode is stable, and the VCG bond resonates with the traps near 1.1 GHz inside the feedback loop.
+     - serious
+     - A current kick into both CG rails and the drain centre tap, with the ringing held to a tenth of the first peak. The board's damping resistor is also run at 0 ohm once.
+     - evenmode bench, stability_even row.
+   * - 4
+     - Both halves' second-harmonic trap currents returned through the shared VSS bonds, 14 ohm at 4.0 GHz for each half.
+     - serious
+     - Every trap has its own down-bond to the package ground TGND, the zcg bench drives both rails in phase, and the off-chip capacitor is 220 nF.
+     - zcg bench, zcg_envelope and zcg_2f0 rows.
+   * - 5
+     - READY rose with BIAS_EN while VGCS was still at VSS, and the start-up row timed a VDD ramp from its start.
+     - serious
+     - READY 64 cycles after BIAS_EN. The start-up time is the worst of a REF_EN step at steady VDD and two VDD ramps timed from 95% of VDD.
+     - startup bench and row; system bench, which measures gain in the first window after READY.
+   * - 6
+     - At 3 dB back-off each half cuts off at the envelope peaks, which a Taylor expansion at the bias point cannot follow.
+     - serious
+     - Coefficients fitted over the swing at the compared back-off, and the model solved at that drive.
+     - model_agreement row (the model is not built yet and is listed as pending).
+   * - 7
+     - The drawn core's impedance row would have been the project's own to edit.
+     - serious
+     - The core's limits are locked together with the work that draws it.
+     - lock check of the core's configuration (the core is not drawn yet and is listed as pending).
+   * - 8
+     - VCG settles about 3.5 ms after VDDPA rises, long after READY.
+     - minor
+     - VDDPA must be present for 4 ms before EN, and READY means only that the bias is up.
+     - datasheet power-up section (not written yet); the system bench starts from the operating point with VDDPA present.
+   * - 9
+     - Ten mismatch samples of a 5-minute two-tone run exceeded the CI budget.
+     - minor
+     - OP1dB by bisection on short cw windows, faults aimed at short benches.
+     - CI run time.
+   * - 10
+     - The OP1dB and voltage tables disagreed (5.0 V peak against 17.5 dBm).
+     - minor
+     - 1.84 V a side and 5.1 V peak.
+     - op1db row.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Tying the CG body to its source removes about 0.5 V of body effect at ff_hot, so with the CS off its drain rises to about 2.2 V, and a lower divider ratio does not recover it. The plan's fallback narrows the divider window.
+     - serious
+     - CG bodies stay at VSS. RESULT_PWELL
+     - cell_op bench, cs_rating row.
+   * - 2
+     - Neighbouring trap down-bonds carry in-phase 2f0 current, and their mutual inductance moves the trap resonance from 3.4 to about 2.4 GHz, so the 2f0 impedance exceeds 8 ohm at 4.0 GHz while uncoupled models pass.
+     - serious
+     - RESULT_COUPLING
+     - zcg bench, zcg_2f0 row.
+   * - 3
+     - The even-mode row compares only the ringing from 30 to 40 ns with the first peak, so a mode that grows slowly from a small start passes.
+     - serious
+     - The evenmode bench runs to 100 ns and compares successive late windows. It prints no decay_ratio when the ringing grows, so the row fails.
+     - evenmode bench, stability_even row.
+   * - 4
+     - No row judges the replica reading, and with every resistor 14% low REP reads 1.16 times nominal while the array draws 1.35 times.
+     - serious
+     - RESULT_REPLICA
+     - system bench (rep figures), README.

@@ -1,0 +1,474 @@
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from benches import compression, detector, runlog, system, twotone
+from kowda.detector import LAW_EXPONENT
+from kowda.spectrum import TwoTone
+
+F0 = 1.85e9
+
+
+def amplitude(dbm):
+    """Peak volts of a tone of this power in 50 ohm."""
+    return math.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+def rapp_dbm(p_in, gain_db, op1db_in, smoothness=2):
+    """Output of a Rapp limiter whose 1 dB point sits at op1db_in, in dBm."""
+    drive = (10 ** (smoothness / 10) - 1) * 10 ** (smoothness * (np.asarray(p_in) - op1db_in) / 10)
+    return p_in + gain_db - 10 / smoothness * np.log10(1 + drive)
+
+
+def write_wrdata(path, t, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [t, vector]
+    np.savetxt(path, np.column_stack(columns), fmt=" %.9e")
+
+
+def write_log(folder, deck):
+    (folder / "run.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in deck.items()))
+
+
+def printed(text):
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return figures
+
+
+# run log
+
+def test_run_log_figures(tmp_path):
+    (tmp_path / "run.log").write_text("ngspice banner\nsteps = 2.600000e+01\n  vdd_v = 1.8\nvddpa_v = 3.3 V\n")
+    assert runlog.figures(["steps", "vdd_v"], tmp_path / "run.log") == {"steps": 26.0, "vdd_v": 1.8}
+
+
+def test_run_log_missing(tmp_path):
+    with pytest.raises(SystemExit, match="no run log"):
+        runlog.figures(["steps"], tmp_path / "run.log")
+
+
+def test_run_log_missing_figure(tmp_path):
+    (tmp_path / "run.log").write_text("steps = 26\n")
+    with pytest.raises(SystemExit, match="printed no vdd_v"):
+        runlog.figures(["steps", "vdd_v"], tmp_path / "run.log")
+
+
+@pytest.mark.parametrize("text", ["abc", "1.8V", "nan", "-nan", "inf"])
+def test_run_log_non_numeric_figure(tmp_path, text):
+    (tmp_path / "run.log").write_text(f"vds_cs_off_v = {text}\n")
+    with pytest.raises(SystemExit, match="vds_cs_off_v is not a number"):
+        runlog.figures(["vds_cs_off_v"], tmp_path / "run.log")
+
+
+def test_run_log_needs_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
+        runlog.figures(["steps"])
+
+
+# compression
+
+SAMPLE = 1 / (F0 * 54)
+SAMPLES_PER_STEP = 1998
+GAIN_DB = 14.0
+OP1DB_IN = 2.5
+I_VDD = 0.010
+I_VDDPA_IDLE = 0.020
+I_VDDPA_STEP = 0.001
+MID_DC = 0.9
+MID_SWING_STEP = 0.02
+
+
+def compression_deck(steps=26, vds_cs_off=1.2):
+    return {"p_first_dbm": -16.0, "steps": float(steps), "t_step_ns": 20.0,
+            "vdd_v": 1.8, "vddpa_v": 3.3, "vds_cs_off_v": vds_cs_off}
+
+
+def compression_record(deck, op1db_in=OP1DB_IN):
+    """Staircase through a Rapp limiter, supply currents that rise 1 mA a step, and eight cs drains."""
+    steps = int(deck["steps"])
+    t = np.arange(steps * SAMPLES_PER_STEP + 1) * SAMPLE
+    step = np.minimum(np.arange(t.size) // SAMPLES_PER_STEP, steps - 1)
+    p_out = rapp_dbm(deck["p_first_dbm"] + step, GAIN_DB, op1db_in)
+    carrier = np.cos(2 * np.pi * F0 * t)
+    v_out = np.sqrt(2 * 50 * 1e-3 * 10 ** (p_out / 10)) * carrier
+    i_vdd = np.full(t.size, -I_VDD)
+    i_vddpa = -(I_VDDPA_IDLE + I_VDDPA_STEP * step) * (1 + 0.8 * np.cos(4 * np.pi * F0 * t))
+    mids = np.array([MID_DC + MID_SWING_STEP * step * (1 - 0.05 * cell) * carrier for cell in range(8)])
+    return t, v_out, i_vdd, i_vddpa, mids
+
+
+def compression_figures(deck, op1db_in=OP1DB_IN):
+    t, v_out, i_vdd, i_vddpa, mids = compression_record(deck, op1db_in)
+    p_in, p_out, p_dc = compression.staircase(t, v_out, i_vdd, i_vddpa, deck)
+    return compression.figures(p_in, p_out, p_dc, t, mids, deck)
+
+
+def test_compression_steps():
+    deck = compression_deck()
+    t, v_out, i_vdd, i_vddpa, _ = compression_record(deck)
+    p_in, p_out, p_dc = compression.staircase(t, v_out, i_vdd, i_vddpa, deck)
+    assert p_in[[0, 25]] == pytest.approx([-16.0, 9.0])
+    assert p_out[0] == pytest.approx(-2.0, abs=0.01)
+    assert p_dc[0] == pytest.approx(1.8 * I_VDD + 3.3 * I_VDDPA_IDLE, rel=1e-4)
+    assert p_dc[10] == pytest.approx(1.8 * I_VDD + 3.3 * (I_VDDPA_IDLE + 10 * I_VDDPA_STEP), rel=1e-4)
+
+
+def test_compression_known_answer():
+    found, note = compression_figures(compression_deck())
+    assert note is None
+    assert found["gain_ss_db"] == pytest.approx(GAIN_DB, abs=0.01)
+    assert found["op1db_in_dbm"] == pytest.approx(OP1DB_IN, abs=0.05)
+    assert found["op1db_dbm"] == pytest.approx(OP1DB_IN + GAIN_DB - 1, abs=0.05)
+
+    # 33.70 mW of rf added from 145.05 mW of dc, 18.5 steps up the staircase
+    p_dc = 1.8 * I_VDD + 3.3 * (I_VDDPA_IDLE + 18.5 * I_VDDPA_STEP)
+    p_rf = 10 ** ((OP1DB_IN + GAIN_DB - 1) / 10) - 10 ** (OP1DB_IN / 10)
+    assert found["pae_pct"] == pytest.approx(p_rf * 1e-3 / p_dc * 100, rel=0.015)
+
+
+def test_compression_drain_peak_through_step_3_db_past():
+    found, _ = compression_figures(compression_deck(vds_cs_off=1.2))
+
+    # 2.5 + 3 dBm is reached at the +6 dBm step, number 22
+    assert found["vds_cs_drive_v"] == pytest.approx(MID_DC + 22 * MID_SWING_STEP, abs=1e-6)
+
+
+@pytest.mark.parametrize("vds_cs_off, expected", [(1.2, MID_DC + 22 * MID_SWING_STEP), (1.5, 1.5)])
+def test_compression_drain_peak_or_cs_off(vds_cs_off, expected):
+    found, _ = compression_figures(compression_deck(vds_cs_off=vds_cs_off))
+    assert found["vds_cs_off_v"] == vds_cs_off
+    assert found["vds_cs_max_v"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_compression_never_compresses():
+    found, note = compression_figures(compression_deck(), op1db_in=40.0)
+    assert found["gain_ss_db"] == pytest.approx(GAIN_DB, abs=0.01)
+    assert "op1db_dbm" not in found and "pae_pct" not in found and "vds_cs_max_v" not in found
+    assert "never crossed" in note
+
+
+@pytest.mark.parametrize("steps, given", [(22, False), (23, True)])
+def test_compression_staircase_short_of_3_db_past(steps, given):
+    # the last step is at +5 or +6 dBm, either side of 5.5 dBm
+    found, note = compression_figures(compression_deck(steps=steps))
+    assert found["op1db_dbm"] == pytest.approx(OP1DB_IN + GAIN_DB - 1, abs=0.05)
+    assert ("vds_cs_max_v" in found) == given
+    assert (note is None) == given
+
+
+def test_compression_command(tmp_path, monkeypatch, capsys):
+    deck = compression_deck()
+    t, v_out, i_vdd, i_vddpa, mids = compression_record(deck)
+    write_log(tmp_path, deck)
+    write_wrdata(tmp_path / "compression_rfout.txt", t, v_out, i_vdd, i_vddpa)
+    write_wrdata(tmp_path / "compression_mid.txt", t, *mids)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    assert compression.main() == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["op1db_dbm"] == pytest.approx(OP1DB_IN + GAIN_DB - 1, abs=0.05)
+    assert figures["vds_cs_max_v"] == pytest.approx(MID_DC + 22 * MID_SWING_STEP, abs=1e-3)
+
+
+# detector
+
+DETECTOR_STEP = 10e-12
+V_ZERO = 0.35
+V_AT_1MW = 0.2
+DETECTOR_DECK = {"p_first_dbm": -18.0, "p_step_db": 2.0, "steps": 11.0, "t_step_ns": 200.0}
+
+
+def law(dbm):
+    return V_ZERO + V_AT_1MW * (10 ** (np.asarray(dbm) / 10)) ** (1 / LAW_EXPONENT)
+
+
+def detector_record(first_dbm=-3.5, scale=None):
+    """RF off, then ten 2 dB steps from first_dbm at RFOUT, and TEST settling onto the law in 5 ns.
+
+    scale multiplies the rise of the named steps, as {step: factor}.
+    """
+    t_step = DETECTOR_DECK["t_step_ns"] * 1e-9
+    per_step = round(t_step / DETECTOR_STEP)
+    t = np.arange(11 * per_step + 1) * DETECTOR_STEP
+    step = np.minimum(np.arange(t.size) // per_step, 10)
+
+    powers = first_dbm + 2.0 * (np.arange(11) - 1)
+    levels = law(powers)
+    levels[0] = V_ZERO
+    for index, factor in (scale or {}).items():
+        levels[index] = V_ZERO + factor * (levels[index] - V_ZERO)
+
+    tone = np.sqrt(2 * 50 * 1e-3 * 10 ** (powers / 10))
+    tone[0] = 0.0
+    v_out = tone[step] * np.cos(2 * np.pi * F0 * t)
+    settling = np.exp(-(t - step * t_step) / 5e-9)
+    previous = levels[np.maximum(step - 1, 0)]
+    v_test = levels[step] + (previous - levels[step]) * settling + 0.01 * np.cos(4 * np.pi * F0 * t)
+    return t, v_out, v_test
+
+
+def detector_figures(**options):
+    return detector.figures(*detector.staircase(*detector_record(**options), DETECTOR_DECK))
+
+
+def test_detector_steps():
+    true_dbm, readings = detector.staircase(*detector_record(), DETECTOR_DECK)
+    assert true_dbm[0] is None
+    assert true_dbm[1:] == pytest.approx(-3.5 + 2.0 * np.arange(10), abs=1e-6)
+    assert readings == pytest.approx([V_ZERO] + list(law(-3.5 + 2.0 * np.arange(10))), abs=1e-6)
+
+
+def test_detector_exact_law():
+    found, note = detector_figures()
+    assert note is None
+    assert found["v_zero_v"] == pytest.approx(V_ZERO, abs=1e-6)
+    assert found["v_trim_v"] == pytest.approx(law(10.0), abs=1e-6)
+    assert found["err_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("factor", [2.0, math.sqrt(2)])
+def test_detector_one_reading_scaled(factor):
+    # step 5 sits at 4.5 dBm, away from the trim
+    found, _ = detector_figures(scale={5: factor})
+    assert found["err_db"] == pytest.approx(10 * LAW_EXPONENT * math.log10(factor), abs=0.01)
+    assert found["err_at_dbm"] == pytest.approx(4.5, abs=0.01)
+
+
+def test_detector_trim_step_scaled():
+    # 10 dBm lies three quarters of the way from 8.5 to 10.5 dBm, so doubling
+    # the 10.5 dBm rise lifts the trim rise by 2**0.75
+    found, _ = detector_figures(scale={8: 2.0})
+    assert found["v_trim_v"] == pytest.approx(V_ZERO + 2**0.75 * (law(10.0) - V_ZERO), abs=1e-6)
+    assert found["err_db"] == pytest.approx(7.5 * LAW_EXPONENT * math.log10(2), abs=0.01)
+
+
+def test_detector_all_readings_scaled_are_trimmed_out():
+    found, _ = detector_figures(scale={step: 1.7 for step in range(1, 11)})
+    assert found["err_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("first_dbm", [-5.5, 0.5])
+def test_detector_staircase_short_of_range(first_dbm):
+    found, note = detector_figures(first_dbm=first_dbm)
+    assert "err_db" not in found
+    assert "short of 0 to 14 dBm" in note
+
+
+@pytest.mark.parametrize("first_dbm", [-4.1, 0.1])
+def test_detector_range_edges_missed(first_dbm):
+    powers = [None] + list(first_dbm + np.arange(0.0, 20.0, 2.0))
+    found, note = detector.figures(powers, [V_ZERO] + list(law(powers[1:])))
+    assert "err_db" not in found
+    assert "short of 0 to 14 dBm" in note
+
+
+def test_detector_range_edges_exactly():
+    powers = [None] + list(np.arange(0.0, 16.0, 2.0))
+    readings = [V_ZERO] + list(law(powers[1:]))
+    found, note = detector.figures(powers, readings)
+    assert note is None
+    assert found["err_db"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_detector_reading_below_zero():
+    found, note = detector_figures(scale={3: -0.5})
+    assert "err_db" not in found
+    assert "not above the rf-off zero" in note
+
+
+def test_detector_reading_at_zero():
+    powers = [None] + list(np.arange(-4.0, 16.0, 2.0))
+    readings = [V_ZERO] + list(law(powers[1:]))
+    readings[4] = V_ZERO
+    found, note = detector.figures(powers, readings)
+    assert "err_db" not in found
+    assert "not above the rf-off zero" in note
+
+
+def test_detector_step_above_range_not_judged():
+    found, note = detector_figures(scale={10: 2.0})
+    assert note is None
+    assert found["err_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_detector_weak_steps_below_range_may_read_zero():
+    found, note = detector_figures(scale={1: 0.0, 2: -0.5})
+    assert note is None
+    assert found["err_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_detector_command(tmp_path, monkeypatch, capsys):
+    t, v_out, v_test = detector_record(scale={5: 2.0})
+    write_log(tmp_path, DETECTOR_DECK)
+    write_wrdata(tmp_path / "detector_record.txt", t, v_out, v_test)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    assert detector.main() == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["err_db"] == pytest.approx(10 * LAW_EXPONENT * math.log10(2), abs=0.01)
+    assert figures["err_at_dbm"] == pytest.approx(4.5, abs=0.01)
+
+
+# system
+
+T_READY = 6420e-9
+SYSTEM_DECK = {"tone_start_ns": 6420.0, "pin_dbm": -20.0, "rep_v": 1.0, "array_ma": 60.0}
+
+
+def system_record(stop=T_READY + 260e-9):
+    t = T_READY - 300e-9 + np.arange(round((stop - T_READY + 300e-9) / 10e-12) + 1) * 10e-12
+    after = np.maximum(t - T_READY, 0.0)
+
+    # -6.5 dBm at 1.85 GHz from READY, with a harmonic and a 2 ns start
+    envelope = 1 - np.exp(-after / 2e-9)
+    v_out = envelope * (amplitude(-6.5) * np.sin(2 * np.pi * F0 * after) + 0.05 * np.sin(4 * np.pi * F0 * after))
+    return t, v_out + 0.02 * np.exp(-(t - t[0]) / 50e-9)
+
+
+def test_system_gain():
+    found = system.figures(*system_record(), SYSTEM_DECK)
+    assert found["pout_dbm"] == pytest.approx(-6.5, abs=0.01)
+    assert found["gain_db"] == pytest.approx(13.5, abs=0.01)
+
+
+def test_system_record_cut_short():
+    with pytest.raises(ValueError, match="truncated"):
+        system.figures(*system_record(stop=T_READY + 50e-9), SYSTEM_DECK)
+
+
+def test_system_command(tmp_path, monkeypatch, capsys):
+    write_log(tmp_path, SYSTEM_DECK)
+    write_wrdata(tmp_path / "system_rfout.txt", *system_record())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    assert system.main() == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["gain_db"] == pytest.approx(13.5, abs=0.01)
+    assert figures["rep_error_pct"] == pytest.approx(100 * (1 - 57.142857 / 60.0), abs=0.01)
+
+
+def test_system_bias_reading_both_ways():
+    low = system.bias_figures({"rep_v": 1.0, "array_ma": 60.0})
+    high = system.bias_figures({"rep_v": 1.1, "array_ma": 60.0})
+    assert low["rep_error_signed_pct"] < 0 < high["rep_error_signed_pct"]
+    assert low["rep_error_pct"] == pytest.approx(-low["rep_error_signed_pct"])
+    assert high["rep_error_pct"] == pytest.approx(high["rep_error_signed_pct"])
+
+
+# two tone
+
+class LimiterBench:
+    """A Rapp limiter in place of ngspice; the two-tone total follows the cw curve, offset by offset_db."""
+
+    def __init__(self, op1db_in, gain_db=14.0, offset_db=0.0):
+        self.op1db_in = op1db_in
+        self.gain_db = gain_db
+        self.offset_db = offset_db
+        self.runs = 0
+        self.totals = []
+
+    def cw_gain(self, p_in):
+        self.runs += 1
+        p_out = float(rapp_dbm(p_in, self.gain_db, self.op1db_in))
+        return p_out - p_in, p_out
+
+    def two_tone(self, p_tone):
+        self.runs += 1
+        total_in = p_tone + 10 * math.log10(2)
+        total = float(rapp_dbm(total_in, self.gain_db, self.op1db_in)) + self.offset_db
+        self.totals.append(total)
+        return SimpleNamespace(total_dbm=total)
+
+
+class SlopeBench:
+    """Two-tone total that moves half a dB per dB of drive, to count the search steps."""
+
+    def __init__(self, total_at_start):
+        self.total_at_start = total_at_start
+        self.start = None
+
+    def two_tone(self, p_tone):
+        if self.start is None:
+            self.start = p_tone
+        return SimpleNamespace(total_dbm=self.total_at_start + 0.5 * (p_tone - self.start))
+
+
+@pytest.mark.parametrize("op1db_in", [-8.7, 3.3, 11.2])
+def test_op1db_bisection(op1db_in):
+    bench = LimiterBench(op1db_in)
+    gain_ss, p_in, p_out = twotone.find_op1db(bench)
+    resolution = 22.0 / 2**twotone.BISECTION_STEPS
+
+    assert bench.runs == 3 + twotone.BISECTION_STEPS
+    assert gain_ss == pytest.approx(14.0, abs=0.01)
+    assert p_in == pytest.approx(op1db_in, abs=resolution)
+    assert p_out == pytest.approx(op1db_in + 13.0, abs=resolution)
+
+
+@pytest.mark.parametrize("op1db_in", [-12.0, 14.0])
+def test_op1db_outside_bracket(op1db_in):
+    with pytest.raises(RuntimeError, match="not between"):
+        twotone.find_op1db(LimiterBench(op1db_in))
+
+
+@pytest.mark.parametrize("backoff", [3, 6])
+def test_backoff_search_converges(backoff):
+    bench = LimiterBench(3.3)
+    p_tone, result = twotone.at_backoff(bench, 16.3, 3.3, backoff)
+    assert result.total_dbm == pytest.approx(16.3 - backoff, abs=twotone.BACKOFF_TOLERANCE_DB)
+    assert bench.two_tone(p_tone).total_dbm == result.total_dbm
+
+    # each tone starts 3 dB under the back-off input, so the first run lands within the compression
+    assert bench.totals[0] == pytest.approx(16.3 - backoff, abs=1.0)
+
+
+def test_backoff_search_gives_up_when_saturated():
+    bench = LimiterBench(3.3, offset_db=-8.0)
+    assert twotone.at_backoff(bench, 16.3, 3.3, 3) == (None, None)
+    assert bench.runs == twotone.SEARCH_STEPS
+
+
+@pytest.mark.parametrize("miss, converges", [(3.0, True), (5.0, False)])
+def test_backoff_search_step_count(miss, converges):
+    # the miss halves a step: 3 dB is within 0.1 dB at the sixth run, 5 dB only at the seventh
+    p_tone, result = twotone.at_backoff(SlopeBench(13.3 - miss), 16.3, 3.3, 3)
+    assert (result is not None) == converges
+
+
+def test_backoff_figures():
+    result = TwoTone(tone_lower_dbm=9.0, tone_upper_dbm=9.2, imd3_lower_dbm=-21.0, imd3_upper_dbm=-20.0,
+                     imd3_lower_dbc=-30.0, imd3_upper_dbc=-29.2, total_dbm=12.1, asym_db=0.8, imd3_worst_dbc=-29.2)
+    low = twotone.backoff_figures(3, 2.4, result)
+    assert low["p_tone_in_3db_dbm"] == 2.4
+    assert low["asym_db"] == 0.8 and "imd3_6db_dbc" not in low
+
+    result = TwoTone(**{**result.__dict__, "asym_db": -1.2})
+    high = twotone.backoff_figures(6, -0.6, result)
+    assert high["asym_signed_6db_db"] == -1.2
+    assert high["imd3_6db_dbc"] == -29.2 and "asym_db" not in high
+    assert twotone.backoff_figures(3, 2.4, result)["asym_db"] == 1.2
+
+
+def test_cw_window_fits_the_deck_step(tmp_path):
+    def run(tones, p_tone, t_start, t_stop, t_step):
+        # twotone.spice records at 5 ps whatever step is asked for
+        t = t_start + np.arange(round((t_stop - t_start) / 5e-12) + 1) * 5e-12
+        v = amplitude(p_tone + 14.0) * np.sin(2 * np.pi * F0 * t)
+        path = tmp_path / "tone_rfout.txt"
+        write_wrdata(path, t, v)
+        return path
+
+    bench = twotone.Bench.__new__(twotone.Bench)
+    bench.run = run
+    gain, p_out = bench.cw_gain(-20.0)
+    assert gain == pytest.approx(14.0, abs=0.02)
+    assert p_out == pytest.approx(-6.0, abs=0.02)
+
