@@ -3,7 +3,7 @@
 
 * cascode
 XM1 mid IN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ 7 mA at about 0.5 V overdrive
-XM2 OUT CG mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.5 nf=64 ad=62.4 as=64.35 pd=345 ps=355.7 $ four times the cs width, holds the cs drain near 1 V
+XM2 OUT CG mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=640 l=0.5 nf=128 ad=124.8 as=126.75 pd=689.92 ps=700.7 $ eight times the cs width, low cs drain impedance at the envelope
 
 * cs drain bleed
 * with the cs off, the cg source floats up to a subthreshold vgs below VCG (2.1 V at ff_hot).

@@ -4,7 +4,7 @@
 
 * one cell at 1/40
 xmcs cs_drain VGCS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/80 of the cs device
-xmcg mirror VCG cs_drain VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.56 as=3.12 pd=8.78 ps=17.56 $ 8/320 of the cg device
+xmcg mirror VCG cs_drain VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=4 ad=3.12 as=4.68 pd=17.56 ps=26.34 $ 16/640 of the cg device
 
 * mirror to the sense resistor
 xmpd mirror mirror VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=4 ad=3.9 as=5.85 pd=21.56 ps=32.34 $ diode, 185 ua

@@ -81,20 +81,20 @@ Second review
    * - 1
      - Tying the CG body to its source removes about 0.5 V of body effect at ff_hot, so with the CS off its drain rises to about 2.2 V, and a lower divider ratio does not recover it. The plan's fallback narrows the divider window.
      - serious
-     - CG bodies stay at VSS. RESULT_PWELL
+     - Held. One cell's operating points showed no window at all with the body tied to the source. The CG bodies stay at VSS, and a 20 kohm bleed from each CS drain to VSS keeps the CG conducting with the CS off, which opens the window to 0.585 to 0.755 of VDDPA. The tap is 0.70.
      - cell_op bench, cs_rating row.
    * - 2
      - Neighbouring trap down-bonds carry in-phase 2f0 current, and their mutual inductance moves the trap resonance from 3.4 to about 2.4 GHz, so the 2f0 impedance exceeds 8 ohm at 4.0 GHz while uncoupled models pass.
      - serious
-     - RESULT_COUPLING
+     - Held. trap_l carries the mutual inductance of the down-bonds of each half. The bonds are 0.45 mm long at 0.25 mm pitch, with the two halves on opposite sides of the core, which puts each half's even-mode resonance at 3.37 GHz at tt.
      - zcg bench, zcg_2f0 row.
    * - 3
      - The even-mode row compares only the ringing from 30 to 40 ns with the first peak, so a mode that grows slowly from a small start passes.
      - serious
-     - The evenmode bench runs to 100 ns and compares successive late windows. It prints no decay_ratio when the ringing grows, so the row fails.
+     - Held. The evenmode bench runs to 102 ns and compares successive late windows. It prints no decay_ratio when the ringing grows, so the row fails.
      - evenmode bench, stability_even row.
    * - 4
      - No row judges the replica reading, and with every resistor 14% low REP reads 1.16 times nominal while the array draws 1.35 times.
      - serious
-     - RESULT_REPLICA
-     - system bench (rep figures), README.
+     - Held. The law I = 640 REP / 11.2 kohm is kept in kowda/replica.py and given in the README. The sense string mixes n+ diffusion and res_high_po so that its spread offsets the replica's own drift. The system bench compares the reading with the array's own current at every corner, against a 5% tolerance. At crossings where the resistors move alone (tt with resistors high or low) the reading is still off by up to 13%, which stays on the pending list.
+     - system bench, the project's own row replica.

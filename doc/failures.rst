@@ -28,7 +28,10 @@ Trap resonance near 2.5 GHz
    With 1 mm trap bonds at 0.1 mm pitch, the in-phase mutual inductance added 0.6 to 0.8 nH a bond, and the shared package ground another 0.4 nH, so the second-harmonic short moved well below 2f0. The bonds are now 0.45 mm long at 0.25 mm pitch, and the even-mode resonance of each half is 3.37 GHz at tt.
 
 Array current too close to the limit
-   With 4 um CS fingers against the 2 um replica device in cs_bias, the mirrored current ran 13% high and the whole circuit drew 63.9 mA against 65 mA at tt. The CS device now uses 40 fingers of 2 um like the replica, and the circuit draws 58.7 mA.
+   With 4 um CS fingers against the 2 um replica device in cs_bias, the mirrored current ran 13% high and the whole circuit drew 63.9 mA against 65 mA at tt. The CS device now uses 40 fingers of 2 um like the replica, and the circuit drew 58.7 mA (60.5 mA once the CG device was widened, as below).
+
+IMD3 asymmetry at ss_cold
+   With a CG device of 320 um, the upper IMD3 sideband at 3 dB back-off stood 1.53 dB above the lower at ss_cold (1.18 dB at tt). Most of the asymmetry built up between the CS drains and the CG drains. The CS drains' even-mode impedance at 50 MHz is the CG device's own source impedance, 5.5 ohm, which left 40 mV of envelope on them at tt. Retuning the trap, shorting the CS gates, the drains or the CG rails at the envelope or at 2f0, and changing the feedback each moved the asymmetry by 0.1 dB or less, or made it worse. The CG device is now 640 um, which brings the CS drains to 3.6 ohm and the asymmetry to 1.03 dB at ss_cold and 0.70 dB at tt, at a cost of about 0.3 dB of OP1dB and 1.8 mA of quiescent current.
 
 Bias
 ----
@@ -51,11 +54,17 @@ VGCS settled too slowly
 Replica reading off by up to 11%
    With a sense resistor of one type, REP tracked the resistor spread rather than the array current. The sense string is now 55% n+ diffusion and 45% res_high_po, whose spreads run in opposite directions at ss_cold and ff_hot, and the reading is within 1.1% at the three corners.
 
+Test pin
+--------
+
+Detector read 3.2 dB off at ss_cold
+   The detector bias stacked two gate-source voltages, so its gate bias sat at 1.51 V against 1.62 V of VDD at ss_cold, and DET rested near 0.7 V. There, at 1.62 V, neither device of a 1.8 V transmission gate conducts well, so TEST lagged DET by up to 60 mV after 200 ns and the reading compressed. Each mux path is now one thick-oxide nfet whose gate is level-shifted to VDDPA, and the detector's bias devices are wider, which lowers DET's rest to between 0.63 and 0.69 V. The error at ss_cold is 1.09 dB.
+
 Benches
 -------
 
 Detector law
-   The first tester law assumed a linear detector (power as the square of the reading) and missed by 4.2 dB at tt. The followers sit between square law and linear over 0 to 14 dBm, and an exponent of 1.4 brings the error to 0.46 dB at tt.
+   The first tester law assumed a linear detector (power as the square of the reading) and missed by 4.2 dB at tt. The followers sit between square law and linear over 0 to 14 dBm. An exponent of 1.3, fitted with the detector alone at the three corners, is now fixed in the law.
 
 CS-off operating point after the transient
    An operating point taken after the compression staircase read -0.45 V on a CS drain at ff_hot, against 1.63 V from a plain operating point. The bench now takes the CS-off state first, then restores BIAS_EN and runs the staircase.
