@@ -72,10 +72,7 @@ def main():
         print(f"step_{step:02d}: pin {p_in[step]:.1f} dBm, pout {p_out[step]:.3f} dBm, gain {gain:.3f} dB, pdc {p_dc[step] * 1e3:.1f} mW")
 
     found, note = figures(p_in, p_out, p_dc, t_mid, mids, deck)
-    for name, value in found.items():
-        print(f"{name} = {value:.4f}")
-    if note:
-        print(f"note: {note}", file=sys.stderr)
+    runlog.report(found, note, digits=4)
     return 0
 
 

@@ -61,10 +61,7 @@ def main():
         print(f"step_{step:02d}: rfout {shown}, test {reading:.5f} V")
 
     found, note = figures(true_dbm, readings)
-    for name, value in found.items():
-        print(f"{name} = {value:.5f}")
-    if note:
-        print(f"note: {note}", file=sys.stderr)
+    runlog.report(found, note, digits=5)
     return 0
 
 

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -37,3 +38,11 @@ def figures(names, log=None):
     if missing:
         raise SystemExit(f"{log}: the deck printed no {', '.join(missing)}")
     return found
+
+
+def report(found, note=None, digits=4):
+    """Print figures as the benches' name = number lines, and a note on what was left out."""
+    for name, value in found.items():
+        print(f"{name} = {value:.{digits}f}")
+    if note:
+        print(f"note: {note}", file=sys.stderr)

@@ -3,7 +3,7 @@ kowda system bench: enable sequence, then a cw tone from READY
 .include $ROOT/circuits/kowda.spice
 .include $ROOT/benches/board.spice
 
-* ready follows the plan's sequence on a 50 MHz clock: REF_EN at 20 ns, BIAS_EN 256 cycles
+* enable sequence on a 50 MHz clock: REF_EN at 20 ns, BIAS_EN 256 cycles
 * later, READY 64 cycles after that
 .param t_ref = 20n
 .param t_bias = {t_ref + 256*20n}
