@@ -51,7 +51,7 @@ The package and board (bond wires on every pad, the trap down-bonds, 220 nF with
 
 ## Results
 
-Every figure below is on the schematic. Each was printed by `signoff sim signoff/kowda.toml BENCH --corner CORNER` on the circuits of this commit, and the mismatch figures by the same command's ten fixed-seed samples. CI's whole `signoff run` repeats every row on each landing. The mismatch row holds the worst of the ten samples.
+Every figure below is on the schematic. Each was printed by `signoff sim signoff/kowda.toml BENCH --corner CORNER` on the circuits of this commit, and the mismatch figures by the same command's ten fixed-seed samples. CI's whole `signoff run` repeats every row on each landing, and on this commit it gave the same worst-corner figures to the digits shown. The mismatch row holds the worst of the ten samples, and CI runs the samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
