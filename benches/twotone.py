@@ -11,8 +11,8 @@ F_LOW = 1.825e9
 F_HIGH = 1.875e9
 GRID = 25e6
 
-# twotone.spice records at a fixed 5 ps, and 37 periods (20 ns) is the
-# shortest cw window that holds a whole number of those samples
+# 37 periods (20 ns) is the shortest cw window that holds a whole number
+# of 5 ps samples
 RECORD_STEP = 5e-12
 CW_PERIODS = 37
 CW_SETTLE = 12e-9

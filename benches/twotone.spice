@@ -1,5 +1,6 @@
 * kowda tone drive, run by benches/twotone.py, which sets p_tone (available power of each tone, dBm),
-* tones (1 for a cw tone at f_cw, 2 for the pair at f_low and f_high), t_stop and t_start
+* tones (1 for a cw tone at f_cw, 2 for the pair at f_low and f_high), t_stop, t_start and t_step,
+* the record's sample step
 .include $ROOT/circuits/pa_array.spice
 .include $ROOT/circuits/kowda.spice
 .include $ROOT/benches/board.spice
@@ -34,7 +35,7 @@ xb gen rfout vdd vddpa test ref_en bias_en det_en sel_det sel_rep board
 
 .option method=gear
 .save v(rfout)
-.tran 5p {t_stop} {t_start} 10p
+.tran {t_step} {t_stop} {t_start} 10p
 
 .control
 set num_threads=1
