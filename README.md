@@ -51,7 +51,7 @@ The package and board (bond wires on every pad, the trap down-bonds, 220 nF with
 
 ## Results
 
-Every figure below is on the schematic. Each was printed by `signoff sim signoff/kowda.toml BENCH --corner CORNER` on the circuits of this commit, and the mismatch figures by the same command's ten fixed-seed samples. CI's whole `signoff run` repeats every row on each landing, and on this commit it gave the same worst-corner figures to the digits shown. The mismatch row holds the worst of the ten samples, and CI runs the samples at tt.
+Every figure below is on the schematic. Each was printed by `signoff sim signoff/kowda.toml BENCH --corner CORNER` on the circuits of this commit, and the mismatch figures by the same command's ten fixed-seed samples. CI's whole `signoff run` repeats every row on each landing, and on this commit it gave the same worst-corner figures to the digits shown. The IMD3 asymmetry at ss_cold is CI's figure, because the two-tone bench last changed after the signoff sim run, which gave 1.03 dB. The mismatch row holds the worst of the ten samples, and CI runs the samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Every figure below is on the schematic. Each was printed by `signoff sim signoff
 | Even-mode ringing, 30 to 40 ns over the first peak | at most 0.1 | 8.3e-7 | 8.2e-7 | 7.8e-7 | evenmode |
 | OP1dB at 1.85 GHz | at least 14 dBm | 16.27 dBm | 15.40 dBm | 16.73 dBm | compression |
 | CS drain peak, up to 3 dB past compression and with the CS off | at most 1.8 V | 1.37 V | 1.06 V | 1.67 V | compression |
-| IMD3 asymmetry at 3 dB back-off | at most 1.5 dB | 0.70 dB | 1.03 dB | 0.25 dB | twotone |
+| IMD3 asymmetry at 3 dB back-off | at most 1.5 dB | 0.70 dB | 1.02 dB | 0.25 dB | twotone |
 | The same, ten mismatch samples (worst) | at most 1.5 dB | 0.75 dB | 1.11 dB | 0.30 dB | twotone |
 | IMD3 at 6 dB back-off, worse sideband | at most -25 dBc | -39.6 dBc | -38.5 dBc | -40.5 dBc | twotone |
 | CG gate impedance, 1 to 100 MHz | at most 8 ohm | 5.56 ohm | 5.57 ohm | 5.56 ohm | zcg |
