@@ -18,17 +18,17 @@ First review
    * - 1
      - A CG device of 90/0.5 um at 5.5 mA with its body at VSS left the CS drain near 0.4 V at tt and near 0.1 V at the OP1dB current peak, so the CS devices sat in triode.
      - serious
-     - CG of 320 um a cell, four times the CS width, tap near 0.75 VDDPA, ratio set from one cell's operating points at ss_cold with 2.5 times the quiescent current and at ff_hot with the CS off.
+     - CG of 320 um a cell (since widened to 640 um for IMD3 symmetry, as the design failures record), four times the CS width, tap near 0.75 VDDPA, ratio set from one cell's operating points at ss_cold with 2.5 times the quiescent current and at ff_hot with the CS off.
      - cs_rating row, whose figure includes the CS-off state; gain and op1db rows; the cell_op bench at ss_cold and ff_hot (results in the README).
    * - 2
      - A beta multiplier scaling as 1/(mobility x R^2) gave 0.5 times the typical array current at ss_cold, so OP1dB fell to about 12 dBm. 22 mA of bias a half could not carry 35 mA of fundamental.
      - serious
-     - 7 mA a cell (56 mA), a reference resistor whose temperature coefficient offsets mobility, and a pnp correction current in cs_bias if ss_cold still falls short.
+     - 7 mA a cell (56 mA), a reference resistor whose temperature coefficient offsets mobility, and a pnp correction current in cs_bias if ss_cold still falls short. OP1dB at ss_cold is 15.4 dBm on the schematic (compression bench), so no pnp correction was added.
      - op1db row at every corner; iq row; compression at ss_cold and ff_hot run once outside CI (README).
    * - 3
      - The centre-tapped baluns hide the even mode from the two-port S-parameters, so K and delta pass whether or not the even mode is stable, and the VCG bond resonates with the traps near 1.1 GHz inside the feedback loop.
      - serious
-     - A current kick into both CG rails and the drain centre tap, with the ringing held to a tenth of the first peak. The board's damping resistor is also run at 0 ohm once.
+     - A current kick into both CG rails and the drain centre tap, with the ringing held to a tenth of the first peak. The board's damping resistor is also run at 0 ohm once. That run was made at tt only, with a scratch copy of the board (ringing ratio 1.6e-6, envelope impedance 2.15 ohm, schematic); the other corners stay with the crossings on the pending list.
      - evenmode bench, stability_even row.
    * - 4
      - Both halves' second-harmonic trap currents returned through the shared VSS bonds, 14 ohm at 4.0 GHz for each half.
@@ -81,12 +81,12 @@ Second review
    * - 1
      - Tying the CG body to its source removes about 0.5 V of body effect at ff_hot, so with the CS off its drain rises to about 2.2 V, and a lower divider ratio does not recover it. The plan's fallback narrows the divider window.
      - serious
-     - Held. One cell's operating points showed no window at all with the body tied to the source. The CG bodies stay at VSS, and a 20 kohm bleed from each CS drain to VSS keeps the CG conducting with the CS off, which opens the window to 0.585 to 0.755 of VDDPA. The tap is 0.70.
+     - Held. One cell's operating points showed no window at all with the body tied to the source. The CG bodies stay at VSS, and a 20 kohm bleed from each CS drain to VSS keeps the CG conducting with the CS off, which opens the window to 0.585 to 0.755 of VDDPA (cell_op bench with scratch sweeps of its tap ratio, schematic). The tap is 0.70.
      - cell_op bench, cs_rating row.
    * - 2
      - Neighbouring trap down-bonds carry in-phase 2f0 current, and their mutual inductance moves the trap resonance from 3.4 to about 2.4 GHz, so the 2f0 impedance exceeds 8 ohm at 4.0 GHz while uncoupled models pass.
      - serious
-     - Held. trap_l carries the mutual inductance of the down-bonds of each half. The bonds are 0.45 mm long at 0.25 mm pitch, with the two halves on opposite sides of the core, which puts each half's even-mode resonance at 3.37 GHz at tt.
+     - Held. trap_l carries the mutual inductance of the down-bonds of each half. The bonds are 0.45 mm long at 0.25 mm pitch, with the two halves on opposite sides of the core, which puts each half's even-mode resonance at 3.37 GHz at tt (scratch .ac of the rails, schematic). The zcg bench gives 1.8 to 2.5 ohm from 2.8 to 4.0 GHz over the three corners.
      - zcg bench, zcg_2f0 row.
    * - 3
      - The even-mode row compares only the ringing from 30 to 40 ns with the first peak, so a mode that grows slowly from a small start passes.
@@ -96,5 +96,5 @@ Second review
    * - 4
      - No row judges the replica reading, and with every resistor 14% low REP reads 1.16 times nominal while the array draws 1.35 times.
      - serious
-     - Held. The law I = 640 REP / 11.2 kohm is kept in kowda/replica.py and given in the README. The sense string mixes n+ diffusion and res_high_po so that its spread offsets the replica's own drift. The system bench compares the reading with the array's own current at every corner, against a 5% tolerance. At crossings where the resistors move alone (tt with resistors high or low) the reading is still off by up to 13%, which stays on the pending list.
+     - Held. The law I = 640 REP / 11.2 kohm is kept in kowda/replica.py and given in the README. The sense string mixes n+ diffusion and res_high_po so that its spread offsets the replica's own drift. The system bench compares the reading with the array's own current at every corner, against a 5% tolerance. The reading is within 2.9% at the three corners (system bench, schematic). At crossings where the resistors move alone (tt with resistors high or low) it was off by up to 13% in scratch runs of the bias blocks, which stays on the pending list.
      - system bench, the project's own row replica.

@@ -1,76 +1,82 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix that closed it. All runs were on the schematic.
+Each entry is a failure met while the first cut was designed, with its cause and the fix that closed it. All runs were on the schematic. Each figure was printed by the bench named in its entry, run with ``signoff sim`` at the corner given, or by a scratch deck of the one block where the entry says so. Scratch decks are not kept in the project.
 
 Power cell and core
 -------------------
 
 Divider window closed
-   With the CS off at ff_hot, the CG source floated to within 0.36 V of VCG, so the tap had to stay at or below 0.61 of VDDPA, while CS saturation at ss_cold with 2.5 times the quiescent current needed at least 0.58. A 20 kohm res_high_po bleed from each CS drain to VSS keeps the CG conducting with the CS off. The window is now 0.585 to 0.755 and the tap is 0.70.
+   With the CS off at ff_hot, the CG source floated to within 0.36 V of VCG, so the tap had to stay at or below 0.61 of VDDPA, while CS saturation at ss_cold with 2.5 times the quiescent current needed at least 0.58. A 20 kohm res_high_po bleed from each CS drain to VSS keeps the CG conducting with the CS off. The window is now 0.585 to 0.755 and the tap is 0.70 (cell_op bench and scratch sweeps of its tap ratio).
 
 Isolated p-well fallback
-   Tying the CG body to its source removes the body effect, which raises the CS-off drain voltage more than it helps saturation. With the body at the source the window vanished (0.558 needed, 0.50 allowed). The fallback was dropped in favour of the bleed, and the CG bodies stay at VSS.
+   Tying the CG body to its source removes the body effect, which raises the CS-off drain voltage more than it helps saturation. With the body at the source the window vanished (0.558 needed, 0.50 allowed, in a scratch copy of the cell_op bench). The fallback was dropped in favour of the bleed, and the CG bodies stay at VSS.
 
 Gain short with 2 kohm feedback
-   Feedback loading held the gain to 12.8 to 14.1 dB at tt. The feedback resistor is now 3 kohm, which gives about 16 dB.
+   Feedback loading held the gain to 12.8 to 14.1 dB at tt (sparam bench). The feedback resistor is now 3 kohm, which gives about 16 dB.
 
 K below zero from 3.4 to 4.8 GHz
-   The input and output return currents shared the 0.25 nH of the VSS bonds, so the output fed back into the input. The output balun's secondary now returns to TGND instead of VSS, and K is 1.19 at tt.
+   The input and output return currents shared the 0.25 nH of the VSS bonds, so the output fed back into the input (sparam bench, K of -0.35 at every corner). The output balun's secondary now returns to TGND instead of VSS, and K is 1.19 at tt.
 
 Even-mode oscillation near 6.3 GHz
-   Above its resonance the trap is inductive, and together with the shared CS source bond the CG stage showed a negative resistance in the even mode, which the two-port S-parameters cannot see. A 130 ohm and 1.27 pF snubber from each CG gate to VSS damps it.
+   Above its resonance the trap is inductive, and together with the shared CS source bond the CG stage showed a negative resistance in the even mode, which the two-port S-parameters cannot see (evenmode bench). A 130 ohm and 1.27 pF snubber from each CG gate to VSS damps it.
 
 K below zero at 7.6 GHz
-   After the snubber, the common mode of the CS gates was fed only through the bias filter capacitor and the input balun's leakage inductance. 65 ohm in the input balun's centre tap damps it.
+   After the snubber, the common mode of the CS gates was fed only through the bias filter capacitor and the input balun's leakage inductance (sparam bench). 65 ohm in the input balun's centre tap damps it.
 
 Trap resonance near 2.5 GHz
-   With 1 mm trap bonds at 0.1 mm pitch, the in-phase mutual inductance added 0.6 to 0.8 nH a bond, and the shared package ground another 0.4 nH, so the second-harmonic short moved well below 2f0. The bonds are now 0.45 mm long at 0.25 mm pitch, and the even-mode resonance of each half is 3.37 GHz at tt.
+   With 1 mm trap bonds at 0.1 mm pitch, the in-phase mutual inductance added 0.6 to 0.8 nH a bond, and the shared package ground another 0.4 nH, so the second-harmonic short moved well below 2f0 (scratch .ac runs of the core's CG rails). The bonds are now 0.45 mm long at 0.25 mm pitch, and the even-mode resonance of each half is 3.37 GHz at tt.
 
 Array current too close to the limit
-   With 4 um CS fingers against the 2 um replica device in cs_bias, the mirrored current ran 13% high and the whole circuit drew 63.9 mA against 65 mA at tt. The CS device now uses 40 fingers of 2 um like the replica, and the circuit drew 58.7 mA (60.5 mA once the CG device was widened, as below).
+   With 4 um CS fingers against the 2 um replica device in cs_bias, the mirrored current ran 13% high and the whole circuit drew 63.9 mA against 65 mA at tt (system bench). The CS device now uses 40 fingers of 2 um like the replica, and the circuit drew 58.7 mA (60.5 mA once the CG device was widened, as below).
 
 IMD3 asymmetry at ss_cold
-   With a CG device of 320 um, the upper IMD3 sideband at 3 dB back-off stood 1.53 dB above the lower at ss_cold (1.18 dB at tt). Most of the asymmetry built up between the CS drains and the CG drains. The CS drains' even-mode impedance at 50 MHz is the CG device's own source impedance, 5.5 ohm, which left 40 mV of envelope on them at tt. Retuning the trap, shorting the CS gates, the drains or the CG rails at the envelope or at 2f0, and changing the feedback each moved the asymmetry by 0.1 dB or less, or made it worse. The CG device is now 640 um, which brings the CS drains to 3.6 ohm and the asymmetry to 1.03 dB at ss_cold and 0.70 dB at tt, at a cost of about 0.3 dB of OP1dB and 1.8 mA of quiescent current.
+   With a CG device of 320 um, the upper IMD3 sideband at 3 dB back-off stood 1.53 dB above the lower at ss_cold (1.18 dB at tt, twotone bench). Most of the asymmetry built up between the CS drains and the CG drains. The CS drains' even-mode impedance at 50 MHz is the CG device's own source impedance, 5.5 ohm, which left 40 mV of envelope on them at tt (scratch .ac and two-tone probes of the top). Retuning the trap, shorting the CS gates, the drains or the CG rails at the envelope or at 2f0, and changing the feedback each moved the asymmetry by 0.1 dB or less, or made it worse. The CG device is now 640 um, which brings the CS drains to 3.6 ohm and the asymmetry to 1.02 dB at ss_cold and 0.70 dB at tt (twotone bench), at a cost of about 0.3 dB of OP1dB and 1.8 mA of quiescent current.
 
 Bias
 ----
 
 Reference hung at ss_cold
-   The start-up release sensed the core's gate voltage, which sits at only 0.55 V in weak inversion, so the kick device stayed on and clamped the core at 1.3 uA. The start-up now senses current with a half copy of the core held against a weak sink.
+   The start-up release sensed the core's gate voltage, which sits at only 0.55 V in weak inversion, so the kick device stayed on and clamped the core at 1.3 uA (startup bench). The start-up now senses current with a half copy of the core held against a weak sink.
 
 REF_EN edge stalled the transient
-   The enable edge coupled through the long sink device and drove the kick node to 2.4 V. A small series switch on REF_EN and long devices gated from VDD fixed it.
+   The enable edge coupled through the long sink device and drove the kick node to 2.4 V (startup bench). A small series switch on REF_EN and long devices gated from VDD fixed it.
 
 Operating point failed at ss_cold
-   An nfet_01v8 of 0.42/20 um with the n+ diffusion resistor's diode stopped the operating point with a time step too small. Two devices of l = 8 um in series replace it.
+   An nfet_01v8 of 0.42/20 um with the n+ diffusion resistor's diode stopped the operating point with a time step too small (bias_op bench). Two devices of l = 8 um in series replace it.
 
 Core starved at ss_cold
-   Core pfets of 4/2 um needed about 1.6 V of source-gate voltage, which left 0.63 times the current at ss_cold. They are now 40/1 um in eight fingers.
+   Core pfets of 4/2 um needed about 1.6 V of source-gate voltage, which left 0.63 times the current at ss_cold (bias_op bench). They are now 40/1 um in eight fingers.
 
 VGCS settled too slowly
-   A 20 kohm filter resistor settled VGCS to 1% in 1.19 us at ss_cold, against 1.28 us of wait. The resistor is now 10 kohm, which settles in 0.67 us.
+   A 20 kohm filter resistor settled VGCS to 1% in 1.19 us at ss_cold, against 1.28 us of wait (scratch transient of cs_bias). The resistor is now 10 kohm, which settles in 0.67 us.
 
 Replica reading off by up to 11%
-   With a sense resistor of one type, REP tracked the resistor spread rather than the array current. The sense string is now 55% n+ diffusion and 45% res_high_po, whose spreads run in opposite directions at ss_cold and ff_hot, and the reading is within 1.1% at the three corners.
+   With a sense resistor of one type, REP tracked the resistor spread rather than the array current (bias_op bench). The sense string is now 55% n+ diffusion and 45% res_high_po, whose spreads run in opposite directions at ss_cold and ff_hot, and the reading is within 2.9% at the three corners (system bench, once the replica's CG device was scaled with the cell's).
 
 Test pin
 --------
 
 Detector read 3.2 dB off at ss_cold
-   The detector bias stacked two gate-source voltages, so its gate bias sat at 1.51 V against 1.62 V of VDD at ss_cold, and DET rested near 0.7 V. There, at 1.62 V, neither device of a 1.8 V transmission gate conducts well, so TEST lagged DET by up to 60 mV after 200 ns and the reading compressed. Each mux path is now one thick-oxide nfet whose gate is level-shifted to VDDPA, and the detector's bias devices are wider, which lowers DET's rest to between 0.63 and 0.69 V. The error at ss_cold is 1.09 dB.
+   The detector bias stacked two gate-source voltages, so its gate bias sat at 1.51 V against 1.62 V of VDD at ss_cold, and DET rested near 0.7 V. There, at 1.62 V, neither device of a 1.8 V transmission gate conducts well, so TEST lagged DET by up to 60 mV after 200 ns and the reading compressed (detector bench, and a scratch deck of env_det and test_mux). Each mux path is now one thick-oxide nfet whose gate is level-shifted to VDDPA, and the detector's bias devices are wider, which lowers DET's rest to between 0.63 and 0.69 V. The error at ss_cold is 0.80 dB (detector bench).
 
 Benches
 -------
 
 Detector law
-   The first tester law assumed a linear detector (power as the square of the reading) and missed by 4.2 dB at tt. The followers sit between square law and linear over 0 to 14 dBm. An exponent of 1.3, fitted with the detector alone at the three corners, is now fixed in the law.
+   The first tester law assumed a linear detector (power as the square of the reading) and missed by 4.2 dB at tt (detector bench). The followers sit between square law and linear over 0 to 14 dBm. An exponent of 1.3, fitted with a scratch deck of the detector alone at the three corners, is now fixed in the law.
 
 CS-off operating point after the transient
-   An operating point taken after the compression staircase read -0.45 V on a CS drain at ff_hot, against 1.63 V from a plain operating point. The bench now takes the CS-off state first, then restores BIAS_EN and runs the staircase.
+   An operating point taken after the compression staircase read -0.45 V on a CS drain at ff_hot, against 1.63 V from a plain operating point (compression bench against cell_op). The bench now takes the CS-off state first, then restores BIAS_EN and runs the staircase.
 
 False growth in the even-mode bench
    A jump of 1.7 uV at the last time point and the slow settling of the bias were read as growing ringing. The bench now runs to 102 ns and takes half the peak-to-peak of each window after removing the level before the kick.
 
 Two-tone cw windows
    A 20-period cw window is not a whole number of 5 ps samples, so the first cw run was refused by the spectrum code. The cw windows are now 37 periods (20 ns, 4000 samples).
+
+Array current read negative
+   The system bench reads the array current through the output route resistors of the top, which run from the drains to the balun, so the first reading was -58 mA and the replica comparison refused it. The bench now negates the sum.
+
+Post scripts
+   Four slips were found in the post scripts by their tests: a nan from ngspice passed as a figure, a reading below 0 dBm could block the detector error, the CS drain peak took one sample of the step after the last judged one, and the DC power was averaged over one sample too many. Each is fixed and has a test.

@@ -7,9 +7,6 @@ TRIM_DBM = 10.0
 # fits them at all three corners. The one value serves every corner.
 LAW_EXPONENT = 1.3
 
-# a staircase step within this distance of 10 dBm is taken as the trim step
-TRIM_SEARCH_DB = 0.5
-
 
 def infer_dbm(v, v_zero, v_trim, exponent=LAW_EXPONENT):
     """Output power in dBm inferred from TEST readings v after the zero and the 10 dBm trim."""
@@ -37,26 +34,3 @@ def err_db(true_dbm, v, v_zero, v_trim, exponent=LAW_EXPONENT):
     worst = int(np.argmax(error))
     return float(error[worst]), float(true_dbm[worst])
 
-
-def staircase_err_db(true_dbm, readings, exponent=LAW_EXPONENT):
-    """Worst error of a staircase whose RF-off step has true power None, and where it occurs.
-
-    The step nearest 10 dBm is the trim and counts as exactly 10 dBm, as on
-    the tester, so any miss of the bench's own level shows in the error.
-    """
-    if len(true_dbm) != len(readings):
-        raise ValueError(f"{len(true_dbm)} true powers against {len(readings)} readings")
-    off = [index for index, power in enumerate(true_dbm) if power is None]
-    if len(off) != 1:
-        raise ValueError(f"staircase needs exactly one RF-off step (true power None), found {len(off)}")
-
-    on = [index for index, power in enumerate(true_dbm) if power is not None]
-    powers = np.array([true_dbm[index] for index in on], dtype=float)
-    values = np.array([readings[index] for index in on], dtype=float)
-    if powers.size == 0:
-        raise ValueError("staircase has no step with RF on")
-
-    trim = int(np.argmin(np.abs(powers - TRIM_DBM)))
-    if abs(powers[trim] - TRIM_DBM) > TRIM_SEARCH_DB:
-        raise ValueError(f"no step within {TRIM_SEARCH_DB} dB of the {TRIM_DBM:g} dBm trim")
-    return err_db(powers, values, float(readings[off[0]]), values[trim], exponent)

@@ -1,12 +1,8 @@
-
 # eight cells, each 40 replicas, and a 2:1 pfet mirror into the sense string
 CELLS = 8
 CELL_RATIO = 40
 MIRROR_RATIO = 2
 R_SENSE_OHM = 11.2e3
-
-# the law holds to this at tt, ss_cold and ff_hot
-TOLERANCE_PCT = 5.0
 
 
 def array_current_ma(rep_v):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from kowda.detector import LAW_EXPONENT, err_db, infer_dbm, staircase_err_db
+from kowda.detector import LAW_EXPONENT, err_db, infer_dbm
 
 V_ZERO = 0.35
 STAIRCASE_DBM = [0.0, 2.0, 4.0, 6.0, 8.0, 10.0, 12.0, 14.0]
@@ -76,35 +76,6 @@ def test_worst_step_both_orders(low_factor, high_factor, expected_at):
     assert at_dbm == expected_at
 
 
-@pytest.mark.parametrize("low_factor, high_factor, expected_at", [(0.9, 1.2, 12.0), (1.2, 0.9, 2.0)])
-def test_staircase_worst_both_orders(low_factor, high_factor, expected_at):
-    true_dbm = [None] + STAIRCASE_DBM
-    readings = [V_ZERO] + list(detector(STAIRCASE_DBM, 2.0))
-    readings[2] = V_ZERO + low_factor * (readings[2] - V_ZERO)
-    readings[7] = V_ZERO + high_factor * (readings[7] - V_ZERO)
-
-    error, at_dbm = staircase_err_db(true_dbm, readings, 2.0)
-    assert error == pytest.approx(20 * math.log10(1.2), abs=1e-6)
-    assert at_dbm == expected_at
-
-
-def test_staircase_off_step_anywhere():
-    true_dbm = STAIRCASE_DBM[:3] + [None] + STAIRCASE_DBM[3:]
-    readings = list(detector(STAIRCASE_DBM[:3], 2.0)) + [V_ZERO] + list(detector(STAIRCASE_DBM[3:], 2.0))
-    readings[0] = V_ZERO + 1.5 * (readings[0] - V_ZERO)
-
-    error, at_dbm = staircase_err_db(true_dbm, readings, 2.0)
-    assert error == pytest.approx(20 * math.log10(1.5), abs=1e-6)
-    assert at_dbm == 0.0
-
-
-def test_trim_step_counts_as_10_dbm():
-    true_dbm = [None, 0.0, 10.2, 14.0]
-    readings = [V_ZERO] + list(detector([0.0, 10.2, 14.0], 2.0))
-    error, _ = staircase_err_db(true_dbm, readings, 2.0)
-    assert error == pytest.approx(0.2, abs=1e-6)
-
-
 # errors
 
 @pytest.mark.parametrize("reading", [V_ZERO, V_ZERO - 0.01])
@@ -124,13 +95,3 @@ def test_length_mismatch_raises():
     with pytest.raises(ValueError, match="3 true powers against 2 readings"):
         err_db([0.0, 10.0, 14.0], [0.4, 0.5], V_ZERO, trim(2.0))
 
-
-@pytest.mark.parametrize("true_dbm, message", [
-    ([0.0, 10.0, 14.0], "exactly one RF-off step"),
-    ([None, None, 10.0], "exactly one RF-off step"),
-    ([None, 0.0, 9.0, 14.0], "no step within 0.5 dB"),
-])
-def test_bad_staircase_raises(true_dbm, message):
-    readings = [V_ZERO + 0.1 * (index + 1) for index in range(len(true_dbm))]
-    with pytest.raises(ValueError, match=message):
-        staircase_err_db(true_dbm, readings)

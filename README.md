@@ -51,7 +51,7 @@ The package and board (bond wires on every pad, the trap down-bonds, 220 nF with
 
 ## Results
 
-Every figure below is on the schematic. Each was printed by `signoff sim signoff/kowda.toml BENCH --corner CORNER` on the circuits of this commit, and the mismatch figures by the same command's ten fixed-seed samples. CI's whole `signoff run` repeats every row on each landing, and on this commit it gave the same worst-corner figures to the digits shown. The IMD3 asymmetry at ss_cold is CI's figure, because the two-tone bench last changed after the signoff sim run, which gave 1.03 dB. The mismatch row holds the worst of the ten samples, and CI runs the samples at tt.
+Every figure below is on the schematic. Each was printed by `signoff sim signoff/kowda.toml BENCH --corner CORNER`, and the mismatch figures by the same command's ten fixed-seed samples. The system figures are from the circuits of this commit. The other benches ran just before the replica's CG device was doubled to follow the cell's, a change of a few femtofarads on VGCS and VCG. CI's whole `signoff run` repeats every row on each landing, and on this commit it gave the same worst-corner figures to the digits shown. The IMD3 asymmetry at ss_cold is CI's figure, because the two-tone bench last changed after the signoff sim run, which gave 1.03 dB. The mismatch row holds the worst of the ten samples, and CI runs the samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -102,9 +102,9 @@ P = 10 dBm + 10 n log10((V - V_zero) / (V_trim - V_zero)), with n = 1.3.
 
 The law is kept in kowda/detector.py. The array quiescent current is read from REP with SEL_REP high:
 
-I_array = 640 REP / 11.2 kohm (57.1 mA per volt), to within 5% at tt, ss_cold and ff_hot.
+I_array = 640 REP / 11.2 kohm (57.1 mA per volt). On the schematic the reading is within 2.9% of the array's own current at tt, ss_cold and ff_hot (system bench).
 
-The law is kept in kowda/replica.py, and the system bench holds the reading to it at every corner (the project's own row `replica`).
+The law is kept in kowda/replica.py, and the system bench holds the reading to 5% at every corner (the project's own row `replica`).
 
 ## Running it
 
