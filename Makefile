@@ -1,8 +1,7 @@
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim test pytest signoff corners crossings cell-op clean
+.PHONY: all deps sim test pytest signoff corners cell-op clean
 
 all: sim
 
@@ -21,7 +20,7 @@ pytest:
 signoff:
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(BENCHES); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # the short benches at the two extreme corners, outside CI
 corners: deps

@@ -51,7 +51,7 @@ The package and board (bond wires on every pad, the trap down-bonds, 220 nF with
 
 ## Results
 
-Every figure below is on the schematic. Each was printed by `signoff sim signoff/kowda.toml BENCH --corner CORNER`, and the mismatch figures by the same command's ten fixed-seed samples. The system figures are from the circuits of this commit. The other benches ran just before the replica's CG device was doubled to follow the cell's, a change of a few femtofarads on VGCS and VCG. CI's whole `signoff run` repeats every row on each landing, and on this commit it gave the same worst-corner figures to the digits shown. The IMD3 asymmetry at ss_cold is CI's figure, because the two-tone bench last changed after the signoff sim run, which gave 1.03 dB. The mismatch row holds the worst of the ten samples, and CI runs the samples at tt.
+Every figure below is on the schematic. Each was printed by `signoff sim signoff/kowda.toml BENCH --corner CORNER`, and the mismatch figures by the same command's ten fixed-seed samples. The system figures are from the circuits of this commit. The other benches ran just before the replica's CG device was doubled to follow the cell's, which adds about 30 fF to VCG. CI's whole `signoff run` repeats every row on each landing, and on this commit it gave the same worst-corner figures to the digits shown. The IMD3 asymmetry at ss_cold is CI's figure, because the two-tone bench last changed after the signoff sim run, which gave 1.03 dB. The mismatch row holds the worst of the ten samples, and CI runs the samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
