@@ -4,7 +4,7 @@ kowda one pa_cell, cg divider window
 vpa vddpa 0 {vddpa}
 xcg_bias vddpa vcg 0 cg_bias
 vsense vddpa drain 0
-xcell vgcs drain vcg 0 0 pa_cell
+xcell vgcs drain vcg 0 mid 0 pa_cell
 vgcs vgcs 0 0
 
 .control
@@ -13,7 +13,7 @@ set num_threads=1
 * cs off, as with BIAS_EN low
 op
 let vcg_v = v(vcg)
-let vd_cs_off_v = v(xcell.mid)
+let vd_cs_off_v = v(mid)
 let i_off_ua = i(vsense)*1e6
 echo "vcg_v = $&vcg_v"
 echo "vd_cs_off_v = $&vd_cs_off_v"
@@ -22,7 +22,7 @@ echo "i_off_ua = $&i_off_ua"
 * quiescent 7 mA and 2.5 times that
 dc vgcs 0.6 1.6 0.002
 let id = i(vsense)
-let vd = v(xcell.mid)
+let vd = v(mid)
 meas dc vgcs_q_v when id=7m
 meas dc vd_cs_q_v find vd when id=7m
 meas dc vgcs_sat_v when id=17.5m

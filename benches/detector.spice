@@ -1,5 +1,4 @@
 kowda detector staircase: rf off, then a cw tone in 2 dB steps, read at TEST
-.include $ROOT/circuits/pa_array.spice
 .include $ROOT/circuits/kowda.spice
 .include $ROOT/benches/board.spice
 

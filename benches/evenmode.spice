@@ -1,7 +1,6 @@
 kowda even-mode kick on the board
 
 .include $ROOT/circuits/kowda.spice
-.include $ROOT/circuits/pa_array.spice
 .include $ROOT/benches/board.spice
 
 * supplies

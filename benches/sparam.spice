@@ -1,5 +1,4 @@
 kowda two-port s-parameters, enabled and biased
-.include $ROOT/circuits/pa_array.spice
 .include $ROOT/circuits/kowda.spice
 .include $ROOT/benches/board.spice
 

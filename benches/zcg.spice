@@ -1,7 +1,6 @@
 kowda cg gate impedance, even mode
 
 .include $ROOT/circuits/kowda.spice
-.include $ROOT/circuits/pa_array.spice
 .include $ROOT/benches/board.spice
 
 * supplies

@@ -1,6 +1,7 @@
 * kowda analog top
-* Wire loads are estimates for the routes between blocks, and sit outside pa_array so that
-* they can be dropped once the core is drawn and extracted.
+* Wire loads are estimates for the routes between blocks. The drawn core's own wiring capacitance
+* comes from its extraction, but the extraction gives its cg rails no resistance, so rcgp and rcgn
+* stay here.
 .subckt kowda RFIN RFOUT VDDPA VDD VSS TGND VCG TEST REF_EN BIAS_EN DET_EN SEL_DET SEL_REP
 
 * rf pads
@@ -29,11 +30,10 @@ coutn outn VSS 60f
 xbalun_out outp_w outn_w VDDPA RFOUT TGND balun_out
 
 * cg rails from the divider tap
+* 37.3 squares of 25 um met5 from the VCG entry to the far cell, so every gate of a half is read at the far one
 xcg_bias VDDPA VCG VSS cg_bias
-rcgp VCG cgp 1
-ccgp cgp VSS 100f
-rcgn VCG cgn 1
-ccgn cgn VSS 100f
+rcgp VCG cgp 1.06
+rcgn VCG cgn 1.06
 
 * trap down-bonds
 xtrap trap0 trap1 trap2 trap3 trap4 trap5 trap6 trap7 TGND trap_l

@@ -1,5 +1,5 @@
 * kowda power unit cell
-.subckt pa_cell IN OUT CG TRAP VSS
+.subckt pa_cell IN OUT CG TRAP MID VSS
 
 * cascode
 XM1 mid IN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ 7 mA at about 0.5 V overdrive

@@ -6,23 +6,36 @@
 * self inductance is taken as 1 nH/mm. mutuals follow the parallel-filament formula
 * 0.2 l (asinh(l/d) - sqrt(1 + (d/l)^2) + d/l) nH, with l and d in mm.
 * in the even mode each bond carries about 0.6 nH, and 1.4 ohm gives it a Q of 10 at 3.7 GHz.
+* the pitch is that of the drawn TRAP ports.
+
+* trap routes inside the core
+* each cell's two capacitors reach their TRAP port over 127 and 108 um, about 1 nH/mm,
+* which the capacitance-only extraction does not see. the two routes are in parallel.
+Lr0 TRAP0 pad0 58p
+Lr1 TRAP1 pad1 58p
+Lr2 TRAP2 pad2 58p
+Lr3 TRAP3 pad3 58p
+Lr4 TRAP4 pad4 58p
+Lr5 TRAP5 pad5 58p
+Lr6 TRAP6 pad6 58p
+Lr7 TRAP7 pad7 58p
 
 * bonds
-L0 TRAP0 n0 0.45n
+L0 pad0 n0 0.45n
 R0 n0 TGND 1.4
-L1 TRAP1 n1 0.45n
+L1 pad1 n1 0.45n
 R1 n1 TGND 1.4
-L2 TRAP2 n2 0.45n
+L2 pad2 n2 0.45n
 R2 n2 TGND 1.4
-L3 TRAP3 n3 0.45n
+L3 pad3 n3 0.45n
 R3 n3 TGND 1.4
-L4 TRAP4 n4 0.45n
+L4 pad4 n4 0.45n
 R4 n4 TGND 1.4
-L5 TRAP5 n5 0.45n
+L5 pad5 n5 0.45n
 R5 n5 TGND 1.4
-L6 TRAP6 n6 0.45n
+L6 pad6 n6 0.45n
 R6 n6 TGND 1.4
-L7 TRAP7 n7 0.45n
+L7 pad7 n7 0.45n
 R7 n7 TGND 1.4
 
 * mutuals within a half, 0.069, 0.038 and 0.026 nH at 1, 2 and 3 pitches
