@@ -9,6 +9,10 @@ F0 = 1.85e9
 WINDOW_PERIODS = 20
 PAST_COMPRESSION_DB = 3.0
 
+# ports of the record, and the half that each of the eight cells sits in
+PORTS = ("inp", "inn", "outp", "outn", "cgp", "cgn")
+HALF = np.repeat([0, 1], 4)
+
 
 def staircase(t, v_out, i_vdd, i_vddpa, deck):
     """Input, output and dc supply power of each step, all from the step's last 20 periods."""
@@ -30,11 +34,33 @@ def staircase(t, v_out, i_vdd, i_vddpa, deck):
     return p_in, p_out, p_dc
 
 
-def figures(p_in, p_out, p_dc, t_mid, mids, deck):
-    """Figures of the staircase, and a note when one of them cannot be given."""
+def stress(t, mids, ports, until):
+    """Worst terminal voltages of the eight cells before until, each as a magnitude."""
+    if t[-1] < until:
+        raise ValueError(f"the record stops at {t[-1] * 1e9:.2f} ns, short of {until * 1e9:.2f} ns")
+    keep = t < until
+    mid = mids[:, keep]
+    cs_gate = ports[HALF, :][:, keep]
+    cg_drain = ports[2 + HALF, :][:, keep]
+    cg_gate = ports[4 + HALF, :][:, keep]
+    return {
+        "vds_cs": float(mid.max()),
+        "vds_cg": float(np.abs(cg_drain - mid).max()),
+        "vgs_cg": float(np.abs(cg_gate - mid).max()),
+        "vdg_cs": float(np.abs(mid - cs_gate).max()),
+        "vgd_cg": float(np.abs(cg_drain - cg_gate).max()),
+    }
+
+
+def figures(p_in, p_out, p_dc, driven, off, deck):
+    """Figures of both staircases, and a note when one of them cannot be given.
+
+    driven and off are (t, mids, ports) of the runs with BIAS_EN high and low.
+    """
     gain = p_out - p_in
     compression = gain[0] - gain
-    found = {"gain_ss_db": gain[0], "vds_cs_off_v": deck["vds_cs_off_v"]}
+    # the cs-off run starts from its operating point
+    found = {"gain_ss_db": gain[0], "vds_cs_rest_v": float(off[1][:, 0].max())}
 
     # 1 dB point between the steps around it
     over = np.nonzero(compression >= 1.0)[0]
@@ -50,28 +76,45 @@ def figures(p_in, p_out, p_dc, t_mid, mids, deck):
     found["op1db_dbm"] = op1db_out
     found["pae_pct"] = (10 ** (op1db_out / 10) - 10 ** (op1db_in / 10)) * 1e-3 / dc_at_op1db * 100
 
-    # cs drain peak through the step 3 dB past the 1 dB input
+    # device peaks through the step 3 dB past the 1 dB input, in both runs
     last_in = op1db_in + PAST_COMPRESSION_DB
     if last_in > p_in[-1]:
-        return found, f"the staircase ends at {p_in[-1]:.1f} dBm, short of {last_in:.1f} dBm, so no vds_cs_max_v is given"
+        return found, f"the staircase ends at {p_in[-1]:.1f} dBm, short of {last_in:.1f} dBm, so no device peaks are given"
     last_step = int(np.searchsorted(p_in, last_in))
-    until = (last_step + 1) * deck["t_step_ns"] * 1e-9 - spectrum.uniform_step(t_mid) / 2
-    found["vds_cs_drive_v"] = float(mids[:, t_mid < until].max())
-    found["vds_cs_max_v"] = max(found["vds_cs_drive_v"], deck["vds_cs_off_v"])
+    peaks = {}
+    for run, record in (("drive", driven), ("off", off)):
+        until = (last_step + 1) * deck["t_step_ns"] * 1e-9 - spectrum.uniform_step(record[0]) / 2
+        peaks[run] = stress(*record, until)
+    for name in peaks["drive"]:
+        found[f"{name}_drive_v"] = peaks["drive"][name]
+        found[f"{name}_off_v"] = peaks["off"][name]
+        found[f"{name}_max_v"] = max(peaks["drive"][name], peaks["off"][name])
     return found, None
+
+
+def read_cells(run, name):
+    """(t, mids, ports) of one run, with the cs drains and the core ports on one time scale."""
+    t, mids = spectrum.read_wrdata(run / f"{name}_mid.txt")
+    t_ports, ports = spectrum.read_wrdata(run / f"{name}_ports.txt")
+    if mids.shape[0] != 8 or ports.shape[0] != len(PORTS):
+        raise ValueError(f"{name}: {mids.shape[0]} cs drains and {ports.shape[0]} ports, expected 8 and {len(PORTS)}")
+    if not np.array_equal(t, t_ports):
+        raise ValueError(f"{name}: the cs drains and the ports are not on one time scale")
+    return t, mids, ports
 
 
 def main():
     run = runlog.folder()
-    deck = runlog.figures(["p_first_dbm", "steps", "t_step_ns", "vdd_v", "vddpa_v", "vds_cs_off_v"])
+    deck = runlog.figures(["p_first_dbm", "steps", "t_step_ns", "vdd_v", "vddpa_v"])
     t, (v_out, i_vdd, i_vddpa) = spectrum.read_wrdata(run / "compression_rfout.txt")
-    t_mid, mids = spectrum.read_wrdata(run / "compression_mid.txt")
+    driven = read_cells(run, "compression")
+    off = read_cells(run, "compression_off")
 
     p_in, p_out, p_dc = staircase(t, v_out, i_vdd, i_vddpa, deck)
     for step, gain in enumerate(p_out - p_in):
         print(f"step_{step:02d}: pin {p_in[step]:.1f} dBm, pout {p_out[step]:.3f} dBm, gain {gain:.3f} dB, pdc {p_dc[step] * 1e3:.1f} mW")
 
-    found, note = figures(p_in, p_out, p_dc, t_mid, mids, deck)
+    found, note = figures(p_in, p_out, p_dc, driven, off, deck)
     runlog.report(found, note, digits=4)
     return 0
 

@@ -38,22 +38,14 @@ xb gen rfout vdd vddpa test ref_en bias_en det_en sel_det sel_rep board
 
 .option method=gear
 .save v(rfout) i(vvdd) i(vvddpa)
-+ v(xb.xdut.xcore.xcell0.mid) v(xb.xdut.xcore.xcell1.mid) v(xb.xdut.xcore.xcell2.mid) v(xb.xdut.xcore.xcell3.mid)
-+ v(xb.xdut.xcore.xcell4.mid) v(xb.xdut.xcore.xcell5.mid) v(xb.xdut.xcore.xcell6.mid) v(xb.xdut.xcore.xcell7.mid)
++ v(xb.xdut.inp) v(xb.xdut.inn) v(xb.xdut.outp) v(xb.xdut.outn) v(xb.xdut.cgp) v(xb.xdut.cgn)
++ v(xb.xdut.xcore.xcell0_mid) v(xb.xdut.xcore.xcell1_mid) v(xb.xdut.xcore.xcell2_mid) v(xb.xdut.xcore.xcell3_mid)
++ v(xb.xdut.xcore.xcell4_mid) v(xb.xdut.xcore.xcell5_mid) v(xb.xdut.xcore.xcell6_mid) v(xb.xdut.xcore.xcell7_mid)
 
 .control
 set num_threads=1
 
-* cs-off state first: BIAS_EN low at the same corner
-alter vbias_en dc=0
-op
-let vd_off = v(xb.xdut.xcore.xcell0.mid)
-if v(xb.xdut.xcore.xcell4.mid) > vd_off
-  let vd_off = v(xb.xdut.xcore.xcell4.mid)
-end
-echo "vds_cs_off_v = $&vd_off"
-alter vbias_en dc=$&vdd_v
-
+* staircase with the bias on
 let t_sample = 1/(1.85e9*54)
 let t_stop = steps*t_step
 tran $&t_sample $&t_stop 0 20p
@@ -63,8 +55,20 @@ let t_step_ns = t_step*1e9
 echo "t_step_ns = $&t_step_ns"
 echo "vdd_v = $&vdd_v"
 echo "vddpa_v = $&vddpa_v"
-linearize v(rfout) i(vvdd) i(vvddpa) v(xb.xdut.xcore.xcell0.mid) v(xb.xdut.xcore.xcell1.mid) v(xb.xdut.xcore.xcell2.mid) v(xb.xdut.xcore.xcell3.mid) v(xb.xdut.xcore.xcell4.mid) v(xb.xdut.xcore.xcell5.mid) v(xb.xdut.xcore.xcell6.mid) v(xb.xdut.xcore.xcell7.mid)
+linearize v(rfout) i(vvdd) i(vvddpa) v(xb.xdut.inp) v(xb.xdut.inn) v(xb.xdut.outp) v(xb.xdut.outn) v(xb.xdut.cgp) v(xb.xdut.cgn) v(xb.xdut.xcore.xcell0_mid) v(xb.xdut.xcore.xcell1_mid) v(xb.xdut.xcore.xcell2_mid) v(xb.xdut.xcore.xcell3_mid) v(xb.xdut.xcore.xcell4_mid) v(xb.xdut.xcore.xcell5_mid) v(xb.xdut.xcore.xcell6_mid) v(xb.xdut.xcore.xcell7_mid)
 wrdata compression_rfout.txt v(rfout) i(vvdd) i(vvddpa)
-wrdata compression_mid.txt v(xb.xdut.xcore.xcell0.mid) v(xb.xdut.xcore.xcell1.mid) v(xb.xdut.xcore.xcell2.mid) v(xb.xdut.xcore.xcell3.mid) v(xb.xdut.xcore.xcell4.mid) v(xb.xdut.xcore.xcell5.mid) v(xb.xdut.xcore.xcell6.mid) v(xb.xdut.xcore.xcell7.mid)
+wrdata compression_mid.txt v(xb.xdut.xcore.xcell0_mid) v(xb.xdut.xcore.xcell1_mid) v(xb.xdut.xcore.xcell2_mid) v(xb.xdut.xcore.xcell3_mid) v(xb.xdut.xcore.xcell4_mid) v(xb.xdut.xcore.xcell5_mid) v(xb.xdut.xcore.xcell6_mid) v(xb.xdut.xcore.xcell7_mid)
+wrdata compression_ports.txt v(xb.xdut.inp) v(xb.xdut.inn) v(xb.xdut.outp) v(xb.xdut.outn) v(xb.xdut.cgp) v(xb.xdut.cgn)
+
+* the same staircase with BIAS_EN low, from rest, since BIAS_EN can fall while the
+* upconverter drives RFIN and the cs gates then swing below VSS.
+* reset first: without it the operating point starts from the last solution, and the
+* cs drains at rest came out up to 50 mV high
+reset
+alter vbias_en dc=0
+tran $&t_sample $&t_stop 0 20p
+linearize v(xb.xdut.inp) v(xb.xdut.inn) v(xb.xdut.outp) v(xb.xdut.outn) v(xb.xdut.cgp) v(xb.xdut.cgn) v(xb.xdut.xcore.xcell0_mid) v(xb.xdut.xcore.xcell1_mid) v(xb.xdut.xcore.xcell2_mid) v(xb.xdut.xcore.xcell3_mid) v(xb.xdut.xcore.xcell4_mid) v(xb.xdut.xcore.xcell5_mid) v(xb.xdut.xcore.xcell6_mid) v(xb.xdut.xcore.xcell7_mid)
+wrdata compression_off_mid.txt v(xb.xdut.xcore.xcell0_mid) v(xb.xdut.xcore.xcell1_mid) v(xb.xdut.xcore.xcell2_mid) v(xb.xdut.xcore.xcell3_mid) v(xb.xdut.xcore.xcell4_mid) v(xb.xdut.xcore.xcell5_mid) v(xb.xdut.xcore.xcell6_mid) v(xb.xdut.xcore.xcell7_mid)
+wrdata compression_off_ports.txt v(xb.xdut.inp) v(xb.xdut.inn) v(xb.xdut.outp) v(xb.xdut.outn) v(xb.xdut.cgp) v(xb.xdut.cgn)
 .endc
 .end

@@ -1,7 +1,8 @@
 * kowda tone drive, run by benches/twotone.py, which sets p_tone (available power of each tone, dBm),
 * tones (1 for a cw tone at f_cw, 2 for the pair at f_low and f_high), t_stop, t_start and t_step,
 * the record's sample step
-.include $ROOT/circuits/pa_array.spice
+* pa_array and the leaf cells come from $SIGNOFF_NETLIST. a schematic included here would
+* shadow the extracted core, since ngspice keeps the first definition.
 .include $ROOT/circuits/kowda.spice
 .include $ROOT/benches/board.spice
 

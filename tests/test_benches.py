@@ -1,4 +1,7 @@
 import math
+import subprocess
+import tomllib
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -85,10 +88,13 @@ I_VDDPA_STEP = 0.001
 MID_DC = 0.9
 MID_SWING_STEP = 0.02
 
+# quiet cells: cs gates, cg drains and cg gates of each half, and the cs drains
+QUIET_PORTS = (0.5, 0.5, 3.3, 3.3, 2.3, 2.3)
+QUIET_MID = 1.0
 
-def compression_deck(steps=26, vds_cs_off=1.2):
-    return {"p_first_dbm": -16.0, "steps": float(steps), "t_step_ns": 20.0,
-            "vdd_v": 1.8, "vddpa_v": 3.3, "vds_cs_off_v": vds_cs_off}
+
+def compression_deck(steps=26):
+    return {"p_first_dbm": -16.0, "steps": float(steps), "t_step_ns": 20.0, "vdd_v": 1.8, "vddpa_v": 3.3}
 
 
 def compression_record(deck, op1db_in=OP1DB_IN):
@@ -102,18 +108,33 @@ def compression_record(deck, op1db_in=OP1DB_IN):
     i_vdd = np.full(t.size, -I_VDD)
     i_vddpa = -(I_VDDPA_IDLE + I_VDDPA_STEP * step) * (1 + 0.8 * np.cos(4 * np.pi * F0 * t))
     mids = np.array([MID_DC + MID_SWING_STEP * step * (1 - 0.05 * cell) * carrier for cell in range(8)])
-    return t, v_out, i_vdd, i_vddpa, mids
+    ports = np.array([np.full(t.size, level) for level in QUIET_PORTS])
+    return t, v_out, i_vdd, i_vddpa, mids, ports
 
 
-def compression_figures(deck, op1db_in=OP1DB_IN):
-    t, v_out, i_vdd, i_vddpa, mids = compression_record(deck, op1db_in)
+def quiet_record(samples, spikes=()):
+    """Cells at rest, with single-sample spikes given as (cell, sample, cs drain volts)."""
+    t = np.arange(samples) * SAMPLE
+    mids = np.full((8, samples), QUIET_MID)
+    ports = np.array([np.full(samples, level) for level in QUIET_PORTS])
+    for cell, sample, level in spikes:
+        mids[cell, sample] = level
+    return t, mids, ports
+
+
+def off_record(deck, spikes=()):
+    return quiet_record(int(deck["steps"]) * SAMPLES_PER_STEP + 1, spikes)
+
+
+def compression_figures(deck, op1db_in=OP1DB_IN, off=None):
+    t, v_out, i_vdd, i_vddpa, mids, ports = compression_record(deck, op1db_in)
     p_in, p_out, p_dc = compression.staircase(t, v_out, i_vdd, i_vddpa, deck)
-    return compression.figures(p_in, p_out, p_dc, t, mids, deck)
+    return compression.figures(p_in, p_out, p_dc, (t, mids, ports), off or off_record(deck), deck)
 
 
 def test_compression_steps():
     deck = compression_deck()
-    t, v_out, i_vdd, i_vddpa, _ = compression_record(deck)
+    t, v_out, i_vdd, i_vddpa, _, _ = compression_record(deck)
     p_in, p_out, p_dc = compression.staircase(t, v_out, i_vdd, i_vddpa, deck)
     assert p_in[[0, 25]] == pytest.approx([-16.0, 9.0])
     assert p_out[0] == pytest.approx(-2.0, abs=0.01)
@@ -134,24 +155,96 @@ def test_compression_known_answer():
     assert found["pae_pct"] == pytest.approx(p_rf * 1e-3 / p_dc * 100, rel=0.015)
 
 
-def test_compression_drain_peak_through_step_3_db_past():
-    found, _ = compression_figures(compression_deck(vds_cs_off=1.2))
+def test_compression_peaks_through_step_3_db_past():
+    found, _ = compression_figures(compression_deck())
 
-    # 2.5 + 3 dBm is reached at the +6 dBm step, number 22
-    assert found["vds_cs_drive_v"] == pytest.approx(MID_DC + 22 * MID_SWING_STEP, abs=1e-6)
+    # 2.5 + 3 dBm is reached at the +6 dBm step, number 22, where cell 0 swings 0.44 V
+    swing = 22 * MID_SWING_STEP
+    assert found["vds_cs_drive_v"] == pytest.approx(MID_DC + swing, abs=1e-6)
+    assert found["vds_cg_drive_v"] == pytest.approx(3.3 - MID_DC + swing, abs=1e-6)
+    assert found["vgs_cg_drive_v"] == pytest.approx(2.3 - MID_DC + swing, abs=1e-6)
+    assert found["vdg_cs_drive_v"] == pytest.approx(MID_DC + swing - 0.5, abs=1e-6)
+    assert found["vgd_cg_drive_v"] == pytest.approx(1.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("vds_cs_off, expected", [(1.2, MID_DC + 22 * MID_SWING_STEP), (1.5, 1.5)])
-def test_compression_drain_peak_or_cs_off(vds_cs_off, expected):
-    found, _ = compression_figures(compression_deck(vds_cs_off=vds_cs_off))
-    assert found["vds_cs_off_v"] == vds_cs_off
-    assert found["vds_cs_max_v"] == pytest.approx(expected, abs=1e-6)
+@pytest.mark.parametrize("port, level, expected", [(2, 8.0, 5.7), (3, -2.0, 4.3), (4, 7.8, 4.5), (5, -1.2, 4.5)])
+def test_stress_cg_gate_to_drain(port, level, expected):
+    t, mids, ports = quiet_record(100)
+    ports[port, 40] = level
+    assert compression.stress(t, mids, ports, t[-1])["vgd_cg"] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("cell", range(8))
+@pytest.mark.parametrize("name, level, expected", [
+    ("vds_cg", -2.7, 6.0), ("vds_cg", 9.3, 6.0),
+    ("vgs_cg", -1.7, 4.0), ("vgs_cg", 6.3, 4.0),
+    ("vdg_cs", 2.5, 2.0), ("vdg_cs", -1.5, 2.0),
+])
+def test_stress_peak_in_each_cell_both_ways(cell, name, level, expected):
+    t, mids, ports = quiet_record(100, [(cell, 40, level)])
+    assert compression.stress(t, mids, ports, t[-1])[name] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("port, level, name, expected", [
+    (0, -2.0, "vdg_cs", 3.0), (1, -2.0, "vdg_cs", 3.2),
+    (2, 8.0, "vds_cg", 7.0), (3, 8.0, "vds_cg", 6.8),
+    (4, 6.0, "vgs_cg", 5.0), (5, 6.0, "vgs_cg", 4.8),
+])
+def test_stress_port_reaches_its_own_half(port, level, name, expected):
+    # the n half's cs drains sit 0.2 V above the p half's, so a port read against the wrong half misses
+    t, mids, ports = quiet_record(100)
+    mids[4:] += 0.2
+    ports[port, 40] = level
+    assert compression.stress(t, mids, ports, t[-1])[name] == pytest.approx(expected)
+
+
+def test_stress_ignores_what_comes_after():
+    t, mids, ports = quiet_record(100, [(3, 60, 9.3)])
+    assert compression.stress(t, mids, ports, t[50])["vds_cg"] == pytest.approx(3.3 - QUIET_MID)
+
+
+def test_stress_record_stops_short():
+    t, mids, ports = quiet_record(100)
+    with pytest.raises(ValueError, match="short of"):
+        compression.stress(t, mids, ports, t[-1] + SAMPLE)
+
+
+@pytest.mark.parametrize("step, counted", [(22, True), (23, False)])
+def test_compression_off_run_through_step_3_db_past(step, counted):
+    deck = compression_deck()
+    sample = step * SAMPLES_PER_STEP + SAMPLES_PER_STEP // 2
+    found, _ = compression_figures(deck, off=off_record(deck, [(6, sample, -2.5)]))
+    assert found["vdg_cs_off_v"] == pytest.approx(3.0 if counted else 0.5)
+    assert found["vdg_cs_max_v"] == pytest.approx(3.0 if counted else found["vdg_cs_drive_v"])
+
+
+def test_compression_off_run_rest_and_drive():
+    deck = compression_deck()
+    rest = off_record(deck, [(5, 0, 1.67)])
+    found, _ = compression_figures(deck, off=rest)
+    assert found["vds_cs_rest_v"] == pytest.approx(1.67)
+    assert found["vds_cs_off_v"] == pytest.approx(1.67)
+    assert found["vds_cs_max_v"] == pytest.approx(1.67)
+
+    _, mids, _ = rest
+    mids[5, 0] = 1.2
+    found, _ = compression_figures(deck, off=rest)
+    assert found["vds_cs_max_v"] == pytest.approx(MID_DC + 22 * MID_SWING_STEP, abs=1e-6)
+
+
+def test_compression_off_record_stops_short():
+    deck = compression_deck()
+    t, mids, ports = off_record(deck)
+    keep = t < 22 * deck["t_step_ns"] * 1e-9
+    with pytest.raises(ValueError, match="short of"):
+        compression_figures(deck, off=(t[keep], mids[:, keep], ports[:, keep]))
 
 
 def test_compression_never_compresses():
     found, note = compression_figures(compression_deck(), op1db_in=40.0)
     assert found["gain_ss_db"] == pytest.approx(GAIN_DB, abs=0.01)
-    assert "op1db_dbm" not in found and "pae_pct" not in found and "vds_cs_max_v" not in found
+    assert "op1db_dbm" not in found and "pae_pct" not in found
+    assert not any(name.endswith("_max_v") for name in found)
     assert "never crossed" in note
 
 
@@ -160,22 +253,41 @@ def test_compression_staircase_short_of_3_db_past(steps, given):
     # the last step is at +5 or +6 dBm, either side of 5.5 dBm
     found, note = compression_figures(compression_deck(steps=steps))
     assert found["op1db_dbm"] == pytest.approx(OP1DB_IN + GAIN_DB - 1, abs=0.05)
-    assert ("vds_cs_max_v" in found) == given
+    for name in ("vds_cs_max_v", "vds_cg_max_v", "vgs_cg_max_v", "vdg_cs_max_v"):
+        assert (name in found) == given
     assert (note is None) == given
 
 
 def test_compression_command(tmp_path, monkeypatch, capsys):
     deck = compression_deck()
-    t, v_out, i_vdd, i_vddpa, mids = compression_record(deck)
+    t, v_out, i_vdd, i_vddpa, mids, ports = compression_record(deck)
+    t_off, mids_off, ports_off = off_record(deck, [(2, 100, 3.5)])
     write_log(tmp_path, deck)
     write_wrdata(tmp_path / "compression_rfout.txt", t, v_out, i_vdd, i_vddpa)
     write_wrdata(tmp_path / "compression_mid.txt", t, *mids)
+    write_wrdata(tmp_path / "compression_ports.txt", t, *ports)
+    write_wrdata(tmp_path / "compression_off_mid.txt", t_off, *mids_off)
+    write_wrdata(tmp_path / "compression_off_ports.txt", t_off, *ports_off)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
     assert compression.main() == 0
     figures = printed(capsys.readouterr().out)
     assert figures["op1db_dbm"] == pytest.approx(OP1DB_IN + GAIN_DB - 1, abs=0.05)
-    assert figures["vds_cs_max_v"] == pytest.approx(MID_DC + 22 * MID_SWING_STEP, abs=1e-3)
+    assert figures["vds_cs_max_v"] == pytest.approx(3.5, abs=1e-3)
+    assert figures["vds_cg_max_v"] == pytest.approx(3.3 - MID_DC + 22 * MID_SWING_STEP, abs=1e-3)
+    assert figures["vdg_cs_max_v"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_compression_command_needs_every_record(tmp_path, monkeypatch):
+    deck = compression_deck()
+    t, v_out, i_vdd, i_vddpa, mids, ports = compression_record(deck)
+    write_log(tmp_path, deck)
+    write_wrdata(tmp_path / "compression_rfout.txt", t, v_out, i_vdd, i_vddpa)
+    write_wrdata(tmp_path / "compression_mid.txt", t, *mids)
+    write_wrdata(tmp_path / "compression_ports.txt", t, *ports)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="compression_off_mid.txt: record not found"):
+        compression.main()
 
 
 # detector
@@ -471,3 +583,114 @@ def test_cw_window_fits_the_deck_step(tmp_path):
     assert gain == pytest.approx(14.0, abs=0.02)
     assert p_out == pytest.approx(-6.0, abs=0.02)
 
+
+
+def test_log_shadowed_subcircuit(tmp_path):
+    log = tmp_path / "tone_01.log"
+    log.write_text("Warning: redefinition of .subckt pa_cell, ignored\n\nNote: No compatibility mode selected!\n")
+    with pytest.raises(RuntimeError, match="subckt pa_cell"):
+        twotone.check_log(log)
+
+
+def test_log_error_line(tmp_path):
+    log = tmp_path / "tone_01.log"
+    log.write_text("Circuit: kowda tone run 1\nError: no such vector v(rfout)\n")
+    with pytest.raises(RuntimeError, match="no such vector"):
+        twotone.check_log(log)
+
+
+def test_log_clean(tmp_path):
+    log = tmp_path / "tone_01.log"
+    log.write_text("Note: No compatibility mode selected!\nCircuit: kowda tone run 1\n")
+    twotone.check_log(log)
+
+
+LOAD_1K = ".subckt load a b\nr1 a b 1k $ one\n.ends\n"
+LOAD_2K = ".subckt load a b\nr1 a b 2k\n.ends\n"
+
+
+def ngspice_twice(folder, first, second):
+    """Run ngspice on a deck that defines load once inline and once through an include."""
+    (folder / "second.spice").write_text(second)
+    deck = folder / "twice.spice"
+    deck.write_text(f"two definitions\n{first}.include {folder}/second.spice\nx1 1 0 load\nv1 1 0 1\n.op\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
+    log = folder / "twice.log"
+    log.write_text(result.stdout + result.stderr)
+    return log, deck
+
+
+def test_ngspice_shadowing_fails(tmp_path):
+    # the runner looks for ngspice's own words, so check them on a real deck
+    log, deck = ngspice_twice(tmp_path, LOAD_1K, LOAD_2K)
+    assert "redefinition of .subckt load" in log.read_text()
+    with pytest.raises(RuntimeError, match="subckt load, and they differ"):
+        twotone.check_log(log, deck, (tmp_path,))
+
+
+def test_ngspice_identical_copies_pass(tmp_path):
+    log, deck = ngspice_twice(tmp_path, LOAD_1K, LOAD_1K.replace(" $ one", ""))
+    assert "redefinition of .subckt load" in log.read_text()
+    twotone.check_log(log, deck, (tmp_path,))
+
+
+def test_copies_outside_the_folders_are_not_read(tmp_path):
+    inside = tmp_path / "inside"
+    inside.mkdir()
+    (tmp_path / "outside.spice").write_text(LOAD_1K)
+    deck = inside / "deck.spice"
+    deck.write_text(f"deck\n{LOAD_1K}.include {tmp_path}/outside.spice\n.end\n")
+    log = inside / "deck.log"
+    log.write_text("Warning: redefinition of .subckt load, ignored\n")
+    with pytest.raises(RuntimeError, match="could not all be read"):
+        twotone.check_log(log, deck, (inside,))
+
+
+def fake_bench(tmp_path, monkeypatch, message, cells=""):
+    """A Bench whose ngspice prints message and writes a short record, with cells as its netlist."""
+    def run(command, cwd, env, stdout, stderr, timeout):
+        stdout.write(message)
+        write_wrdata(Path(cwd) / "tone_rfout.txt", np.arange(3) * 5e-12, np.zeros(3))
+        return SimpleNamespace(returncode=0)
+
+    (tmp_path / "header.spice").write_text("* models\n")
+    (tmp_path / "cells.spice").write_text(cells)
+    monkeypatch.setattr(twotone.subprocess, "run", run)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    return twotone.Bench()
+
+
+PA_ARRAY = ".subckt pa_array INP INN\nX0 INP INN sky130_fd_pr__cap_mim_m3_1 w=23.45 l=23.45\n.ends pa_array\n"
+
+
+def test_run_stops_on_shadowed_subcircuit(tmp_path, monkeypatch):
+    cells = PA_ARRAY + PA_ARRAY.replace("23.45", "20")
+    bench = fake_bench(tmp_path, monkeypatch, "Warning: redefinition of .subckt pa_array, ignored\n", cells)
+    with pytest.raises(RuntimeError, match="subckt pa_array, and they differ"):
+        bench.run(2, 0.0, 10e-9, 60e-9, 5e-12)
+
+
+def test_run_passes_identical_copies(tmp_path, monkeypatch):
+    bench = fake_bench(tmp_path, monkeypatch, "Warning: redefinition of .subckt pa_array, ignored\n", PA_ARRAY * 2)
+    assert bench.run(2, 0.0, 10e-9, 60e-9, 5e-12) == tmp_path / "tone_01_rfout.txt"
+
+
+def test_run_keeps_clean_record(tmp_path, monkeypatch):
+    bench = fake_bench(tmp_path, monkeypatch, "Circuit: kowda tone run 1\n")
+    assert bench.run(2, 0.0, 10e-9, 60e-9, 5e-12) == tmp_path / "tone_01_rfout.txt"
+
+
+def test_tone_deck_includes_no_supplied_cell():
+    root = Path(__file__).resolve().parent.parent
+    with open(root / "signoff" / "kowda.toml", "rb") as stream:
+        config = tomllib.load(stream)
+    bench = next(bench for bench in config["bench"] if bench["name"] == "twotone")
+    supplied = {config["library"]["schematic"].format(cell=cell) for cell in bench["cell"]}
+
+    includes = [line.split()[1].replace("$ROOT/", "")
+                for line in (root / "benches" / "twotone.spice").read_text().splitlines()
+                if line.lower().startswith(".include")]
+    assert includes
+    assert not supplied & set(includes)
