@@ -6,7 +6,8 @@ rsup sup vdd_b 1
 cdec vdd_b 0 100n
 lvdd vdd_b vdd_l 1n
 rvdd vdd_l vdd_p 0.1
-vam_vdd vdd_p vdd 0
+* a 20 mv drop at the pin at 8 us, with a 1 ns edge, steps the drain loop of cs_bias
+vam_vdd vdd_p vdd pwl(0 0 8u 0 8.001u 20m)
 vsuppa suppa 0 pwl(0 0 0.5u 0 1.5u {vddpa})
 rsuppa suppa vddpa_b 1
 cdecpa vddpa_b 0 1u
@@ -18,10 +19,10 @@ vam_vddpa vddpa_p vddpa 0
 rref_en vdd_b ref_en 10k
 rbias_en vdd_b bias_en 10k
 
-* cg gate at 0.75 vddpa, kept off the measured vddpa source
+* cg gate at 0.7 vddpa as from cg_bias, kept off the measured vddpa source
 vsupcg supcg 0 pwl(0 0 0.5u 0 1.5u {vddpa})
-rcg_top supcg vcg 2.5k
-rcg_bot vcg 0 7.5k
+rcg_top supcg vcg 3k
+rcg_bot vcg 0 7k
 
 xref vdd 0 ref_en iref_o idet_o bias_ref
 vam_iref iref_o iref 0
@@ -36,8 +37,8 @@ rtester rep 0 10meg
 
 .control
 set num_threads=1
-save i(vam_iref) i(vam_idet) i(vam_vdd) i(vam_vddpa) v(vgcs) v(rep)
-tran 5n 8u 0 20n
+save i(vam_iref) i(vam_idet) i(vam_vdd) i(vam_vddpa) v(vgcs) v(rep) v(xcs.drain) v(xcs.vref)
+tran 0.1n 10u 0 0.1n
 let iref_now = i(vam_iref)*1e6
 let idet_now = i(vam_idet)*1e6
 let idd_now = i(vam_vdd)*1e6
@@ -51,5 +52,14 @@ meas tran iddpa_ua avg iddpa_now from=7u to=8u
 meas tran vgcs_v avg v(vgcs) from=7u to=8u
 meas tran rep_v avg v(rep) from=7u to=8u
 meas tran iarray_rep_ma avg iarray_now from=7u to=8u
+meas tran drain_v avg v(xcs.drain) from=7u to=8u
+meas tran vref_v avg v(xcs.vref) from=7u to=8u
+
+* drain loop step
+meas tran drain_before avg v(xcs.drain) from=7.8u to=8u
+meas tran drain_after avg v(xcs.drain) from=9.8u to=10u
+meas tran drain_low min v(xcs.drain) from=8u to=10u
+let drain_overshoot_pct = 100*(drain_after - drain_low)/(drain_before - drain_after)
+echo "drain_overshoot_pct = $&drain_overshoot_pct"
 .endc
 .end

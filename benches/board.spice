@@ -1,6 +1,9 @@
 * package and board around kowda
 * gen is the generator's open-circuit node and rfout the board side of the output, loaded by rl.
 * The sparam bench sets rs and rl out of the way, since its ports carry their own 50 ohm.
+* vcg damping, which a corner parameter may override
+.param vcg_damp = 2
+
 .subckt board gen rfout vdd vddpa test ref_en bias_en det_en sel_det sel_rep params: rs=50 rl=50
 
 * rf source and load
@@ -20,7 +23,8 @@ lvdd vdd vdd_l 1n
 rvdd vdd_l vdd_p 0.1
 cvddpa_b vddpa vddpa_esl 1u
 lvddpa_esl vddpa_esl 0 0.4n
-lvddpa vddpa vddpa_l 0.5n
+vvddpa_bond vddpa vddpa_m 0 $ chip side of the decoupler, read by the system bench
+lvddpa vddpa_m vddpa_l 0.5n
 rvddpa vddpa_l vddpa_p 0.05
 
 * ground, four bonds in parallel
@@ -33,7 +37,7 @@ ltgnd tgnd_p 0 0.05n
 * off-chip cg decoupling
 lvcg vcg_p vcg_l 1n
 rvcg vcg_l vcg_b 0.1
-rvcg_damp vcg_b vcg_c 2
+rvcg_damp vcg_b vcg_c {vcg_damp}
 lvcg_esl vcg_c vcg_esl 0.4n
 cvcg vcg_esl 0 220n
 

@@ -1,5 +1,4 @@
 kowda system bench: enable sequence, then a cw tone from READY
-.include $ROOT/circuits/pa_array.spice
 .include $ROOT/circuits/kowda.spice
 .include $ROOT/benches/board.spice
 
@@ -13,6 +12,7 @@ kowda system bench: enable sequence, then a cw tone from READY
 .param tr = 0.2n
 .csparam t_ready = {t_ready}
 .csparam pin_dbm = {pin_dbm}
+.csparam vddpa_supply = {vddpa}
 
 * supplies through the bench's source resistance
 vvdd vdd_s 0 {vdd}
@@ -38,7 +38,7 @@ vrf gen 0 dc 0 sin(0 {vemf} 1.85g {t_ready} 0 0)
 xb gen rfout vdd vddpa test ref_en bias_en det_en sel_det sel_rep board
 
 .option method=gear
-.save v(rfout) v(test) i(vvdd) i(vvddpa) @r.xb.xdut.routp[i] @r.xb.xdut.routn[i]
+.save v(rfout) v(test) i(vvdd) i(vvddpa) i(v.xb.vvddpa_bond)
 .tran 10p {t_ready+260n} {t_ready-300n} 50p
 
 .control
@@ -50,8 +50,7 @@ let t_det = t_ready + 250e-9
 meas tran ivdd avg i(vvdd) from=$&t_iq0 to=$&t_iq1
 meas tran ivddpa avg i(vvddpa) from=$&t_iq0 to=$&t_iq1
 meas tran rep_v find v(test) at=$&t_iq1
-meas tran iarray_p avg @r.xb.xdut.routp[i] from=$&t_iq0 to=$&t_iq1
-meas tran iarray_n avg @r.xb.xdut.routn[i] from=$&t_iq0 to=$&t_iq1
+meas tran ibond avg i(v.xb.vvddpa_bond) from=$&t_iq0 to=$&t_iq1
 meas tran det_v find v(test) at=$&t_det
 let iq_vdd_ma = -ivdd*1e3
 let iq_vddpa_ma = -ivddpa*1e3
@@ -61,8 +60,12 @@ echo "iq_vdd_ma = $&iq_vdd_ma"
 echo "iq_vddpa_ma = $&iq_vddpa_ma"
 echo "iq_ma = $&iq_ma"
 echo "rep_v = $&rep_v"
-* the route resistors run from the drains to the balun, so the array current reads negative
-let array_ma = -(iarray_p + iarray_n)*1e3
+* array current from the vddpa bond
+* The bond also feeds the cg divider (VDDPA over 16.5 kohm) and the replica's mirror, taken as
+* 0.28 mA. The mirror draws 0.22 to 0.31 mA over the corners (bias_op bench), and with the
+* divider's resistor corner that moves this figure by under 0.2%. test_mux draws no static current.
+let loads_ma = vddpa_supply/16.5 + 0.28
+let array_ma = ibond*1e3 - loads_ma
 echo "array_ma = $&array_ma"
 echo "det_v = $&det_v"
 echo "tone_start_ns = $&t_tone_ns"
