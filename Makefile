@@ -1,20 +1,26 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim test pytest signoff corners cell-op clean
+.PHONY: all deps sim test pytest signoff corners cell-op layout layout-png clean
 
 all: sim
 
-deps:
+# debian's own python refuses pip installs, so the packages live in a venv under build
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # main job: the whole circuit from the enable sequence at typical
-sim: deps
+sim: deps layout
 	signoff sim signoff/kowda.toml system --corner tt
 
-test: deps pytest signoff
+test: deps pytest layout signoff
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q
 
 signoff:
@@ -33,6 +39,27 @@ corners: deps
 # one cell's operating points that set the cg divider ratio
 cell-op:
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/kowda.toml cell_op --corner $$corner || exit 1; done
+
+# the drawn core, Magic's extraction, its fingers merged, and the merged netlist's dc check
+layout: deps
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pa_array.tcl < /dev/null
+	signoff extract -D merged= signoff/kowda_core.toml pa_array
+	$(PYTHON) -m kowda.merge build/extracted/pa_array.spice build/layout/pa_array.merged.spice
+	$(PYTHON) layout/dc_check.py build/extracted/pa_array.spice build/layout/pa_array.merged.spice
+
+# the committed picture in doc/, drawn by klayout's python module
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/pa_array_png.py
+
+# the trap's part in the headline, on patched copies under build (schematic, outside CI)
+.PHONY: trap-study
+trap-study: deps
+	$(PYTHON) studies/trap/run.py
+
+# each block's shortest bench at the crossings of the corners, into doc/results/crossings.csv (schematic, outside CI)
+.PHONY: crossings
+crossings: deps
+	$(PYTHON) studies/crossings.py
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix that closed it. All runs were on the schematic. Each figure was printed by the bench named in its entry, run with ``signoff sim`` at the corner given, or by a scratch deck of the one block where the entry says so. Scratch decks are not kept in the project.
+Each entry is a failure met while the design was built, with its cause and the fix that closed it. Entries under the drawn core were run on the extracted core, every other entry on the schematic. Each figure was printed by the bench named in its entry, run with ``signoff sim`` at the corner given, or by a scratch deck of the one block where the entry says so. Scratch decks are not kept in the project.
 
 Power cell and core
 -------------------
@@ -80,3 +80,27 @@ Array current read negative
 
 Post scripts
    Four slips were found in the post scripts by their tests: a nan from ngspice passed as a figure, a reading below 0 dBm could block the detector error, the CS drain peak took one sample of the step after the last judged one, and the DC power was averaged over one sample too many. Each is fixed and has a test.
+
+Drawn core
+----------
+
+Stray devices in the extraction
+   LVS found 632 stray nfet_01v8 devices of w = 0.025 um (``signoff extract``). The device generators draw wrongly once ``units microns`` is set, and a later run drew over the stale cells it loaded. The layout script now generates every device before it changes units, and deletes its old .mag and GDS files first.
+
+Bleed resistor open
+   The VSS ends of the eight bleed resistors were open, because their via sat 2 um above the contact (``signoff extract``). The coordinates were corrected.
+
+Local interconnect at the guard-ring corners
+   Moving the ring left li.5 errors at its corners in both DRC decks (``signoff run signoff/kowda_core.toml --only drc``). Local interconnect now covers the whole ring width.
+
+Extraction before the merge
+   ``signoff extract`` refuses to run while ``extracted`` names a file that does not exist yet. The core's configuration keeps that path in a variable, which ``make layout`` empties for the extraction.
+
+Merged fingers against separate fingers
+   The DC check of the merge failed by 18% with the kit's models. At the same bias the kit's model gives the 40-finger CS device (w = 80 um, nf = 40) about 19% more current than forty separate 2 um devices, which is how Magic extracts the fingers. The merge restores the schematic's form, one device with the drawn nf, which is also the form of the drawn shared-diffusion device. The check now compares both netlists on stand-in models whose current scales exactly with width, so it tests the merge and not the kit's multi-finger fit.
+
+Input coupled to output
+   In the first drawn core the met4 output rail ran 5 um beside the met4 input rail across each half, and the drain drops passed under the input rail, which put 103 fF from IN to OUT in each half, in parallel with the RC feedback. The gain fell to 12.09 dB and K to 1.079 (sparam at tt, against 15.93 dB and 1.229 on the schematic). Removing only those capacitors from a scratch copy of the merged netlist restored 15.73 dB. The output rail now runs on met5 between the CG and CS rows and the input rail on met5 above the CS row, so they never cross. The coupling is 0.3 fF a half, and the gain 15.96 dB with K of 1.216 (sparam at tt).
+
+MIM spacing
+   With the output rail at 73 um, the feedback resistor's met3 drop came within 1.075 um of a trap capacitor's bottom plate (KLayout capm.2b_a and Magic capm.11). The rail moved up to 74.5 um, which leaves 2.6 um.

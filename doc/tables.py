@@ -52,6 +52,12 @@ def specs(*configs):
     return found
 
 
+def drawn(config):
+    """Names of the cells that a configuration simulates from a layout."""
+    data = tomllib.loads((ROOT / config).read_text())
+    return [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+
+
 def limit_text(spec):
     unit = f" {spec['unit']}" if spec.get("unit") else ""
     parts = []
@@ -72,8 +78,12 @@ def number(value, unit):
     return f"{text} {unit}".strip()
 
 
-def results_table(values, rows):
-    """One line a row, the worst value at each corner, and the netlist it was judged on."""
+def results_table(values, rows, netlist=None):
+    """One line a row, the worst value at each corner, and the netlist it was judged on.
+
+    signoff marks a run of kind models 'schematic' while any listed cell has no layout, so such a
+    configuration passes the name of its netlist in place of that mark.
+    """
     by_row = {}
     for record in values:
         by_row.setdefault(record["row"], []).append(record)
@@ -84,7 +94,7 @@ def results_table(values, rows):
         for corner in CORNERS:
             found = [record["value"] for record in records if corner_of(record["where"]) == corner]
             cells.append(number(worst(found, spec), spec.get("unit", "")) if found else "not run")
-        netlists = sorted({NETLISTS.get(record["netlist"], record["netlist"]) for record in records}) or ["not run"]
+        netlists = sorted({netlist or NETLISTS.get(record["netlist"], record["netlist"]) for record in records}) or ["not run"]
         about = spec.get("about", spec["name"]) + (" (stretch)" if spec.get("stretch") else "")
         if spec.get("samples"):
             about += f", worst of {spec['samples']} mismatch samples"
@@ -112,20 +122,24 @@ def tables():
     """Each generated table of the README by its block name."""
     made = {}
     if (RESULTS / "kowda.csv").is_file():
-        made["results"] = results_table(read_values(RESULTS / "kowda.csv"), specs("signoff/kowda.toml"))
+        core = drawn("signoff/kowda.toml")
+        netlist = f"extracted {', '.join(core)}" if core else None
+        made["results"] = results_table(read_values(RESULTS / "kowda.csv"), specs("signoff/kowda.toml"), netlist)
     if (RESULTS / "kowda_core.csv").is_file():
         made["core"] = results_table(read_values(RESULTS / "kowda_core.csv"), specs("signoff/kowda_core.toml"))
     if (RESULTS / "crossings.csv").is_file():
         values = read_values(RESULTS / "crossings.csv", ("bench", "row", "where", "value", "unit", "netlist"))
         for record in values:
             record["where"] = corner_of(record["where"])
-        made["crossings"] = grid_table(values, ("bench", "row"), "where", ("Bench", "Row"))
+        damped = [record for record in values if record["where"].endswith("_vcg0")]
+        made["crossings"] = grid_table([record for record in values if record not in damped], ("bench", "row"), "where", ("Bench", "Row"))
+        if damped:
+            made["damping"] = grid_table(damped, ("bench", "row"), "where", ("Bench", "Row"))
     if (RESULTS / "trap_study.csv").is_file():
         values = read_values(RESULTS / "trap_study.csv", ("variant", "bench", "row", "where", "value", "unit", "netlist"))
         for record in values:
             record["where"] = corner_of(record["where"])
-            record["column"] = f"{record['variant']}, {record['where']}"
-        made["trap"] = grid_table(values, ("row",), "column", ("Row",))
+        made["trap"] = grid_table(values, ("variant", "row"), "where", ("Variant", "Row"))
     return made
 
 
