@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim test pytest signoff corners cell-op layout layout-png clean
+.PHONY: all deps sim test pytest signoff corners cell-op layout layout-png trap-study crossings tables clean
 
 all: sim
 
@@ -52,14 +52,16 @@ layout-png: layout
 	$${PYTHON_EXE:-python3} layout/pa_array_png.py
 
 # the trap's part in the headline, on patched copies under build (schematic, outside CI)
-.PHONY: trap-study
 trap-study: deps
 	$(PYTHON) studies/trap/run.py
 
 # each block's shortest bench at the crossings of the corners, into doc/results/crossings.csv (schematic, outside CI)
-.PHONY: crossings
 crossings: deps
 	$(PYTHON) studies/crossings.py
+
+# the README's figure tables from the values files in doc/results
+tables: deps
+	$(PYTHON) doc/tables.py write
 
 clean:
 	rm -rf build

@@ -98,3 +98,73 @@ Second review
      - serious
      - Held. The law I = 640 REP / 11.2 kohm is kept in kowda/replica.py and given in the README. The sense string mixes n+ diffusion and res_high_po so that its spread offsets the replica's own drift. The system bench compares the reading with the array's own current at every corner, against a 5% tolerance. The reading is within 2.9% at the three corners (system bench, schematic). At crossings where the resistors move alone (tt with resistors high or low) it was off by up to 13% in scratch runs of the bias blocks, which stays on the pending list.
      - system bench, the project's own row replica.
+
+Review of the first cut and of the drawn core
+---------------------------------------------
+
+The first cut and the work that draws the core were reviewed by reading the plan, the built circuits and benches, with a few short scratch runs. Figures marked extracted were run on the merged extraction of the drawn core, with every other block a schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With both trap capacitors of every cell removed, the IMD3 asymmetry at tt rose from 0.70 to 1.40 dB (twotone, schematic), and nothing in the project showed the trap's part in the headline.
+     - serious
+     - A design study patches copies of the project without the trap and with it detuned by 20% either way, and runs twotone and zcg at the three corners.
+     - ``make trap-study`` on the schematic, whose table is in the README. Without the trap the asymmetry is 1.41, 1.56 and 1.11 dB at tt, ss_cold and ff_hot, against 0.73, 0.98 and 0.36 dB with it.
+   * - 2
+     - No row held the CG device's drain-to-source and gate-to-source voltages or the CS device's drain-to-gate voltage, and the plan's 5.5 V limit on the CG gate-to-drain voltage is stricter than the kit's documented range. With BIAS_EN low while the input is still driven, the CS gate swings below VSS under a drain at up to 1.67 V.
+     - serious
+     - The compression bench prints each peak over the eight cells up to 3 dB past the OP1dB input, and again with the CS off, at rest and with that input applied.
+     - Project rows cg_vds_rating (10.5 V), cg_vgs_rating (5.5 V) and cs_vdg_rating (1.8 V). cs_vdg_rating is missed with the CS off and the input applied, and stands in the pending list with its figures.
+   * - 3
+     - ``make deps`` called the system pip, which Debian refuses as an externally managed environment, so a fresh machine could not run the benches.
+     - serious
+     - The packages are installed into a venv under build/, with python3-venv installed where it is missing, and the post scripts and pytest run from it.
+     - ``.ci/run`` in a fresh clone with an empty HOME and the system Python.
+   * - 4
+     - The CS replica in cs_bias sat at another drain voltage than the array's CS devices, and a single 2 um finger carried 10% less current per micron than the 80 um device in the kit's model. The mirror ran 16%, 8% and 29% high at tt, ss_cold and ff_hot (scratch deck of bias_ref, cs_bias and one cell).
+     - serious
+     - The replica is 8 um in four 2 um fingers, and an amplifier holds its drain at a reference that follows the array's CS drains. The mirror error is 1.4%, 4.7% and -0.6%.
+     - iq, function and replica rows on the system bench; the project row bias_loop on the loop's step response (bias_op).
+   * - 5
+     - The system bench read the array current through the top's output route resistors, which the extracted core replaces.
+     - minor
+     - The board model carries a 0 V source in the VDDPA bond, and the bench subtracts the divider and the replica mirror from its current.
+     - replica row on the system bench.
+   * - 6
+     - Magic extracts one device for every finger, 1,344 MOSFETs against the schematic's 16, which would put the long benches past their time limits.
+     - serious
+     - The core is signed off on its own extraction, Magic's netlist with each device's fingers merged back into one device and every capacitor kept.
+     - ``make layout``, whose DC check compares the merged and per-finger netlists; tests/test_merge.py; LVS of the core.
+   * - 7
+     - A capacitance-only extraction gives the CG rails and the trap routes no resistance or inductance, so the impedance rows could not see them.
+     - serious
+     - rcgp and rcgn in the top are set from the drawn rail, 37.3 squares of met5 from the VCG entry to the far cell (1.06 ohm), and trap_l carries 58 pH of trap route for each cell. The TRAP ports are drawn at the 250 um pitch that trap_l assumes.
+     - zcg_envelope and zcg_2f0 rows, and the core's zcg row, on the extracted core.
+   * - 8
+     - A command bench sees only the cells of its own list, and the two-tone deck included the schematic of pa_array itself, so the headline could have been judged on the schematic while marked extracted.
+     - serious
+     - pa_array is in the two-tone bench's cell list, no deck includes its schematic, and the two-tone runner fails on a redefined subcircuit whose copies differ.
+     - Two-tone tests in tests/test_benches.py; the two-tone rows on the extracted core.
+   * - 9
+     - Natural trap slips (a 0.10 mm bond pitch, the plan's 1.0 nH, the return on VSS) stayed under 8 ohm, so a planted fault built on them would not be caught.
+     - serious
+     - A unit slip in the bond inductance (0.45n written as 4.5n) gives 9.94, 11.12 and 9.20 ohm at tt, ss_cold and ff_hot (zcg, extracted).
+     - Fault trap_bond_unit on zcg_2f0.
+   * - 10
+     - Once the core is drawn, a patch to pa_cell changes nothing that is simulated, so the trap study would show no effect.
+     - serious
+     - The study runs with ``signoff sim --schematic``.
+     - ``make trap-study``.
+   * - 11
+     - Probes inside the core change their names once it is extracted.
+     - minor
+     - The CS drains are named nets of pa_array (xcell0_mid to xcell7_mid) on the schematic and labelled so in the layout, so one name serves both netlists.
+     - compression bench on the extracted core.

@@ -54,6 +54,12 @@ VGCS settled too slowly
 Replica reading off by up to 11%
    With a sense resistor of one type, REP tracked the resistor spread rather than the array current (bias_op bench). The sense string is now 55% n+ diffusion and 45% res_high_po, whose spreads run in opposite directions at ss_cold and ff_hot, and the reading is within 2.9% at the three corners (system bench, once the replica's CG device was scaled with the cell's).
 
+CS replica off the array's drain voltage
+   The replica in cs_bias sat at its own drain voltage, and as a single 2 um finger it carried 10% less current per micron than the 80 um CS device at the same bias in the kit's model. The mirror ran 16.0%, 8.4% and 29.0% high at tt, ss_cold and ff_hot (scratch deck of bias_ref, cs_bias and one cell on cg_bias). The replica is now four 2 um fingers, and an amplifier holds its drain at a reference that follows the array's CS drains, which leaves 1.4%, 4.7% and -0.6%.
+
+Drain loop too slow
+   The first drain loop, with a 44 uA tail, settled VGCS to 1% in 1.43 us at ss_cold, and the system bench read 35.7 mA of quiescent current and REP 18% off there. A 176 uA tail settles in 0.95 us.
+
 Test pin
 --------
 
@@ -76,7 +82,16 @@ Two-tone cw windows
    A 20-period cw window is not a whole number of 5 ps samples, so the first cw run was refused by the spectrum code. The cw windows are now 37 periods (20 ns, 4000 samples).
 
 Array current read negative
-   The system bench reads the array current through the output route resistors of the top, which run from the drains to the balun, so the first reading was -58 mA and the replica comparison refused it. The bench now negates the sum.
+   The system bench first read the array current through the output route resistors of the top, which run from the drains to the balun, so the reading was -58 mA and the replica comparison refused it. The bench then negated the sum. Since the core is extracted, the bench reads the VDDPA bond current less the divider and the replica mirror instead.
+
+CS-off staircase from the wrong state
+   The compression bench's second staircase, with BIAS_EN low, started from the last solution of the first, so the CS drains at rest read 1.416 V at tt and 1.716 V at ff_hot instead of 1.367 and 1.666 V. A reset before the second run fixed it. Shorter steps for that run were tried and dropped, because the CS conducts on positive peaks and its drain rises within a step.
+
+Two-tone deck shadowing the core
+   Once pa_array was in the two-tone bench's cell list, the deck's own include of its schematic was a second definition, which ngspice ignores with a warning. The include is gone, and the runner now fails on a redefined subcircuit whose copies differ.
+
+Crossings with 0 ohm on VCG
+   A damping resistor of 0 ohm becomes 1e-12 ohm in ngspice and held the even-mode bench for more than 17 minutes against 10 s. The crossing uses 1 mohm.
 
 Post scripts
    Four slips were found in the post scripts by their tests: a nan from ngspice passed as a figure, a reading below 0 dBm could block the detector error, the CS drain peak took one sample of the step after the last judged one, and the DC power was averaged over one sample too many. Each is fixed and has a test.
