@@ -39,8 +39,9 @@ proc port_label {name layer x y index} {
 
 # device cells
 device pa_cs sky130_fd_pr__nfet_01v8 {w 2 l 0.15 nf 40}
-# metal 1 covers only the strap end of each cg source and drain stripe, so the stripes face
-# each other on local interconnect alone. Full stripes put 59 fF across every cg device.
+# metal 1 covers only the strap end of each cg stripe, so neighbouring stripes face each other on
+# local interconnect alone. Full stripes put 59 fF across every cg device. The generator's drain
+# stripes are the ones strapped to mid.
 device pa_cg sky130_fd_pr__nfet_g5v0d10v5 {w 5 l 0.5 nf 128 viadrn -40 viasrc +40}
 device pa_rbleed sky130_fd_pr__res_high_po_0p69 {w 0.69 l 41.35}
 device pa_rfb sky130_fd_pr__res_high_po_1p41 {w 1.41 l 11.81}
