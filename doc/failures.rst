@@ -117,5 +117,11 @@ Merged fingers against separate fingers
 Input coupled to output
    In the first drawn core the met4 output rail ran 5 um beside the met4 input rail across each half, and the drain drops passed under the input rail, which put 103 fF from IN to OUT in each half, in parallel with the RC feedback. The gain fell to 12.09 dB and K to 1.079 (sparam at tt, against 15.93 dB and 1.229 on the schematic). Removing only those capacitors from a scratch copy of the merged netlist restored 15.73 dB. The output rail now runs on met5 between the CG and CS rows and the input rail on met5 above the CS row, so they never cross. The coupling is 0.3 fF a half, and the gain 15.96 dB with K of 1.216 (sparam at tt).
 
+IMD3 asymmetry added by the drawn core
+   On the first extraction the asymmetry was 1.365 dB and the two-tone OP1dB 15.21 dBm at tt, against 0.73 dB and 16.13 dBm on the schematic (twotone). Scratch runs that removed one group of extracted capacitors at a time, and that added them to the schematic, showed two sources. The CG devices' full-length metal 1 stripes and met2 straps put 364 fF a half from OUT to the CS drains, which adds about 0.44 dB, and the input rail's 203 fF to VSS adds about 0.36 dB. The output node's capacitance to AC ground costs about 0.9 dB of OP1dB and no asymmetry. The CG stripes now carry metal 1 only at their strap ends, and the drain strap moved to met3, which gives 165 fF and 1.27, 1.21 and 1.16 dB at tt, ss_cold and ff_hot (twotone, extracted). Removing every remaining routed OUT-to-mid capacitor in a scratch copy gained only 0.04 dB more, because the rest lies between the CG device's own local-interconnect stripes.
+
+Partial metal on the wrong stripes
+   With the metal 1 coverage anchored to the wrong stripes, LVS found 1,024 separate CG fingers (``signoff extract``). In this cell the generator's drain stripes are the ones strapped to the CS drain, and swapping the anchors fixed it.
+
 MIM spacing
    With the output rail at 73 um, the feedback resistor's met3 drop came within 1.075 um of a trap capacitor's bottom plate (KLayout capm.2b_a and Magic capm.11). The rail moved up to 74.5 um, which leaves 2.6 um.
