@@ -93,7 +93,10 @@ def results_table(values, rows, netlist=None):
         cells = []
         for corner in CORNERS:
             found = [record["value"] for record in records if corner_of(record["where"]) == corner]
-            cells.append(number(worst(found, spec), spec.get("unit", "")) if found else "not run")
+            if found:
+                cells.append(number(worst(found, spec), spec.get("unit", "")))
+            else:
+                cells.append("not run" if corner in spec.get("corners", CORNERS) else "no row")
         netlists = sorted({netlist or NETLISTS.get(record["netlist"], record["netlist"]) for record in records}) or ["not run"]
         about = spec.get("about", spec["name"]) + (" (stretch)" if spec.get("stretch") else "")
         if spec.get("samples"):

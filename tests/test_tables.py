@@ -62,3 +62,9 @@ def test_block_rewritten_and_unknown_block_fails():
 
 def test_readme_tables_follow_the_values_files():
     assert tables.main(["check"]) == 0
+
+
+def test_corner_outside_a_row_is_not_a_missing_run():
+    row = dict(GAIN, corners=["tt"])
+    line = tables.results_table([{"row": "gain", "where": "tt", "value": 15.0, "netlist": "layout"}], [row])[2]
+    assert "| 15.00 dB | no row | no row |" in line
