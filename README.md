@@ -41,9 +41,9 @@ The package and board (bond wires on every pad, the trap down-bonds, 220 nF with
 
 layout/pa_array.tcl draws pa_array from the kit's own device generators in Magic (`make layout`). The two halves are mirror images about the centre line. Each half holds four cells side by side at a 250 um pitch, and each cell has its CG device between its two trap capacitors, with its TRAP port on the outer edge beside it. The CG rail of each half runs on met5 along its cells to one VCG entry on the centre line. The output rail runs on met5 between the CG and CS rows and the input rail on met5 above the CS row, so the input and output routes never cross. The CG device's source and drain stripes carry metal 1 only at their strap ends, and its drain strap runs on met3, which halves the coupling from each CG drain to its source. A substrate-tie guard ring surrounds each half.
 
-The core is signed off on its own extraction. Magic extracts every finger as a device, 1,344 MOSFETs against the schematic's 16, so kowda/merge.py merges each device's fingers back into one device with the schematic's w and nf and keeps every extracted capacitor. `make layout` checks that the merged and per-finger netlists agree at DC on stand-in models whose current scales exactly with width. With the kit's models the two forms differ, because the kit gives the 40-finger CS device about 19% more current than forty separate 2 um devices at the same bias. The merged form is the schematic's and the drawn shared-diffusion device's.
+The core is signed off on its own extraction. Magic extracts every finger as a device, 1,344 MOSFETs against the schematic's 16, so kowda/merge.py merges each device's fingers back into one device with the schematic's w and nf and keeps every extracted capacitor. `make layout` checks that the merged and per-finger netlists agree at DC on stand-in models whose current scales exactly with width. With the kit's models the two forms differ, because the kit gives the 40-finger CS device about 19% more current than forty separate 2 um devices at the same bias (scratch operating point at tt). The merged form is the schematic's and the drawn shared-diffusion device's.
 
-The extraction holds capacitance only. The CG rail is 37.3 squares of met5 from the VCG entry to the far cell, so rcgp and rcgn in the top are 1.06 ohm and every gate is judged as the far one. Each cell's two trap routes (127 and 108 um) add 58 pH in trap_l. Magic also counts part of each MIM capacitor's area again as met4 over met3 coupling (about 98 fF a cell on the trap), which lowers the trap resonance by about 2% and is kept.
+The extraction holds capacitance only. The CG rail is 37.3 squares of met5 from the VCG entry to the far cell, so rcgp and rcgn in the top are 1.06 ohm and every gate is judged as the far one. Each cell's two trap routes (127 and 108 um) add 58 pH in trap_l. Magic also counts part of each MIM capacitor's area again as met4 over met3 coupling (about 98 fF a cell on the trap, from Magic's extraction of a lone MIM cell), which lowers the trap resonance by about 2% and is kept. Removing it from a scratch copy of the merged netlist left the asymmetry unchanged (twotone at tt, extracted).
 
 ## Ports
 
