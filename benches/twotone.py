@@ -26,56 +26,20 @@ BACKOFF_TOLERANCE_DB = 0.1
 SEARCH_STEPS = 6
 
 # ngspice keeps the first of two subcircuits of one name and only warns, so a schematic
-# included by the deck could shadow the cell that signoff supplies. Identical copies pass,
-# because signoff's schematic netlist holds a child twice when its parent is listed too.
+# included by the deck could shadow the cell that signoff supplies
 SHADOWED = re.compile(r"redefinition of \.subckt (\S+?),? ignored", re.IGNORECASE)
-INCLUDE = re.compile(r"^\.include\s+[\"']?([^\"'\s]+)", re.IGNORECASE)
-INLINE_COMMENT = re.compile(r"\s\$\s.*$")
 
 
-def subcircuits(path, folders, found=None):
-    """Text of every subcircuit in path and in the files it includes from folders, by name."""
-    found = {} if found is None else found
-    name = None
-    for line in Path(path).read_text(errors="replace").splitlines():
-        line = INLINE_COMMENT.sub("", line).strip()
-        if not line or line.startswith("*"):
-            continue
-        include = INCLUDE.match(line)
-        if include and name is None:
-            target = Path(include.group(1).replace("$ROOT", str(folders[0]))).resolve()
-            if any(target.is_relative_to(folder) for folder in folders):
-                subcircuits(target, folders, found)
-            continue
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            name, body = words[1], []
-        if name is not None:
-            body.append(" ".join(words))
-            if words[0] == ".ends":
-                found.setdefault(name, []).append("\n".join(body))
-                name = None
-    return found
-
-
-def check_log(log, deck=None, folders=()):
-    """Raise on an error line in an ngspice log, or on a subcircuit defined twice in different ways.
-
-    The deck's definitions are read from deck and the files it includes from folders, the
-    project's root first. Without them every redefinition fails.
-    """
+def check_log(log):
+    """Raise on an error line in an ngspice log, or on any subcircuit defined twice."""
     text = Path(log).read_text(errors="replace")
     for line in text.splitlines():
         if line.strip().lower().startswith("error"):
             raise RuntimeError(f"ngspice failed in {log}: {line.strip()}")
 
     names = sorted({match.group(1).lower() for match in SHADOWED.finditer(text)})
-    found = subcircuits(deck, [Path(folder).resolve() for folder in folders]) if names and deck and folders else {}
-    for name in names:
-        copies = found.get(name, [])
-        if len(copies) < 2 or len(set(copies)) > 1:
-            raise RuntimeError(f"{log}: ngspice kept the first of several definitions of .subckt {name}, "
-                               "and they differ or could not all be read")
+    if names:
+        raise RuntimeError(f"{log}: ngspice kept the first of several definitions of .subckt {', '.join(names)}")
 
 
 class Bench:
@@ -113,7 +77,7 @@ class Bench:
             )
         if result.returncode != 0:
             raise RuntimeError(f"ngspice failed in {log}")
-        check_log(log, deck, (self.root, self.folder))
+        check_log(log)
         if not record.exists():
             raise RuntimeError(f"ngspice wrote no record in {log}")
         kept = self.folder / f"{name}_rfout.txt"

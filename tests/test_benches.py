@@ -624,26 +624,15 @@ def test_ngspice_shadowing_fails(tmp_path):
     # the runner looks for ngspice's own words, so check them on a real deck
     log, deck = ngspice_twice(tmp_path, LOAD_1K, LOAD_2K)
     assert "redefinition of .subckt load" in log.read_text()
-    with pytest.raises(RuntimeError, match="subckt load, and they differ"):
-        twotone.check_log(log, deck, (tmp_path,))
+    with pytest.raises(RuntimeError, match="subckt load"):
+        twotone.check_log(log)
 
 
-def test_ngspice_identical_copies_pass(tmp_path):
-    log, deck = ngspice_twice(tmp_path, LOAD_1K, LOAD_1K.replace(" $ one", ""))
+def test_ngspice_identical_copies_fail_too(tmp_path):
+    log, deck = ngspice_twice(tmp_path, LOAD_1K, LOAD_1K)
     assert "redefinition of .subckt load" in log.read_text()
-    twotone.check_log(log, deck, (tmp_path,))
-
-
-def test_copies_outside_the_folders_are_not_read(tmp_path):
-    inside = tmp_path / "inside"
-    inside.mkdir()
-    (tmp_path / "outside.spice").write_text(LOAD_1K)
-    deck = inside / "deck.spice"
-    deck.write_text(f"deck\n{LOAD_1K}.include {tmp_path}/outside.spice\n.end\n")
-    log = inside / "deck.log"
-    log.write_text("Warning: redefinition of .subckt load, ignored\n")
-    with pytest.raises(RuntimeError, match="could not all be read"):
-        twotone.check_log(log, deck, (inside,))
+    with pytest.raises(RuntimeError, match="subckt load"):
+        twotone.check_log(log)
 
 
 def fake_bench(tmp_path, monkeypatch, message, cells=""):
@@ -666,15 +655,9 @@ PA_ARRAY = ".subckt pa_array INP INN\nX0 INP INN sky130_fd_pr__cap_mim_m3_1 w=23
 
 
 def test_run_stops_on_shadowed_subcircuit(tmp_path, monkeypatch):
-    cells = PA_ARRAY + PA_ARRAY.replace("23.45", "20")
-    bench = fake_bench(tmp_path, monkeypatch, "Warning: redefinition of .subckt pa_array, ignored\n", cells)
-    with pytest.raises(RuntimeError, match="subckt pa_array, and they differ"):
-        bench.run(2, 0.0, 10e-9, 60e-9, 5e-12)
-
-
-def test_run_passes_identical_copies(tmp_path, monkeypatch):
     bench = fake_bench(tmp_path, monkeypatch, "Warning: redefinition of .subckt pa_array, ignored\n", PA_ARRAY * 2)
-    assert bench.run(2, 0.0, 10e-9, 60e-9, 5e-12) == tmp_path / "tone_01_rfout.txt"
+    with pytest.raises(RuntimeError, match="subckt pa_array"):
+        bench.run(2, 0.0, 10e-9, 60e-9, 5e-12)
 
 
 def test_run_keeps_clean_record(tmp_path, monkeypatch):
