@@ -28,7 +28,7 @@ First review
    * - 3
      - The centre-tapped baluns hide the even mode from the two-port S-parameters, so K and delta pass whether or not the even mode is stable, and the VCG bond resonates with the traps near 1.1 GHz inside the feedback loop.
      - serious
-     - A current kick into both CG rails and the drain centre tap, with the ringing held to a tenth of the first peak. The board's damping resistor is also run at 0 ohm once. That run was made at tt only, with a scratch copy of the board (ringing ratio 1.6e-6, envelope impedance 2.15 ohm, schematic); the other corners stay with the crossings on the pending list.
+     - A current kick into both CG rails and the drain centre tap, with the ringing held to a tenth of the first peak. The board's damping resistor is also run at 0 ohm once. That run was made at tt only, with a scratch copy of the board (ringing ratio 1.6e-6, envelope impedance 2.15 ohm, schematic); ``make crossings`` later ran evenmode and zcg with 1 mohm in place of the 2 ohm at tt, ss_cold and ff_hot (ringing ratio at most 9.9e-7, envelope impedance 2.19 ohm, schematic core).
      - evenmode bench, stability_even row.
    * - 4
      - Both halves' second-harmonic trap currents returned through the shared VSS bonds, 14 ohm at 4.0 GHz for each half.
@@ -49,7 +49,7 @@ First review
      - The drawn core's impedance row would have been the project's own to edit.
      - serious
      - The core's limits are locked together with the work that draws it.
-     - lock check of the core's configuration (the core is not drawn yet and is listed as pending).
+     - lock check of signoff/kowda_core.toml, which includes the locked core limits.
    * - 8
      - VCG settles about 3.5 ms after VDDPA rises, long after READY.
      - minor
@@ -96,7 +96,7 @@ Second review
    * - 4
      - No row judges the replica reading, and with every resistor 14% low REP reads 1.16 times nominal while the array draws 1.35 times.
      - serious
-     - Held. The law I = 640 REP / 11.2 kohm is kept in kowda/replica.py and given in the README. The sense string mixes n+ diffusion and res_high_po so that its spread offsets the replica's own drift. The system bench compares the reading with the array's own current at every corner, against a 5% tolerance. The reading is within 2.9% at the three corners (system bench, schematic). At crossings where the resistors move alone (tt with resistors high or low) it was off by up to 13% in scratch runs of the bias blocks, which stays on the pending list.
+     - Held. The law I = 640 REP / 11.2 kohm is kept in kowda/replica.py and given in the README. The sense string mixes n+ diffusion and res_high_po so that its spread offsets the replica's own drift. The system bench compares the reading with the array's own current at every corner, against a 5% tolerance. The reading is within 2.9% at the three corners (system bench, schematic). At the crossings where the resistors move alone or against the transistors the reading is off by 10 to 27% (``make crossings``, schematic core), which stays on the pending list as replica_crossings.
      - system bench, the project's own row replica.
 
 Review of the first cut and of the drawn core
@@ -131,7 +131,7 @@ The first cut and the work that draws the core were reviewed by reading the plan
    * - 4
      - The CS replica in cs_bias sat at another drain voltage than the array's CS devices, and a single 2 um finger carried 10% less current per micron than the 80 um device in the kit's model. The mirror ran 16%, 8% and 29% high at tt, ss_cold and ff_hot (scratch deck of bias_ref, cs_bias and one cell).
      - serious
-     - The replica is 8 um in four 2 um fingers, and an amplifier holds its drain at a reference that follows the array's CS drains. The mirror error is 1.4%, 4.7% and -0.6%.
+     - The replica is 8 um in four 2 um fingers, and an amplifier holds its drain at a reference that follows the array's CS drains. The mirror error is 1.4%, 4.7% and -0.6% (the same scratch deck).
      - iq, function and replica rows on the system bench; the project row bias_loop on the loop's step response (bias_op).
    * - 5
      - The system bench read the array current through the top's output route resistors, which the extracted core replaces.
@@ -151,7 +151,7 @@ The first cut and the work that draws the core were reviewed by reading the plan
    * - 8
      - A command bench sees only the cells of its own list, and the two-tone deck included the schematic of pa_array itself, so the headline could have been judged on the schematic while marked extracted.
      - serious
-     - pa_array is in the two-tone bench's cell list, no deck includes its schematic, and the two-tone runner fails on a redefined subcircuit whose copies differ.
+     - pa_array is in the two-tone bench's cell list, no deck includes its schematic, and the two-tone runner fails on any redefined subcircuit.
      - Two-tone tests in tests/test_benches.py; the two-tone rows on the extracted core.
    * - 9
      - Natural trap slips (a 0.10 mm bond pitch, the plan's 1.0 nH, the return on VSS) stayed under 8 ohm, so a planted fault built on them would not be caught.

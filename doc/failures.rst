@@ -88,7 +88,10 @@ CS-off staircase from the wrong state
    The compression bench's second staircase, with BIAS_EN low, started from the last solution of the first, so the CS drains at rest read 1.416 V at tt and 1.716 V at ff_hot instead of 1.367 and 1.666 V. A reset before the second run fixed it. Shorter steps for that run were tried and dropped, because the CS conducts on positive peaks and its drain rises within a step.
 
 Two-tone deck shadowing the core
-   Once pa_array was in the two-tone bench's cell list, the deck's own include of its schematic was a second definition, which ngspice ignores with a warning. The include is gone, and the runner now fails on a redefined subcircuit whose copies differ.
+   Once pa_array was in the two-tone bench's cell list, the deck's own include of its schematic was a second definition, which ngspice ignores with a warning. The include is gone, and the runner now fails on any redefined subcircuit. pa_cell left the bench's cell list too, because signoff supplies it inside pa_array and a second copy drew the same warning.
+
+Crossings without pa_array
+   The first crossings run failed sparam, detector, evenmode and zcg with "unknown subckt pa_array", because those decks no longer include its schematic and take it from the cell list. studies/crossings.toml now lists it.
 
 Crossings with 0 ohm on VCG
    A damping resistor of 0 ohm becomes 1e-12 ohm in ngspice and held the even-mode bench for more than 17 minutes against 10 s. The crossing uses 1 mohm.
@@ -107,6 +110,9 @@ Bleed resistor open
 
 Local interconnect at the guard-ring corners
    Moving the ring left li.5 errors at its corners in both DRC decks (``signoff run signoff/kowda_core.toml --only drc``). Local interconnect now covers the whole ring width.
+
+Core row failed beside schematic blocks
+   ``signoff run signoff/kowda_core.toml`` failed the core's zcg row, because a configuration of kind analog refuses a row whose bench uses listed cells that have no layout, and the baluns, trap_l and the bias blocks were listed. They are now loaded there as spice includes, and kowda.toml judges them.
 
 Extraction before the merge
    ``signoff extract`` refuses to run while ``extracted`` names a file that does not exist yet. The core's configuration keeps that path in a variable, which ``make layout`` empties for the extraction.

@@ -43,7 +43,7 @@ layout/pa_array.tcl draws pa_array from the kit's own device generators in Magic
 
 The core is signed off on its own extraction. Magic extracts every finger as a device, 1,344 MOSFETs against the schematic's 16, so kowda/merge.py merges each device's fingers back into one device with the schematic's w and nf and keeps every extracted capacitor. `make layout` checks that the merged and per-finger netlists agree at DC on stand-in models whose current scales exactly with width. With the kit's models the two forms differ, because the kit gives the 40-finger CS device about 19% more current than forty separate 2 um devices at the same bias (scratch operating point at tt). The merged form is the schematic's and the drawn shared-diffusion device's.
 
-The extraction holds capacitance only. The CG rail is 37.3 squares of met5 from the VCG entry to the far cell, so rcgp and rcgn in the top are 1.06 ohm and every gate is judged as the far one. Each cell's two trap routes (127 and 108 um) add 58 pH in trap_l. Magic also counts part of each MIM capacitor's area again as met4 over met3 coupling (about 98 fF a cell on the trap, from Magic's extraction of a lone MIM cell), which lowers the trap resonance by about 2% and is kept. Removing it from a scratch copy of the merged netlist left the asymmetry unchanged (twotone at tt, extracted).
+The extraction holds capacitance only. As `make layout` prints, the CG rail is 37.3 squares of met5 from the VCG entry to the far cell, so rcgp and rcgn in the top are 1.06 ohm and every gate is judged as the far one. Each cell's two trap routes (127 and 108 um) add 58 pH in trap_l. Magic also counts part of each MIM capacitor's area again as met4 over met3 coupling (about 98 fF a cell on the trap, from Magic's extraction of a lone MIM cell), which lowers the trap resonance by about 2% and is kept. Removing it from a scratch copy of the merged netlist left the asymmetry unchanged (twotone at tt, extracted).
 
 ## Ports
 
