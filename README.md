@@ -216,7 +216,7 @@ While designing, one bench runs at one corner with `signoff sim signoff/kowda.to
 | `make tables` | rewrites the README's tables from doc/results |
 | `make corners`, `make cell-op` | the short benches at ss_cold and ff_hot, and one cell's operating points |
 
-On the extracted core, one run of each bench took these wall times within `signoff run signoff/kowda.toml` on 8 cores, read from its run folders: detector about 155 s, system 130 s, compression 110 s, twotone 105 s (85 to 105 s for each mismatch sample), bias_op 30 s. sparam, zcg and evenmode each take under 30 s with `signoff sim` at tt, most of it the kit's load, and startup a few seconds. The whole of `signoff run signoff/kowda.toml` took 6 min 37 s and `signoff run signoff/kowda_core.toml` 1 min 24 s on 8 cores, and `.ci/run` took 7 min 53 s in a fresh clone on 8 cores, with an empty HOME and the system Python.
+On the extracted core, one run of each bench took these wall times within `signoff run signoff/kowda.toml` on 8 cores, read from its run folders: detector about 155 s, system 130 s, compression 110 s, twotone 105 s (85 to 105 s for each mismatch sample), bias_op 30 s. sparam, zcg and evenmode each take under 30 s with `signoff sim` at tt, most of it the kit's load, and startup a few seconds. The whole of `signoff run signoff/kowda.toml` took 6 min 37 s and `signoff run signoff/kowda_core.toml` 1 min 24 s on 8 cores, and `.ci/run` took 9 min 57 s in a fresh clone on 8 cores, with an empty HOME and the system Python.
 
 ## Corners
 
