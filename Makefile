@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim test pytest signoff corners cell-op layout layout-png trap-study crossings tables clean
+.PHONY: all deps sim test pytest signoff corners cell-op layout layout-png trap-study imd3-sweep plots sweep crossings tables clean rtl
 
 all: sim
 
@@ -15,10 +15,10 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # main job: the whole circuit from the enable sequence at typical
-sim: deps layout
+sim: deps layout rtl
 	signoff sim signoff/kowda.toml system --corner tt
 
-test: deps pytest layout signoff
+test: deps pytest layout rtl signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -q
@@ -40,6 +40,18 @@ corners: deps
 cell-op:
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/kowda.toml cell_op --corner $$corner || exit 1; done
 
+# kowda_ctrl for the system bench's d_cosim
+rtl: build/rtl/kowda_ctrl.vvp
+
+build/rtl/kowda_ctrl.vvp: rtl/kowda_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/kowda_ctrl.sv
+
+# kowda_ctrl through the stock OpenROAD flow and its timing at the slow and fast corners, under build/flow
+.PHONY: flow
+flow: deps
+	$(PYTHON) -m benches.flow
+
 # the drawn core, Magic's extraction, its fingers merged, and the merged netlist's dc check
 layout: deps
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pa_array.tcl < /dev/null
@@ -54,6 +66,20 @@ layout-png: layout
 # the trap's part in the headline, on patched copies under build (schematic, outside CI)
 trap-study: deps
 	$(PYTHON) studies/trap/run.py
+
+# the two-tone from deep back-off into compression at tt, into doc/results/imd3_sweep.csv (extracted, outside CI)
+imd3-sweep: deps layout
+	signoff sim studies/datasheet.toml imd3_sweep --corner tt
+	$(PYTHON) studies/datasheet/collect.py
+
+# the datasheet's curves from the run folders of the last whole signoff run and the studies' values
+plots: deps
+	$(PYTHON) doc/plots.py build/signoff/kowda/spec
+
+# the model over spacing and centre frequency against the two-tone, with and without the trap,
+# into doc/results/sweep.csv (tt, outside CI, after make layout)
+sweep: deps
+	$(PYTHON) studies/sweep/run.py
 
 # each block's shortest bench at the crossings of the corners, into doc/results/crossings.csv (schematic, outside CI)
 crossings: deps

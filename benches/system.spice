@@ -1,18 +1,26 @@
-kowda system bench: enable sequence, then a cw tone from READY
+kowda system bench: kowda_ctrl from reset and enable, then a cw tone from READY
 .include $ROOT/circuits/kowda.spice
+.include $ROOT/circuits/kowda_top.spice
 .include $ROOT/benches/board.spice
 
-* enable sequence on a 50 MHz clock: REF_EN at 20 ns, BIAS_EN 256 cycles
-* later, READY 64 cycles after that
-.param t_ref = 20n
-.param t_bias = {t_ref + 256*20n}
-.param t_ready = {t_bias + 64*20n}
+* kowda_ctrl compiled by make rtl
+.model kowda_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kowda_ctrl.vvp"] delay=0.3n
+
+* 50 MHz clock with rising edges at t_clk + k*t_clk_period. RST_N is released between the first two
+* edges, the synchroniser takes two more, and REF_EN rises at the third, which samples EN high.
+* BIAS_EN follows 256 edges later and READY 64 after that.
+.param t_clk = 10n
+.param t_clk_period = 20n
+.param t_ref = {t_clk + 3*t_clk_period}
+.param t_bias = {t_ref + 256*t_clk_period}
+.param t_ready = {t_bias + 64*t_clk_period}
 .param pin_dbm = -20
 .param vemf = {2*sqrt(2*50*1e-3*pow(10, pin_dbm/10))}
-.param tr = 0.2n
+.param tr = 0.5n
 .csparam t_ready = {t_ready}
 .csparam pin_dbm = {pin_dbm}
 .csparam vddpa_supply = {vddpa}
+.csparam vdd_supply = {vdd}
 
 * supplies through the bench's source resistance
 vvdd vdd_s 0 {vdd}
@@ -20,25 +28,30 @@ rvdd vdd_s vdd 0.05
 vvddpa vddpa_s 0 {vddpa}
 rvddpa vddpa_s vddpa 0.05
 
-* control inputs from a logic driver, 50 ohm and 0.2 ns edges
-vref_en ref_en_s 0 pwl(0 0 {t_ref} 0 {t_ref+tr} {vdd})
-rref_en ref_en_s ref_en 50
-vbias_en bias_en_s 0 pwl(0 0 {t_bias} 0 {t_bias+tr} {vdd})
-rbias_en bias_en_s bias_en 50
-vsel_rep sel_rep_s 0 pwl(0 0 {t_bias+300n} 0 {t_bias+300n+tr} {vdd} {t_ready-160n} {vdd} {t_ready-160n+tr} 0)
-rsel_rep sel_rep_s sel_rep 50
-vdet_en det_en_s 0 pwl(0 0 {t_ready-160n} 0 {t_ready-160n+tr} {vdd})
-rdet_en det_en_s det_en 50
-vsel_det sel_det_s 0 pwl(0 0 {t_ready-80n} 0 {t_ready-80n+tr} {vdd})
-rsel_det sel_det_s sel_det 50
+* logic inputs from 50 ohm drivers, each change half a period from a clock edge
+* Replica is selected 220 ns after BIAS_EN, so SEL_REP rises 300 ns after it. Detector is
+* selected at the edge 160 ns before READY, which drops SEL_REP and raises DET_EN, and SEL_DET
+* rises 80 ns before READY.
+vclk clk_s 0 pulse(0 {vdd} {t_clk-tr/2} {tr} {tr} {t_clk_period/2-tr} {t_clk_period})
+rclk clk_s clk 50
+vrst_n rst_n_s 0 pwl(0 0 {t_clk+t_clk_period/2} 0 {t_clk+t_clk_period/2+tr} {vdd})
+rrst_n rst_n_s rst_n 50
+ven en_s 0 pwl(0 0 {t_ref-t_clk_period/2} 0 {t_ref-t_clk_period/2+tr} {vdd})
+ren en_s en 50
+vtsel1 tsel1_s 0 pwl(0 0 {t_bias+210n} 0 {t_bias+210n+tr} {vdd} {t_ready-170n} {vdd} {t_ready-170n+tr} 0)
+rtsel1 tsel1_s tsel1 50
+vtsel0 tsel0_s 0 pwl(0 0 {t_ready-170n} 0 {t_ready-170n+tr} {vdd})
+rtsel0 tsel0_s tsel0 50
 
 * cw tone from READY
 vrf gen 0 dc 0 sin(0 {vemf} 1.85g {t_ready} 0 0)
 
-xb gen rfout vdd vddpa test ref_en bias_en det_en sel_det sel_rep board
+xb gen rfout vdd vddpa test clk rst_n en tsel1 tsel0 ready board_top
 
+* The clock edges hold the step near 16 ps in the gain window. At the 50 ps limit alone the step
+* there is about 40 ps and gear reads the gain about 1.1 dB low.
 .option method=gear
-.save v(rfout) v(test) i(vvdd) i(vvddpa) i(v.xb.vvddpa_bond)
+.save v(rfout) v(test) v(ready) i(vvdd) i(vvddpa) i(v.xb.vvddpa_bond)
 .tran 10p {t_ready+260n} {t_ready-300n} 50p
 
 .control
@@ -52,6 +65,12 @@ meas tran ivddpa avg i(vvddpa) from=$&t_iq0 to=$&t_iq1
 meas tran rep_v find v(test) at=$&t_iq1
 meas tran ibond avg i(v.xb.vvddpa_bond) from=$&t_iq0 to=$&t_iq1
 meas tran det_v find v(test) at=$&t_det
+* READY must rise at the pin within half a clock period after its expected edge, or this measure
+* fails and voids the run. d_cosim only warns when the compiled image is missing and then holds
+* every output low, so this is also the check that kowda_ctrl ran.
+let v_half = vdd_supply/2
+let t_ready_late = t_ready + 10e-9
+meas tran t_ready_pin when v(ready)=$&v_half rise=1 from=$&t_ready to=$&t_ready_late
 let iq_vdd_ma = -ivdd*1e3
 let iq_vddpa_ma = -ivddpa*1e3
 let iq_ma = iq_vdd_ma + iq_vddpa_ma
@@ -69,6 +88,8 @@ let array_ma = ibond*1e3 - loads_ma
 echo "array_ma = $&array_ma"
 echo "det_v = $&det_v"
 echo "tone_start_ns = $&t_tone_ns"
+let ready_delay_ns = (t_ready_pin - t_ready)*1e9
+echo "ready_delay_ns = $&ready_delay_ns"
 echo "pin_dbm = $&pin_dbm"
 linearize v(rfout)
 wrdata system_rfout.txt v(rfout)
