@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -8,9 +9,13 @@ from benches import runlog
 from kowda import spectrum
 
 F_CW = 1.85e9
-F_LOW = 1.825e9
-F_HIGH = 1.875e9
-GRID = 25e6
+
+# make sweep moves the spacing through KOWDA_SPACING_HZ. the grid is the tones' common divisor
+# with 25 MHz, and the window grows from 40 ns to hold a whole number of its periods.
+SPACING = float(os.environ.get("KOWDA_SPACING_HZ", "50e6"))
+F_LOW = F_CW - SPACING / 2
+F_HIGH = F_CW + SPACING / 2
+GRID = float(math.gcd(round(F_LOW), round(F_HIGH), 25_000_000))
 
 # 37 periods (20 ns) is the shortest cw window that holds a whole number
 # of 5 ps samples
@@ -21,7 +26,7 @@ SMALL_SIGNAL_DBM = -20.0
 BISECTION_STEPS = 7
 
 TWO_TONE_SETTLE = 20e-9
-TWO_TONE_WINDOW = 40e-9
+TWO_TONE_WINDOW = 40e-9 * round(25e6 / GRID)
 BACKOFF_TOLERANCE_DB = 0.1
 SEARCH_STEPS = 6
 
@@ -63,7 +68,7 @@ class Bench:
             f".param t_start = {t_start:.6e}\n"
             f".param t_stop = {t_stop:.6e}\n"
             f".param t_step = {t_step:.6e}\n"
-            f".include {self.root}/benches/twotone.spice\n"
+            f"{self.tone_deck()}"
             ".end\n"
         )
         record = self.folder / "tone_rfout.txt"
@@ -83,6 +88,18 @@ class Bench:
         kept = self.folder / f"{name}_rfout.txt"
         record.replace(kept)
         return kept
+
+    def tone_deck(self):
+        """The deck's include of the drive, or at another spacing a copy with its own tone frequencies."""
+        deck = self.root / "benches" / "twotone.spice"
+        if SPACING == 50e6:
+            return f".include {deck}\n"
+        text = deck.read_text()
+        for name, frequency in (("f_low", F_LOW), ("f_high", F_HIGH)):
+            text, count = re.subn(rf"^\.param {name} = \S+$", f".param {name} = {frequency:.6e}", text, flags=re.MULTILINE)
+            if count != 1:
+                raise RuntimeError(f"{deck} holds {count} lines that set {name}")
+        return text + "\n"
 
     def cw_gain(self, p_in):
         window = CW_PERIODS / F_CW
