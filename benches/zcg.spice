@@ -65,5 +65,11 @@ if $z2f0 > $zenv
 else
   echo "zmax_ohm = $zenv"
 end
+
+* whole band for the datasheet's plot
+ac dec 40 1meg 6g
+let zp = mag(v(xb.xdut.cgp))
+let zn = mag(v(xb.xdut.cgn))
+wrdata zcg_sweep.txt zp zn
 .endc
 .end

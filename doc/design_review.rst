@@ -39,12 +39,12 @@ First review
      - READY rose with BIAS_EN while VGCS was still at VSS, and the start-up row timed a VDD ramp from its start.
      - serious
      - READY 64 cycles after BIAS_EN. The start-up time is the worst of a REF_EN step at steady VDD and two VDD ramps timed from 95% of VDD.
-     - startup bench and row; system bench, which measures gain in the first window after READY.
+     - startup bench and row; system bench, which runs kowda_ctrl through d_cosim and measures gain in the first window after READY; the logic bench, which checks the 256 and 64 cycles.
    * - 6
      - At 3 dB back-off each half cuts off at the envelope peaks, which a Taylor expansion at the bias point cannot follow.
      - serious
      - Coefficients fitted over the swing at the compared back-off, and the model solved at that drive.
-     - model_agreement row (the model is not built yet and is listed as pending).
+     - model_agreement row, met on the extracted core at the three corners (model bench fits its polynomials over the swing it solves).
    * - 7
      - The drawn core's impedance row would have been the project's own to edit.
      - serious
@@ -54,7 +54,7 @@ First review
      - VCG settles about 3.5 ms after VDDPA rises, long after READY.
      - minor
      - VDDPA must be present for 4 ms before EN, and READY means only that the bias is up.
-     - datasheet power-up section (not written yet); the system bench starts from the operating point with VDDPA present.
+     - Power-up section of the datasheet; the system bench starts from the operating point with VDDPA present.
    * - 9
      - Ten mismatch samples of a 5-minute two-tone run exceeded the CI budget.
      - minor
@@ -168,3 +168,23 @@ The first cut and the work that draws the core were reviewed by reading the plan
      - minor
      - The CS drains are named nets of pa_array (xcell0_mid to xcell7_mid) on the schematic and labelled so in the layout, so one name serves both netlists.
      - compression bench on the extracted core.
+   * - 12
+     - model_agreement at 1 dB cannot tell a model that prints a constant from one that follows the circuit.
+     - minor
+     - The signed difference is printed beside the magnitude, and ``make sweep`` compares model and transistors with and without the trap at 10, 25 and 50 MHz spacing.
+     - model_check bench; ``make sweep``, which shows that the model does not follow the trap on the schematic core (1.26 against 1.29 dB with and without it, where the transistors give 0.73 and 1.41 dB). The gap is recorded in doc/model.rst and in the datasheet.
+   * - 13
+     - IMD3 falls about 4 dB for each dB of back-off between 3 and 6 dB, so a model solved at another drive than the transistors cannot be compared with them.
+     - minor
+     - The model bench finds OP1dB with the two-tone bench's own CW search and sets the model's tone power so that its total output is OP1dB minus 3 dB.
+     - model and model_check benches.
+   * - 14
+     - A decoded output of kowda_ctrl could glitch into an analog switch, which a zero-delay bench cannot see.
+     - minor
+     - Every output of kowda_ctrl is taken straight from a flop.
+     - rtl/kowda_ctrl.sv; the logic bench compares every output at every cycle.
+   * - 15
+     - Once kowda_ctrl is on chip, the enables are internal nets and the pad models belong on the logic's own inputs.
+     - minor
+     - The chip top kowda_top holds kowda_ctrl, and the board model for the system bench has its bonds on CLK, RST_N, EN, TSEL and READY.
+     - system bench at the three corners.

@@ -131,3 +131,36 @@ Partial metal on the wrong stripes
 
 MIM spacing
    With the output rail at 73 um, the feedback resistor's met3 drop came within 1.075 um of a trap capacitor's bottom plate (KLayout capm.2b_a and Magic capm.11). The rail moved up to 74.5 um, which leaves 2.6 um.
+
+Model
+-----
+
+Series diverged
+   The first fit box reached 1.5 times the first-order swing on the drain voltages too, which took the CG drain-source voltage to about -1 V, and the polynomial series diverged at tt and ff_hot (model bench). The drain voltages now span exactly their swing and stop at zero drain-source voltage, and a second fit spans the swing that the model itself solves.
+
+Fits along the operating path
+   Fits restricted to the points that the devices visit at the compared drive were ill-conditioned. CG coefficients reached about 900 A/V^5, and the asymmetry ranged from -0.2 to 4 dB with the width of the band around the path (scratch refits of a tt run of the model bench). The fits now cover a box over the swing.
+
+One operating point for every frequency
+   An ``ac`` analysis inside a ``foreach`` loop solved the operating point again for each frequency and took 0.2 s a point. One linear sweep on a 2.5 MHz grid holds every mixing product exactly and takes 2.7 s for 4,100 points.
+
+Sign of the load impedance
+   The first test of equations (2) and (3) took Z_L as a passive impedance and missed the expected asymmetry by about a factor of two. In the reference it is the drain voltage per unit of current drawn from the drain.
+
+Model blind to the trap
+   On the schematic core at tt the model gives 1.26 dB with the trap and 1.29 dB without it, where the transistors give 0.73 and 1.41 dB (``make sweep``). Without the trap the model agrees with the transistors within 0.12 dB at 10, 25 and 50 MHz. The model holds no nonlinear charge, which is the likely missing path. This is not fixed, and it is why no circuit fault yet fails a model row.
+
+Control logic
+-------------
+
+System gain read low at coarse time steps
+   Once kowda_ctrl ran in the system bench through d_cosim, the gain at tt rose from 15.00 to 16.23 dB without any change to the circuit (system bench). The old deck's 50 ps step limit left steps of about 40 ps in the gain window, where the gear method reads a 1.85 GHz tone about 1.1 dB low. The same old deck with a 20 ps limit gave 16.14 dB, the compression bench's small-signal gain. The clock edges now hold the step near 16 ps in that window, and a comment in the deck says so.
+
+Ringing logic pads
+   With 0.3 pF on each logic pad behind its 1 nH bond, every clock edge rang and disturbed VSS, which doubled the time points of the system bench and took it to 7.4 minutes at tt. The pads carry their bonds only, as the enable pins did before.
+
+Missing logic image
+   d_cosim only warns when the compiled kowda_ctrl is missing, and then holds every output low. The system bench measures READY at the pin and voids the run when READY does not rise within 10 ns of its expected edge (checked with a count one short in a scratch copy).
+
+Router stalled beside the power strap
+   With a 2 um core margin the met4 power strap landed on the core edge, and its via stack beside the BIAS_EN pin left a met3 spacing error that detailed routing took 21 iterations to clear (flow bench, 4 min 54 s for the whole flow). A 5 um margin clears routing in 3 iterations.

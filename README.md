@@ -2,7 +2,9 @@
 
 KOWDA is a differential cascode power-amplifier driver for a sub-2 GHz radio transceiver, designed at transistor level on SKY130. It takes a 50 ohm single-ended input from the upconverter and drives a 50 ohm load from 1.4 to 2.0 GHz. Its headline figure is IMD3 symmetry: with two tones 50 MHz apart at 1.85 GHz, the upper and lower third-order products stay within 1.5 dB of each other. A series-resonant second-harmonic trap at the common-gate (CG) gate of every unit cell, placed beside the cell, delivers that symmetry.
 
-The power stage is eight unit cells, four a side, each an nfet_01v8 common-source (CS) device under an nfet_g5v0d10v5 CG device with RC feedback from the CG drain to the CS gate. A res_high_po divider biases the CG gates, decoupled off-chip at envelope frequencies through a bond wire. A beta-multiplier reference with start-up is mirrored to the CS gates through the input balun's centre tap. A source-follower envelope detector and a replica of the bias current reach one test pin through a mux, so a tester can check gain and bias with a CW tone and a DC meter. The baluns and the trap inductors are lumped models outside the core. The core, the eight cells with their trap capacitors, is drawn in Magic and every row is judged on its extraction.
+The power stage is eight unit cells, four a side, each an nfet_01v8 common-source (CS) device under an nfet_g5v0d10v5 CG device with RC feedback from the CG drain to the CS gate. A res_high_po divider biases the CG gates, decoupled off-chip at envelope frequencies through a bond wire. A beta-multiplier reference with start-up is mirrored to the CS gates through the input balun's centre tap. A source-follower envelope detector and a replica of the bias current reach one test pin through a mux, so a tester can check gain and bias with a CW tone and a DC meter. The baluns and the trap inductors are lumped models outside the core. The core, the eight cells with their trap capacitors, is drawn in Magic and every row is judged on its extraction. A small block of logic, kowda_ctrl, sequences the enables from the transceiver's reference clock, and a Python model computes both IMD3 sidebands against tone spacing and centre frequency.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference for users of the block: pins, operating conditions, power-up, the control sequence, the figures with their curves, and the tester procedure. The model is described in [doc/model.rst](doc/model.rst).
 
 ## Block diagram
 
@@ -17,6 +19,8 @@ The power stage is eight unit cells, four a side, each an nfet_01v8 common-sourc
  bias_ref --> cs_bias           |                         |                       |
                 +--> replica  cg_bias divider --VCG pad  trap_l (8 down-bonds)  REP --+
                               (off-chip 220 nF)           to TGND
+
+ CLK, RST_N, EN, TSEL[1:0] --> kowda_ctrl --> REF_EN, BIAS_EN, DET_EN, SEL_DET, SEL_REP (on chip), READY
 ```
 
 | Block | File | Content |
@@ -32,6 +36,8 @@ The power stage is eight unit cells, four a side, each an nfet_01v8 common-sourc
 | test_mux | circuits/test_mux.spice | DET or REP onto TEST through thick-oxide pass devices with level-shifted gates |
 | balun_in, balun_out | circuits/balun_in.spice, balun_out.spice | coupled-coil lumped models, coupling 0.8, winding Q of 11, MIM tuning |
 | kowda | circuits/kowda.spice | the analog top with estimated wire loads between the blocks and on the CG rails |
+| kowda_ctrl | rtl/kowda_ctrl.sv | enable sequence and break-before-make test select, clocked by the transceiver's reference clock, every output from a flop |
+| kowda_top | circuits/kowda_top.spice | the chip top, kowda with kowda_ctrl driving its enables on chip (kowda_ctrl runs in Icarus through ngspice's d_cosim) |
 
 The package and board (bond wires on every pad, the trap down-bonds, 220 nF with 2 ohm on VCG, a 50 ohm source and load, the tester's 10 pF and 10 Mohm on TEST) are in benches/board.spice.
 
@@ -57,11 +63,17 @@ The extraction holds capacitance only. As `make layout` prints, the CG rail is 3
 | TGND | ground | | package ground for the trap down-bonds and the output balun's return |
 | VCG | analog | 0.70 VDDPA | CG gate pad, 220 nF off-chip through a bond wire and 2 ohm |
 | TEST | analog output | 0 to VDD | detector or replica reading, or high impedance |
-| REF_EN, BIAS_EN, DET_EN, SEL_DET, SEL_REP | logic inputs | VDD levels | enables and test select |
+| CLK | logic input | 10 to 50 MHz | the transceiver's reference clock |
+| RST_N | logic input | VDD levels | asynchronous reset, active low, released on the clock |
+| EN | logic input | VDD levels | starts the enable sequence |
+| TSEL[1:0] | logic inputs | VDD levels | test select: 01 detector, 10 replica, 00 and 11 idle |
+| READY | logic output | VDD levels | the bias is up |
+
+REF_EN, BIAS_EN, DET_EN, SEL_DET and SEL_REP are nets on chip between kowda_ctrl and the analog top. The block benches drive them directly, and the system bench runs kowda_ctrl itself. The datasheet, doc/datasheet.rst, gives the control sequence, the power-up rule and the tester procedure.
 
 ## Results
 
-Every locked row is judged by `signoff run signoff/kowda.toml`, on the extracted core with every other block a schematic, and the core's own rows by `signoff run signoff/kowda_core.toml`. The tables below are written by doc/tables.py from the values files in doc/results, which hold the spec/values.csv of the run named in each file's first line. A corner marked no row is one that the row does not cover. The mismatch row gives the worst of ten fixed-seed samples at tt. A row that is missed stands in signoff/pending with its reason.
+Every locked row is judged by `signoff run signoff/kowda.toml`, on the extracted core with every other block a schematic, and the core's own rows by `signoff run signoff/kowda_core.toml`. The tables below are written by doc/tables.py from the values files in doc/results, which hold the spec/values.csv of the run named in each file's first line. A corner marked no row is one that the row does not cover. The logic and flow rows run once, and their figure stands under tt. The mismatch row gives the worst of ten fixed-seed samples at tt. A row that is missed stands in signoff/pending with its reason. The model rows are model figures whose parameters come from simulations of the extracted core at the same corner, and the logic and flow rows judge kowda_ctrl in Icarus and after the OpenROAD flow.
 
 <!-- results: generated by doc/tables.py from doc/results/kowda.csv -->
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Bench |
@@ -78,20 +90,20 @@ Every locked row is judged by `signoff run signoff/kowda.toml`, on the extracted
 | CG gate impedance of each half from 1 to 100 MHz | at most 8 ohm | 5.62 ohm | 5.63 ohm | 5.62 ohm | extracted pa_array | zcg |
 | CG gate impedance of each half from 2.8 to 4.0 GHz | at most 8 ohm | 1.99 ohm | 2.31 ohm | 1.77 ohm | extracted pa_array | zcg |
 | Output power inferred from TEST against true, 0 to 14 dBm at 1.85 GHz, after a one-point trim at 10 dBm | at most 1.5 dB | 0.60 dB | 0.81 dB | 0.46 dB | extracted pa_array | detector |
-| Quiescent current from both supplies | at most 65 mA | 58.59 mA | no row | no row | extracted pa_array | system |
-| Whole circuit from reset and enable, CW gain at 1.85 GHz, typical | at least 11 dB | 15.00 dB | no row | no row | extracted pa_array | system |
-| Whole circuit from reset and enable, CW gain at 1.85 GHz | at least 11 dB | 15.00 dB | 15.15 dB | 14.77 dB | extracted pa_array | system |
+| Quiescent current from both supplies | at most 65 mA | 58.58 mA | no row | no row | extracted pa_array | system |
+| Whole circuit from reset and enable, CW gain at 1.85 GHz, typical | at least 11 dB | 16.23 dB | no row | no row | extracted pa_array | system |
+| Whole circuit from reset and enable, CW gain at 1.85 GHz | at least 11 dB | 16.23 dB | 16.68 dB | 15.71 dB | extracted pa_array | system |
 | Reference settled to 95% after a VDD ramp, within the sequencer's wait | at most 5 us | 0.10 us | 0.15 us | 0.07 us | extracted pa_array | startup |
-| Modelled upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz | at most 1.5 dB | not run | not run | not run | not run | model |
-| Modelled against transistor asymmetry, 50 MHz spacing at 1.85 GHz | at most 1 dB | not run | not run | not run | not run | model_check |
+| Modelled upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz | at most 1.5 dB | 1.29 dB | 1.26 dB | 1.25 dB | model, parameters from extracted pa_array | model |
+| Modelled against transistor asymmetry, 50 MHz spacing at 1.85 GHz | at most 1 dB | 0.02 dB | 0.06 dB | 0.09 dB | model against extracted pa_array | model_check |
 | PAE at compression (stretch) | at least 25 % | 16.22 % | no row | no row | extracted pa_array | compression |
-| Modelled asymmetry, 10 to 50 MHz spacing across 1.4 to 2.0 GHz (stretch) | at most 1 dB | not run | not run | not run | not run | model |
-| Self-checking bench of kowda_ctrl against its reference model, failures | at most 0 | not run | no row | no row | not run | logic |
-| Outputs unknown after reset in Icarus | at most 0 | not run | no row | no row | not run | logic |
-| Worst setup slack of kowda_ctrl at the slow and fast corners | at least 0 ns | not run | no row | no row | not run | flow |
-| Worst hold slack of kowda_ctrl at the slow and fast corners | at least 0 ns | not run | no row | no row | not run | flow |
-| Routing and antenna violations of kowda_ctrl | at most 0 | not run | no row | no row | not run | flow |
-| Array quiescent current read through REP against the array's own, after the replica law | at most 5 % | 0.48 % | 3.07 % | 0.52 % | extracted pa_array | system |
+| Modelled asymmetry, 10 to 50 MHz spacing across 1.4 to 2.0 GHz (stretch) | at most 1 dB | 1.31 dB | 1.67 dB | 1.29 dB | model, parameters from extracted pa_array | model |
+| Self-checking bench of kowda_ctrl against its reference model, failures | at most 0 | 0.00 | no row | no row | RTL in Icarus | logic |
+| Outputs unknown after reset in Icarus | at most 0 | 0.00 | no row | no row | RTL in Icarus | logic |
+| Worst setup slack of kowda_ctrl at the slow and fast corners | at least 0 ns | 13.99 ns | no row | no row | routed sky130hd netlist | flow |
+| Worst hold slack of kowda_ctrl at the slow and fast corners | at least 0 ns | 0.14 ns | no row | no row | routed sky130hd netlist | flow |
+| Routing and antenna violations of kowda_ctrl | at most 0 | 0.00 | no row | no row | routed sky130hd netlist | flow |
+| Array quiescent current read through REP against the array's own, after the replica law | at most 5 % | 0.48 % | 3.08 % | 0.51 % | extracted pa_array | system |
 | Peak drain-to-source voltage of the CG devices up to 3 dB past compression and with the CS off, against the documented operating range of nfet_g5v0d10v5 | at most 10.5 V | 5.41 V | 4.87 V | 5.69 V | extracted pa_array | compression |
 | Peak gate-to-source voltage of the CG devices up to 3 dB past compression and with the CS off, against the documented operating range of nfet_g5v0d10v5 | at most 5.5 V | 1.84 V | 1.66 V | 1.92 V | extracted pa_array | compression |
 | Peak drain-to-gate voltage of the CS devices up to 3 dB past compression and with the CS off, at rest and with that input applied, against the documented operating range of nfet_01v8 | at most 1.8 V | 2.04 V | 1.57 V | 2.41 V | extracted pa_array | compression |
@@ -141,7 +153,7 @@ The drawn core's own configuration (kind analog) adds zero DRC errors in the kit
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings of the corners, outside CI, from studies/crossings.toml. The runs were on the schematic core, before the core was drawn. ss_hot_low is ss at 85 C with 1.62 V and 3.0 V, ff_hot_low is ff at 85 C with 1.62 V and 3.0 V, ff_cold_high is ff at -40 C with 1.98 V and 3.6 V, and the rc crossings move the resistors and capacitors against the transistors at 1.8 V, 3.3 V and 27 C. Rows without a limit in studies/crossings.toml are printed only.
+`make crossings` runs each block's shortest bench once at the crossings of the corners, outside CI, from studies/crossings.toml, on the extracted core with every other block a schematic. The system bench there runs kowda_ctrl through d_cosim. ss_hot_low is ss at 85 C with 1.62 V and 3.0 V, ff_hot_low is ff at 85 C with 1.62 V and 3.0 V, ff_cold_high is ff at -40 C with 1.98 V and 3.6 V, and the rc crossings move the resistors and capacitors against the transistors at 1.8 V, 3.3 V and 27 C. Rows without a limit in studies/crossings.toml are printed only.
 
 <!-- crossings: generated by doc/tables.py from doc/results/crossings.csv -->
 | Bench | Row | ss_hot_low | ff_hot_low | ff_cold_high | tt_rc_high | tt_rc_low | ss_rc_low | ff_rc_high |
@@ -154,22 +166,22 @@ The drawn core's own configuration (kind analog) adds zero DRC errors in the kit
 | cell_op | cs_rating_off | 1.22 V | 1.31 V | 1.51 V | 1.37 V | 1.36 V | 1.05 V | 1.68 V |
 | cell_op | cs_drain | 0.89 V | 1.00 V | 1.32 V | 1.10 V | 1.10 V | 0.84 V | 1.37 V |
 | cell_op | cs_saturation_margin | 0.39 V | 0.55 V | 1.02 V | 0.70 V | 0.70 V | 0.49 V | 0.93 V |
-| compression | op1db | 15.32 dBm | 15.59 dBm | 16.78 dBm | 15.75 dBm | 16.51 dBm | 16.29 dBm | 15.68 dBm |
-| compression | cs_rating | 1.25 V | 1.33 V | 1.55 V | 1.41 V | 1.39 V | 1.08 V | 1.71 V |
-| compression | pae | 18.49 % | 18.07 % | 19.81 % | 19.73 % | 18.88 % | 20.61 % | 17.69 % |
-| detector | detector | 0.40 dB | 0.31 dB | 0.91 dB | 0.54 dB | 0.45 dB | 0.68 dB | 0.39 dB |
-| sparam | gain | 15.59 dB | 15.20 dB | 15.74 dB | 16.48 dB | 15.13 dB | 15.11 dB | 16.81 dB |
-| sparam | stability_k | 1.23 | 1.24 | 1.23 | 1.21 | 1.25 | 1.26 | 1.19 |
+| compression | op1db | 14.08 dBm | 14.97 dBm | 16.44 dBm | 14.51 dBm | 16.13 dBm | 16.01 dBm | 14.24 dBm |
+| compression | cs_rating | 1.25 V | 1.38 V | 1.69 V | 1.46 V | 1.49 V | 1.19 V | 1.74 V |
+| compression | pae | 13.89 % | 15.57 % | 18.01 % | 14.86 % | 17.16 % | 19.09 % | 12.74 % |
+| detector | detector | 0.37 dB | 0.36 dB | 0.93 dB | 0.62 dB | 0.50 dB | 0.70 dB | 0.57 dB |
+| sparam | gain | 14.91 dB | 15.12 dB | 15.68 dB | 16.08 dB | 15.07 dB | 15.07 dB | 16.45 dB |
+| sparam | stability_k | 1.23 | 1.25 | 1.25 | 1.22 | 1.26 | 1.27 | 1.21 |
 | sparam | stability_delta | 0.73 | 0.73 | 0.73 | 0.73 | 0.73 | 0.73 | 0.73 |
 | startup | startup | 0.13 us | 0.10 us | 0.07 us | 0.10 us | 0.09 us | 0.14 us | 0.07 us |
-| system | function | 14.50 dB | 14.57 dB | 15.16 dB | 15.46 dB | 14.49 dB | 14.47 dB | 15.84 dB |
-| system | replica | 9.96 % | 1.66 % | 10.56 % | 11.37 % | 11.56 % | 22.56 % | 26.70 % |
-| system | iq | 56.33 mA | 62.45 mA | 61.38 mA | 51.90 mA | 66.51 mA | 63.39 mA | 52.38 mA |
-| system | iq_all | 56.33 mA | 62.45 mA | 61.38 mA | 51.90 mA | 66.51 mA | 63.39 mA | 52.38 mA |
-| system | array_current | 55.15 mA | 60.91 mA | 59.86 mA | 50.78 mA | 64.92 mA | 61.91 mA | 51.24 mA |
-| system | replica_signed | 9.96 % | -1.66 % | -10.56 % | 11.37 % | -11.56 % | -22.56 % | 26.70 % |
-| zcg | zcg_envelope | 5.62 ohm | 5.61 ohm | 5.61 ohm | 5.62 ohm | 5.61 ohm | 5.61 ohm | 5.62 ohm |
-| zcg | zcg_2f0 | 2.40 ohm | 2.28 ohm | 2.31 ohm | 2.33 ohm | 2.31 ohm | 2.32 ohm | 2.23 ohm |
+| system | function | 15.67 dB | 15.45 dB | 15.95 dB | 16.60 dB | 15.35 dB | 15.32 dB | 16.97 dB |
+| system | replica | 9.75 % | 1.68 % | 10.58 % | 11.13 % | 11.57 % | 22.57 % | 26.40 % |
+| system | iq | 56.13 mA | 62.43 mA | 61.36 mA | 51.69 mA | 66.50 mA | 63.37 mA | 52.14 mA |
+| system | iq_all | 56.13 mA | 62.43 mA | 61.36 mA | 51.69 mA | 66.50 mA | 63.37 mA | 52.14 mA |
+| system | array_current | 55.00 mA | 60.90 mA | 59.85 mA | 50.62 mA | 64.91 mA | 61.90 mA | 51.06 mA |
+| system | replica_signed | 9.75 % | -1.68 % | -10.58 % | 11.13 % | -11.57 % | -22.57 % | 26.40 % |
+| zcg | zcg_envelope | 5.63 ohm | 5.62 ohm | 5.62 ohm | 5.63 ohm | 5.62 ohm | 5.62 ohm | 5.63 ohm |
+| zcg | zcg_2f0 | 2.39 ohm | 1.75 ohm | 1.81 ohm | 2.35 ohm | 1.79 ohm | 1.82 ohm | 2.36 ohm |
 <!-- end crossings -->
 
 With 1 mohm in place of the board's 2 ohm on VCG (a true 0 ohm stalls ngspice), at the three corners:
@@ -177,12 +189,12 @@ With 1 mohm in place of the board's 2 ohm on VCG (a true 0 ohm stalls ngspice), 
 <!-- damping: generated by doc/tables.py from doc/results/crossings.csv -->
 | Bench | Row | tt_vcg0 | ss_cold_vcg0 | ff_hot_vcg0 |
 |---|---|---|---|---|
-| evenmode | stability_even | 9.303e-07 | 8.258e-07 | 9.908e-07 |
-| zcg | zcg_envelope | 2.19 ohm | 2.19 ohm | 2.19 ohm |
-| zcg | zcg_2f0 | 1.97 ohm | 2.43 ohm | 2.30 ohm |
+| evenmode | stability_even | 7.922e-07 | 7.269e-07 | 8.288e-07 |
+| zcg | zcg_envelope | 2.19 ohm | 2.20 ohm | 2.19 ohm |
+| zcg | zcg_2f0 | 2.00 ohm | 2.31 ohm | 1.77 ohm |
 <!-- end damping -->
 
-Two cases miss there and are listed in signoff/pending. The replica reading is off by 10 to 27% where the resistors move alone or against the transistors, because REP is a current times the sense string's absolute resistance. The quiescent current is 66.5 mA at tt with the resistors low, because the array current follows the reference resistor.
+Two cases miss there and are listed in signoff/pending. The replica reading is off by 10 to 26% where the resistors move alone or against the transistors, because REP is a current times the sense string's absolute resistance. The quiescent current is 66.5 mA at tt with the resistors low, because the array current follows the reference resistor. OP1dB keeps 0.08 dB of margin at ss_hot_low (14.08 dBm).
 
 ## Tester reading
 
@@ -213,7 +225,12 @@ While designing, one bench runs at one corner with `signoff sim signoff/kowda.to
 | `make layout-png` | redraws doc/pa_array.png |
 | `make trap-study` | the trap study above, into doc/results/trap_study.csv |
 | `make crossings` | the crossings above, into doc/results/crossings.csv |
-| `make tables` | rewrites the README's tables from doc/results |
+| `make tables` | rewrites the tables of the README and the datasheet from doc/results |
+| `make sweep` | the model over spacing and centre frequency, and against the transistors with and without the trap, into doc/results/sweep.csv (tt) |
+| `make imd3-sweep` | the transistor two-tone from 12 dB back-off into compression at tt, into doc/results/imd3_sweep.csv |
+| `make plots` | redraws the datasheet's curves in doc/plots from the last whole `signoff run signoff/kowda.toml` and the studies' values |
+| `make flow` | kowda_ctrl through the OpenROAD flow alone, under build/flow |
+| `make rtl` | compiles kowda_ctrl for the system bench's d_cosim |
 | `make corners`, `make cell-op` | the short benches at ss_cold and ff_hot, and one cell's operating points |
 
 On the extracted core, one run of each bench took these wall times within `signoff run signoff/kowda.toml` on 8 cores, read from its run folders: detector about 155 s, system 130 s, compression 110 s, twotone 105 s (85 to 105 s for each mismatch sample), bias_op 30 s. sparam, zcg and evenmode each take under 30 s with `signoff sim` at tt, most of it the kit's load, and startup a few seconds. The whole of `signoff run signoff/kowda.toml` took 6 min 37 s and `signoff run signoff/kowda_core.toml` 1 min 24 s on 8 cores, and `.ci/run` took 9 min 57 s in a fresh clone on 8 cores, with an empty HOME and the system Python.
@@ -230,14 +247,16 @@ On the extracted core, one run of each bench took these wall times within `signo
 
 | Folder | Content |
 |---|---|
-| circuits/ | one SPICE subcircuit a block |
+| circuits/ | one SPICE subcircuit a block, and the chip top |
+| rtl/ | kowda_ctrl and its self-checking testbench |
+| flow/ | kowda_ctrl's OpenROAD flow settings, constraints and timing script |
 | layout/ | the core's Magic script, its DC check and its picture |
 | benches/ | ngspice testbenches, the board model and the Python post scripts |
-| kowda/ | measurement code (spectrum, stability, detector law, replica law) and the finger merge |
-| studies/ | the crossings and the trap study, run outside CI |
+| kowda/ | the IMD3 and noise model, measurement code (spectrum, stability, detector law, replica law) and the finger merge |
+| studies/ | the crossings, the trap study, the model's sweep and the datasheet's two-tone sweep, run outside CI |
 | tests/ | pytest tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review, the design failures, the values behind the tables and the table generator |
+| doc/ | the datasheet and its curves, the model's description, the design review, the design failures, the values behind the tables, and the generators of the tables and curves |
 
 ## Reference
 
