@@ -14,7 +14,7 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# main job: the whole circuit from the enable sequence at typical
+# main job: the whole circuit from reset and enable at typical, with kowda_ctrl in icarus
 sim: deps layout rtl
 	signoff sim signoff/kowda.toml system --corner tt
 

@@ -148,7 +148,7 @@ Sign of the load impedance
    The first test of equations (2) and (3) took Z_L as a passive impedance and missed the expected asymmetry by about a factor of two. In the reference it is the drain voltage per unit of current drawn from the drain.
 
 Model blind to the trap
-   On the schematic core at tt the model gives 1.26 dB with the trap and 1.29 dB without it, where the transistors give 0.73 and 1.41 dB (``make sweep``). Without the trap the model agrees with the transistors within 0.12 dB at 10, 25 and 50 MHz. The model holds no nonlinear charge, which is the likely missing path. This is not fixed, and it is why no circuit fault yet fails a model row.
+   On the schematic core at tt the model gives 1.26 dB with the trap and 1.29 dB without it, where the transistors give 0.73 and 1.41 dB (``make sweep``). Without the trap the model agrees with the transistors within 0.12 dB at 10, 25 and 50 MHz. A nonlinear charge for the CG devices was tried on a scratch copy and gave 1.35 and 1.32 dB (model bench with ``--schematic``). Charges cubic in the drain voltage fitted through the capacitance step at zero drain-source voltage made the solution diverge, and a drain charge fitted apart from the gate charge broke charge conservation and gave 2.20 dB, so the tried version used one basis for all three terminals, linear in the drain voltage. Offline re-solves showed that the model's asymmetry is the output network's slope, and that the trap acts through large-signal changes at the CG gate that a network taken at the bias point cannot show (doc/model.rst, Limits of the model). This is not fixed, and it is why no circuit fault yet fails a model row.
 
 Control logic
 -------------

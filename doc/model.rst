@@ -274,6 +274,19 @@ Sweep
 
 Both the model and the transistors show the asymmetry growing in proportion to the spacing. Without the trap, the model agrees with the schematic transistors within 0.12 dB at every spacing. With the trap, the schematic transistors fall to about half of that, while the model hardly moves, so on the schematic the model reads 0.53 dB high at 50 MHz. The model holds no nonlinear capacitance or charge, and the trap's effect on the transistors may act through them. That has not been tested. The close agreement on the extracted core, whose transistors show 1.27 dB with the trap in place, therefore does not show that the model follows the trap. The model_agreement row is met on the extracted core, where it is judged.
 
+Limits of the model
+~~~~~~~~~~~~~~~~~~~
+
+A second look at the model (offline re-solves of the bench's own tables and sweeps at tt, and two-tone transients of the schematic with the CG gate, the CS drains, the CG drains and RFOUT probed) found where its asymmetry comes from:
+
+- With every even-mode response set to zero, so that no envelope or 2f0 path is left, the model still gives 1.24 dB with and without the trap. Flattening the 2f0 responses moves it by 0.04 to 0.11 dB, and a real envelope response by 0.01 dB. The model's asymmetry is therefore the slope of the output network across the tones and their products: the transfer from the CG port to RFOUT rises from 6.63 to 7.23 V/A between 1.80 and 1.90 GHz, and a CG cubic alone gives 1.19 dB.
+- The transistors' asymmetry depends on drive, and the trap matters only at high drive. With the trap it is 0.80, 1.02, 0.86 and 0.72 dB at -15, -10, -7.5 and -5.5 dBm a tone, and without it 0.74, 1.29, 1.45 and 1.41 dB. The model gives 1.24 to 1.31 dB throughout.
+- The trap cuts the 2f0 voltage on the transistors' CS drains by 2.7 times, with a turn of about 90 degrees, and the model's by only 1.3 times. The even-mode transfer to the CG gate at 3.7 GHz does fall with the trap in the model's network (11.0 against 18.4 V/A from the CS port), so the path is present. In the transistors the 2f0 sources themselves change with the trap, and the f0 voltage at the CG gate changes too (5.5 mV at 160 degrees against 7.1 mV at 122 degrees), which a network taken at the bias point cannot show.
+- A nonlinear charge for the CG devices, fitted from their capacitances over a grid of bias points, left the model at 1.35 and 1.32 dB with and without the trap on the schematic, and moved the IMD3 level further from the transistors, so it was not kept.
+- The fit of the CG current is sensitive to its span. Refits over parts of its own sweep move the IMD3 level between -29 and -38 dBc and the asymmetry between 1.0 and 1.6 dB.
+
+The model therefore reproduces the asymmetry that the network's slope and the devices' third order give, and not the large-signal mechanism by which the trap lowers it. The agreement of about 1.25 dB with the extracted core, and with the schematic without the trap, is close to coincidental, and no circuit fault so far moves the model past its 1.5 dB row.
+
 Across the band, the modelled asymmetry on the extracted core at tt is:
 
 .. list-table::

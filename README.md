@@ -212,10 +212,10 @@ Two commands set up and run a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs the Python packages into build/venv, draws and extracts the core, then runs the whole circuit from the enable sequence at tt (the system bench) and prints its figures |
-| `make test` | installs the Python packages, runs pytest, draws and extracts the core, prints signoff/pending, then runs `signoff run` on every configuration in signoff/ |
+| `make sim` | installs the Python packages into build/venv, draws and extracts the core, compiles kowda_ctrl, then runs the whole circuit from reset and enable at tt (the system bench, with kowda_ctrl in Icarus) and prints its figures |
+| `make test` | installs the Python packages, runs pytest, draws and extracts the core, compiles kowda_ctrl, prints signoff/pending, then runs `signoff run` on every configuration in signoff/ |
 
-`signoff` is the project's sign-off tool and must be installed. It judges every row of the specification, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. ngspice, with the SKY130 kit under $PDK_ROOT, runs the benches, and Magic, netgen and KLayout draw and check the core. scikit-rf computes the stability factors. The packages live in a venv because Debian's own Python refuses pip installs (.ci/run installs python3-venv where it is missing).
+`signoff` is the project's sign-off tool and must be installed. It judges every row of the specification, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. ngspice, with the SKY130 kit under $PDK_ROOT, runs the benches, and Magic, netgen and KLayout draw and check the core. Icarus Verilog runs kowda_ctrl, on its own and inside ngspice through d_cosim, and OpenROAD-flow-scripts ($FLOW_HOME) with Yosys and OpenROAD takes it to a routed sky130hd layout. scikit-rf computes the stability factors and matplotlib draws the datasheet's curves. The packages live in a venv because Debian's own Python refuses pip installs (.ci/run installs python3-venv where it is missing).
 
 While designing, one bench runs at one corner with `signoff sim signoff/kowda.toml BENCH --corner tt` (or ss_cold, ff_hot), and `--schematic` runs it on the schematic core. Other targets:
 
@@ -233,7 +233,7 @@ While designing, one bench runs at one corner with `signoff sim signoff/kowda.to
 | `make rtl` | compiles kowda_ctrl for the system bench's d_cosim |
 | `make corners`, `make cell-op` | the short benches at ss_cold and ff_hot, and one cell's operating points |
 
-On the extracted core, one run of each bench took these wall times within `signoff run signoff/kowda.toml` on 8 cores, read from its run folders: detector about 155 s, system 130 s, compression 110 s, twotone 105 s (85 to 105 s for each mismatch sample), bias_op 30 s. sparam, zcg and evenmode each take under 30 s with `signoff sim` at tt, most of it the kit's load, and startup a few seconds. The whole of `signoff run signoff/kowda.toml` took 6 min 37 s and `signoff run signoff/kowda_core.toml` 1 min 24 s on 8 cores, and `.ci/run` took 9 min 57 s in a fresh clone on 8 cores, with an empty HOME and the system Python.
+On the extracted core, one run of each bench took these wall times within `signoff run signoff/kowda.toml` on 8 cores shared with other simulations, read from its run folders: system about 290 s, detector 260 s, compression 130 to 145 s, model 110 to 140 s, twotone 120 s, model_check 100 to 130 s, flow 130 s and logic 3 s. sparam, zcg and evenmode each take under 30 s with `signoff sim` at tt, most of it the kit's load, and startup a few seconds. The whole of `signoff run signoff/kowda.toml` took 11 min 38 s.
 
 ## Corners
 
