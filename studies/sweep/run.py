@@ -1,7 +1,7 @@
 import csv
+import importlib.util
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +9,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 WORK = ROOT / "build" / "sweep"
 TABLE = ROOT / "doc" / "results" / "sweep.csv"
-NO_TRAP = ROOT / "studies" / "trap" / "removed.patch"
+
+# the trap study's copies, with its patch for the variant without the trap
+_spec = importlib.util.spec_from_file_location("trap_study", ROOT / "studies" / "trap" / "run.py")
+TRAP_STUDY = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(TRAP_STUDY)
 
 MODEL_SPACINGS = (10e6, 25e6, 50e6, 100e6)
 TWO_TONE_SPACINGS = (10e6, 25e6, 50e6)
@@ -20,22 +24,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def copy_project(variant):
-    """A copy of the project under build, sharing the venv, with the no-trap patch for that variant."""
-    folder = WORK / variant
-    shutil.rmtree(folder, ignore_errors=True)
-    skip = shutil.ignore_patterns("__pycache__", ".pytest_cache")
-    shutil.copytree(ROOT, folder, ignore=lambda path, names: [
-        name for name in names if Path(path) == ROOT and name in ("build", ".git")] + list(skip(path, names)))
-    (folder / "build").mkdir()
-    (folder / "build" / "venv").symlink_to(os.path.relpath(ROOT / "build" / "venv", folder / "build"))
-    for built in ("layout", "extracted"):
-        if (ROOT / "build" / built).is_dir():
-            shutil.copytree(ROOT / "build" / built, folder / "build" / built)
-
-    if variant == "removed":
-        with open(NO_TRAP) as patch:
-            subprocess.run(["patch", "-p1", "--quiet"], cwd=folder, stdin=patch, check=True)
-    return folder
+    """A copy of the project under build/sweep, made as the trap study makes its own."""
+    return TRAP_STUDY.copy_project(variant, work=WORK)
 
 
 def simulate(folder, bench, schematic, spacing=None):

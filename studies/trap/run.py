@@ -26,9 +26,9 @@ PARALLEL = 2
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
-def copy_project(variant):
+def copy_project(variant, work=WORK):
     """A copy of the project with the variant's patch applied, sharing the venv."""
-    folder = WORK / variant
+    folder = work / variant
     shutil.rmtree(folder, ignore_errors=True)
     cache = shutil.ignore_patterns("__pycache__", ".pytest_cache")
     shutil.copytree(ROOT, folder, ignore=lambda path, names: [
