@@ -1,7 +1,7 @@
 KOWDA datasheet
 ===============
 
-KOWDA is a differential cascode power-amplifier driver for a sub-2 GHz radio transceiver on SKY130. It takes a 50 ohm single-ended input from the upconverter, drives a 50 ohm load from 1.4 to 2.0 GHz with about 15 dB of gain, and compresses at 14 dBm or more at every corner. With two tones 50 MHz apart at 1.85 GHz and 3 dB below the output 1 dB compression point, its upper and lower third-order intermodulation products stay within 1.5 dB of each other. A series-resonant second-harmonic trap at the common-gate (CG) gate of every unit cell holds that symmetry. An envelope detector and a replica of the bias current share one test pin, so a tester can check gain and bias with a CW tone and a DC meter. A small control block sequences the enables from the transceiver's reference clock.
+KOWDA is a differential cascode power-amplifier driver for a sub-2 GHz radio transceiver on SKY130. It takes a 50 ohm single-ended input from the upconverter, drives a 50 ohm load from 1.4 to 2.0 GHz with 15 to 16 dB of gain, and compresses at 14 dBm or more at every corner. With two tones 50 MHz apart at 1.85 GHz and 3 dB below the output 1 dB compression point, its upper and lower third-order intermodulation products stay within 1.5 dB of each other. A series-resonant second-harmonic trap at the common-gate (CG) gate of every unit cell holds that symmetry. An envelope detector and a replica of the bias current share one test pin, so a tester can check gain and bias with a CW tone and a DC meter. A small control block sequences the enables from the transceiver's reference clock.
 
 Every figure in this datasheet comes from simulation. Each one says whether it comes from the Python model, the schematic or the extracted core, and names the run that made it.
 
@@ -131,7 +131,7 @@ The three signed-off corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (ss transistor
 Power-up
 --------
 
-VDD and VDDPA may rise in either order, with RST_N held low until VDD is valid. VDDPA must be present for at least 4 ms before EN is asserted. VCG settles through the divider's 3.1 kohm into the 220 nF off-chip capacitor, which takes about 3.5 ms, and kowda_ctrl cannot see VDDPA, so READY only means that the bias is up.
+RST_N must be held low until VDD is valid. VDDPA must be present for at least 4 ms before EN is asserted. The order in which the two supplies rise has not been simulated. VCG settles through the divider's 3.1 kohm into the 220 nF off-chip capacitor, which takes about 3.5 ms, and kowda_ctrl cannot see VDDPA, so READY only means that the bias is up.
 
 Control sequence
 ----------------
