@@ -7,6 +7,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+# one blas thread for the newton solves, set before numpy loads, because ngspice holds the shared cores
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
 import numpy as np
 
 from benches import runlog, twotone
@@ -40,6 +43,13 @@ MINIMUM_SWING_V = 0.05
 CS_DEGREES = (5, 2)
 CG_DEGREES = (5, 3)
 
+# the bench solves with the sweep tables at large signal, and the polynomials serve the order-by-order solve
+SOLVER = model.solve_large
+
+# cg capacitances over a (u, w) grid, read from .ac runs low enough that every reactance is a capacitance
+CHARGE_GRID = (13, 9)
+CHARGE_HZ = 10e6
+
 CHIP_GROUND = "xb.vss_p"
 HALVES = {
     "p": {"cs_gate": "xb.xdut.inp", "cs_drain": [f"xb.xdut.xcore.xcell{k}_mid" for k in range(4)],
@@ -57,8 +67,11 @@ EXCITATIONS = {
     ("cs", "even"): {"ac_cs": 1, "ac_cs_n": 1},
     ("cg", "odd"): {"ac_cg": 1, "ac_cg_n": -1},
     ("cg", "even"): {"ac_cg": 1, "ac_cg_n": 1},
+    ("cgg", "odd"): {"ac_cgg": 1, "ac_cgg_n": -1},
+    ("cgg", "even"): {"ac_cgg": 1, "ac_cgg_n": 1},
 }
-AC_SOURCES = ("ac_drive", "ac_cs", "ac_cs_n", "ac_cg", "ac_cg_n")
+AC_SOURCES = ("ac_drive", "ac_cs", "ac_cs_n", "ac_cg", "ac_cg_n", "ac_cgg", "ac_cgg_n")
+CHARGE = re.compile(r"^charge_(source|drain)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 PARALLEL = 2
@@ -308,7 +321,7 @@ def spans(trajectories, bias):
 
 
 def fit_devices(simulator, bias, cs_span, cg_span, tag):
-    """Both devices' polynomials from dc sweeps of one half over the given spans of (u, w)."""
+    """Both devices' polynomials and tables and the cg charges, from dc and capacitance runs of one half over the spans of (u, w)."""
     gate, drain, cg_gate, cg_drain = (bias[node] for node in HALF_NODES)
     common = f".param cg_bias = {cg_gate:.6f}\n.param drain_bias = {cg_drain:.6f}\n.param gate_bias = {gate:.6f}\n"
 
@@ -331,12 +344,95 @@ def fit_devices(simulator, bias, cs_span, cg_span, tag):
                f"dc vsource {source_low:.6f} {source_high + dx / 2:.6f} {dx:.6f} vdrain {drain_low:.6f} {drain_high + drain_step / 2:.6f} {drain_step:.6f}\n"
                f"wrdata model_cg_{tag}.txt v(source) v(drain) i(vdrain)\n.endc\n")
 
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        list(pool.map(lambda job: simulator.run(*job), [(f"model_cs_{tag}", cs_body), (f"model_cg_{tag}", cg_body)]))
+    # cg capacitances over the same span
+    u_values = np.linspace(*cg_span[0], CHARGE_GRID[0])
+    w_values = np.linspace(*cg_span[1], CHARGE_GRID[1])
+    u, w = (grid.ravel() for grid in np.meshgrid(u_values, w_values, indexing="ij"))
+    source_v = bias["cs_drain"] - u
+    drain_v = source_v + bias["cg_drain"] - bias["cs_drain"] + w
+    charge_body = (common + ".include $ROOT/benches/model_cg.spice\n.control\nset num_threads=1\n"
+                   + charge_deck(list(zip(source_v, drain_v))) + ".endc\n")
 
-    cs = cs_polynomial(read_sweep(simulator.folder / f"model_cs_{tag}.txt", 3), bias)
-    cg = cg_polynomial(read_sweep(simulator.folder / f"model_cg_{tag}.txt", 3), bias, cg_span)
-    return [model.cs_device(cs), model.cg_device(cg)]
+    jobs = [(f"model_cs_{tag}", cs_body), (f"model_cg_{tag}", cg_body), (f"model_charge_{tag}", charge_body)]
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        logs = list(pool.map(lambda job: simulator.run(*job), jobs))
+
+    cs_sweep = read_sweep(simulator.folder / f"model_cs_{tag}.txt", 3)
+    cg_sweep = read_sweep(simulator.folder / f"model_cg_{tag}.txt", 3)
+    charges = cg_charges(read_charges(logs[2], u.size), u_values, w_values)
+    return [model.cs_device(cs_polynomial(cs_sweep, bias), cs_table(cs_sweep, bias)),
+            model.cg_device(cg_polynomial(cg_sweep, bias, cg_span), cg_table(cg_sweep, bias), *charges)]
+
+
+def charge_deck(points):
+    """Capacitance runs at each (source, drain) point, ac on the source and then on the drain."""
+    lines = []
+    for index, (source_v, drain_v) in enumerate(points):
+        lines += [f"alter vsource dc = {source_v:.6f}", f"alter vdrain dc = {drain_v:.6f}"]
+        for driven, idle in (("source", "drain"), ("drain", "source")):
+            lines += [f"alter v{driven} acmag = 1", f"alter v{idle} acmag = 0",
+                      f"ac lin 1 {CHARGE_HZ:.6e} {CHARGE_HZ:.6e}",
+                      "let cap_gate = imag(i(vcg_p))", "let cap_drain = imag(i(vdrain))", "let cap_source = imag(i(vsource))",
+                      f"echo charge_{driven} {index} $&cap_gate $&cap_drain $&cap_source", "destroy all"]
+    return "\n".join(lines) + "\n"
+
+
+def read_charges(log, count):
+    """The charge lines of a capacitance run as (source, drain) arrays shaped (3, count) of gate, drain and source."""
+    found = {"source": np.full((3, count), np.nan), "drain": np.full((3, count), np.nan)}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = CHARGE.match(line.strip())
+        if match:
+            index = int(match.group(2))
+            if index >= count:
+                raise ValueError(f"{log}: charge point {index} is outside the grid of {count}")
+            found[match.group(1)][:, index] = [float(value) for value in match.group(3, 4, 5)]
+    for driven, values in found.items():
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{log}: {int(np.sum(~np.isfinite(values[0])))} points lack a {driven} run")
+    return found["source"], found["drain"]
+
+
+def cg_charges(measured, u_values, w_values):
+    """Gate, drain and source charge tables of one half's cg devices over the (u, w) grid.
+
+    The source charge is that of the whole cs drain node, so it holds the cs drain junctions too.
+    """
+    # ngspice counts a source's current from its positive node, so the current drawn by a terminal is -i
+    omega = 2 * math.pi * CHARGE_HZ
+    by_source, by_drain = measured
+    shape = (u_values.size, w_values.size)
+    c_source, c_drain = (-values.reshape(3, *shape) / omega for values in (by_source, by_drain))
+    tables = []
+    for k in range(3):
+        charge = model.integrate_charge(u_values, w_values, -c_source[k] - c_drain[k], c_drain[k])
+        tables.append(model.SweepTable(u_values, w_values, charge, (0.0, 0.0), [[1, 0], [0, 1]]))
+    return tables
+
+
+def grid_of(sweep):
+    """A dc sweep of two sources as its two axes and the current over them, indexed [x, y]."""
+    x_v, y_v, current = sweep
+    x = np.unique(np.round(x_v, 9))
+    y = np.unique(np.round(y_v, 9))
+    if x.size * y.size != current.size:
+        raise ValueError(f"{current.size} sweep points do not fill a {x.size} by {y.size} grid")
+    table = np.full((x.size, y.size), np.nan)
+    table[np.searchsorted(x, np.round(x_v, 9)), np.searchsorted(y, np.round(y_v, 9))] = current
+    if not np.all(np.isfinite(table)):
+        raise ValueError("the sweep leaves holes in its grid")
+    return x, y, table
+
+
+def cs_table(sweep, bias):
+    gate, drain, current = grid_of(sweep)
+    return model.SweepTable(gate, drain, -current, (bias["cs_gate"], bias["cs_drain"]), [[1, 0], [0, 1]])
+
+
+def cg_table(sweep, bias):
+    """The cg current in its own sweep voltages, source = cs drain bias - u and drain = cg drain bias - u + w."""
+    source, drain, current = grid_of(sweep)
+    return model.SweepTable(source, drain, -current, (bias["cs_drain"], bias["cg_drain"]), [[-1, 0], [-1, 1]])
 
 
 def cs_polynomial(sweep, bias):
@@ -366,12 +462,12 @@ def build(simulator, network, bias, target_dbm, p_start_dbm, order=model.ORDER):
     span = spans(paths(linear, probes, f_low, f_high, 1), bias)
 
     devices = fit_devices(simulator, bias, span[0], span[1], "first")
-    p_tone, _ = model.at_output(network, devices, f_low, f_high, target_dbm, p_start_dbm, order)
-    spectra = model.solve(network, devices, f_low, f_high, model.generator_amplitude(p_tone), order)
+    p_tone, _ = model.at_output(network, devices, f_low, f_high, target_dbm, p_start_dbm, order, solver=SOLVER)
+    spectra = SOLVER(network, devices, f_low, f_high, model.generator_amplitude(p_tone), order)
     span = spans(paths(spectra, devices, f_low, f_high, order), bias)
 
     devices = fit_devices(simulator, bias, span[0], span[1], "final")
-    p_tone, result = model.at_output(network, devices, f_low, f_high, target_dbm, p_start_dbm, order)
+    p_tone, result = model.at_output(network, devices, f_low, f_high, target_dbm, p_start_dbm, order, solver=SOLVER)
     return devices, p_tone, result
 
 
@@ -380,7 +476,7 @@ def grid(network, devices, target_dbm, p_start_dbm, order=model.ORDER):
     rows = []
     for centre, spacing in plan(order)[0]:
         p_tone, result = model.at_output(network, devices, centre - spacing / 2, centre + spacing / 2,
-                                         target_dbm, p_start_dbm, order)
+                                         target_dbm, p_start_dbm, order, solver=SOLVER)
         rows.append({"centre_hz": centre, "spacing_hz": spacing, "p_tone_dbm": p_tone,
                      "imd3_lower_dbc": result.imd3_lower_dbc, "imd3_upper_dbc": result.imd3_upper_dbc,
                      "asym_signed_db": result.asym_db})

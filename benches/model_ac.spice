@@ -1,5 +1,5 @@
 * kowda small-signal responses for the model, included by benches/model.py, which sets ac_drive
-* (generator volts) and ac_cs, ac_cg (amps into each half's cs and cg ports, signed by mode).
+* (generator volts) and ac_cs, ac_cg, ac_cgg (amps into each half's cs, cg and cg gate ports, signed by mode).
 * pa_array and the leaf cells come from $SIGNOFF_NETLIST.
 .include $ROOT/circuits/kowda.spice
 .include $ROOT/benches/board.spice
@@ -45,3 +45,13 @@ icg4 xb.xdut.outn xb.xdut.xcore.xcell4_mid dc 0 ac {ac_cg_n/4}
 icg5 xb.xdut.outn xb.xdut.xcore.xcell5_mid dc 0 ac {ac_cg_n/4}
 icg6 xb.xdut.outn xb.xdut.xcore.xcell6_mid dc 0 ac {ac_cg_n/4}
 icg7 xb.xdut.outn xb.xdut.xcore.xcell7_mid dc 0 ac {ac_cg_n/4}
+
+* cg gate charge current of each cell, from the cg gate into its source
+icgg0 xb.xdut.cgp xb.xdut.xcore.xcell0_mid dc 0 ac {ac_cgg/4}
+icgg1 xb.xdut.cgp xb.xdut.xcore.xcell1_mid dc 0 ac {ac_cgg/4}
+icgg2 xb.xdut.cgp xb.xdut.xcore.xcell2_mid dc 0 ac {ac_cgg/4}
+icgg3 xb.xdut.cgp xb.xdut.xcore.xcell3_mid dc 0 ac {ac_cgg/4}
+icgg4 xb.xdut.cgn xb.xdut.xcore.xcell4_mid dc 0 ac {ac_cgg_n/4}
+icgg5 xb.xdut.cgn xb.xdut.xcore.xcell5_mid dc 0 ac {ac_cgg_n/4}
+icgg6 xb.xdut.cgn xb.xdut.xcore.xcell6_mid dc 0 ac {ac_cgg_n/4}
+icgg7 xb.xdut.cgn xb.xdut.xcore.xcell7_mid dc 0 ac {ac_cgg_n/4}

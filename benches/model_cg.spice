@@ -1,15 +1,16 @@
 * one half's cg devices at dc for the model, included by benches/model.py, which sets the bias
 * (gate_bias, cg_bias, drain_bias) and sweeps vsource and vdrain. pa_array comes from $SIGNOFF_NETLIST.
 * the cs devices stay at their bias, and vdrain carries the cg drain current alone.
+* the charge runs also apply ac to vsource and vdrain in turn.
 xcore gate_p gate_n drain out_n cg_p cg_n trap0 trap1 trap2 trap3 trap4 trap5 trap6 trap7 0 pa_array
 
 vgate gate_p 0 dc {gate_bias}
-vsource source 0 dc 0
+vsource source 0 dc 0 ac 0
 vcell0 source xcore.xcell0_mid 0
 vcell1 source xcore.xcell1_mid 0
 vcell2 source xcore.xcell2_mid 0
 vcell3 source xcore.xcell3_mid 0
-vdrain drain 0 dc 0
+vdrain drain 0 dc 0 ac 0
 vcg_p cg_p 0 dc {cg_bias}
 
 * n half off

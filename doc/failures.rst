@@ -148,7 +148,16 @@ Sign of the load impedance
    The first test of equations (2) and (3) took Z_L as a passive impedance and missed the expected asymmetry by about a factor of two. In the reference it is the drain voltage per unit of current drawn from the drain.
 
 Model blind to the trap
-   On the schematic core at tt the model gives 1.26 dB with the trap and 1.29 dB without it, where the transistors give 0.73 and 1.41 dB (``make sweep``). Without the trap the model agrees with the transistors within 0.12 dB at 10, 25 and 50 MHz. A nonlinear charge for the CG devices was tried on a scratch copy and gave 1.35 and 1.32 dB (model bench with ``--schematic``). Charges cubic in the drain voltage fitted through the capacitance step at zero drain-source voltage made the solution diverge, and a drain charge fitted apart from the gate charge broke charge conservation and gave 2.20 dB, so the tried version used one basis for all three terminals, linear in the drain voltage. Offline re-solves showed that the model's asymmetry is the output network's slope, and that the trap acts through large-signal changes at the CG gate that a network taken at the bias point cannot show (doc/model.rst, Limits of the model). This is not fixed, and it is why no circuit fault yet fails a model row.
+   On the schematic core at tt the first model, solved order by order with polynomials, gave 1.26 dB with the trap and 1.29 dB without it, where the transistors give 0.73 and 1.41 dB (``make sweep``). A nonlinear charge for the CG devices added to that solution gave 1.35 and 1.32 dB (model bench with ``--schematic`` on a scratch copy), and offline re-solves showed that its asymmetry was mostly the output network's slope. The model is now solved at large signal by harmonic balance, with the DC sweeps as spline tables and the CG charges as tables, and gives 0.90 and 1.21 dB. It follows the trap in the right direction with about half of the transistors' change, and its IMD3 level is within 0.6 dB of the transistors' on the extracted core. Its dependence on drive is still wrong below about -10 dBm a tone.
+
+Charges diverged the relaxation
+   Damped relaxation of the large-signal solution, with or without Anderson mixing, diverged once the CG charges were added, because their currents grow with frequency (about 3.5 pF of step at 9 GHz). Newton's method with a Jacobian built from each law's slopes along the waveform settles in a few steps (offline re-solves of the model bench at tt).
+
+Charge fits through the zero-drain step
+   Charges cubic in the drain voltage, fitted through the capacitance step at zero drain-source voltage, gave 0.60 V of 2f0 on the CG drain against 0.058 V in the transistors, and the model bench failed to reach its target output. A drain charge fitted apart from the gate charge broke charge conservation and gave 2.20 dB. The charges are now tables, found by least squares from all the measured capacitances at once.
+
+Threaded Newton steps
+   Each Newton step took 0.84 s with threaded OpenBLAS on the shared cores against 0.02 s on one thread, which would have made the bench's grid take about 20 minutes. The bench sets OPENBLAS_NUM_THREADS to 1 before NumPy loads.
 
 Control logic
 -------------

@@ -35,6 +35,8 @@ Each half of the power stage holds two nonlinear drain currents, the four CS dev
 
 Every voltage is taken against the chip side of the VSS bonds (xb.vss_p), because the CS sources and both devices' bodies sit there, and that node carries the even-mode envelope current through 0.25 nH.
 
+The polynomials give the equations below and the known answers of tests/test_model.py. The bench solves with the DC sweeps themselves instead, each interpolated by a bicubic spline over its own grid and continued along the slope at its edge, because the polynomials grow without bound outside the swept box. The CG devices also carry three nonlinear charges, at the gate, at the drain and at the CS drain node, each a function of the same u and w and tabulated over a 13 by 9 grid of the CG span.
+
 Node formulation
 ----------------
 
@@ -45,20 +47,30 @@ The two halves are taken as mirror images. An odd-order product is then differen
 Solution
 --------
 
-The nonlinear-current method solves the network order by order. Every signal is held as a spectrum over the mixing frequencies :math:`k_1 f_1 + k_2 f_2` with :math:`|k_1| + |k_2| \le 5`. At first order, the generator's two tones drive the linear network, whose small-signal responses already hold every device's :math:`G_m` and :math:`G_d`:
+Every signal is held as a spectrum over the mixing frequencies :math:`k_1 f_1 + k_2 f_2` with :math:`|k_1| + |k_2| \le 5`. The generator's two tones drive the linear network, whose small-signal responses already hold every device's :math:`G_m`, :math:`G_d` and capacitances:
 
 .. math::
 
    V_1(f) = H(f)\, E
 
-At each order n from 2 to 5, the terms of degree 2 and up give each device a nonlinear current from the voltages of lower orders only, and the network returns that current's voltages:
+The bench solves the whole network at large signal by harmonic balance. Each device's current and charges, less their value and slopes at the bias point, are evaluated from the node voltages over a 32 by 32 grid of the two tones' phases, and a 2-D FFT returns their spectra. A charge's current is :math:`j 2\pi f Q`. The node voltages must then satisfy
+
+.. math::
+
+   V(f_k) = H(f_k)\, E + \sum_{\text{ports}} Z^{\text{mode}(k)}(f_k)\, I_{\text{nl}}(f_k)
+
+which Newton's method solves from :math:`V_1`, with a Jacobian built from the spectra of each law's slopes along the waveform. A step is halved while it makes the residual grow, and the solve fails after 40 steps. It stops when the residual at RFOUT is below :math:`10^{-4}` of the weaker IMD3 sideband. Damped relaxation, with or without Anderson mixing, settles for the currents alone but diverges once the CG charges are added, because their currents rise with frequency.
+
+:math:`Z(f)` is the column of node voltages for a unit current at a port, and :math:`H(f)` that for a unit generator voltage. A negative frequency takes the complex conjugate. The CG gate charge is drawn through its own port (cgg, from the CG gate into the CS drain), and each charge current returns through the body to ground. The sidebands and the tones are read at RFOUT in dBc against the neighbouring tone, and the asymmetry is upper minus lower.
+
+kowda/model.py also keeps the nonlinear-current method, which solves the network order by order with the polynomials. At each order n from 2 to 5, the terms of degree 2 and up give each device a nonlinear current from the voltages of lower orders only, and the network returns that current's voltages:
 
 .. math::
 
    I_n = \sum_{a + b \ge 2} G_{ab} \left[u^a w^b\right]_n, \qquad
    V_n(f_k) = \sum_{\text{CS, CG}} Z^{\text{mode}(n)}(f_k)\, I_n(f_k)
 
-:math:`Z(f)` is the column of node voltages for a unit current at a device's port, and :math:`H(f)` that for a unit generator voltage. A negative frequency takes the complex conjugate. The sidebands and the tones are read at RFOUT from the sum over orders, in dBc against the neighbouring tone, and the asymmetry is upper minus lower.
+At small drive both solutions agree, and the tests hold them to each other.
 
 For one device whose drain sees no first-order swing, with only :math:`G_{m2}`, :math:`G_{md}` and :math:`G_{m3}`, the third order reduces to equations (2) and (3) of the reference. Its :math:`Z_L` is there the drain voltage per unit of current drawn:
 
@@ -66,7 +78,7 @@ For one device whose drain sees no first-order swing, with only :math:`G_{m2}`, 
 
    V_{d3}(2\omega_2 - \omega_1) \propto \tfrac{1}{2} G_{m2} G_{md} Z_L(\omega_2 - \omega_1) + \tfrac{1}{4} G_{m2} G_{md} Z_L(2\omega_c) + \tfrac{3}{4} G_{m3}
 
-and the lower sideband takes :math:`Z_L(\omega_1 - \omega_2)`, the conjugate. tests/test_model.py holds the model to these equations, to the textbook IMD3 of a memoryless cubic, :math:`\tfrac{3}{4} a_3 A^2 / a_1`, and to the fifth-order term of a quintic.
+and the lower sideband takes :math:`Z_L(\omega_1 - \omega_2)`, the conjugate. tests/test_model.py holds the model to these equations, to the textbook IMD3 of a memoryless cubic, :math:`\tfrac{3}{4} a_3 A^2 / a_1`, with equal sidebands in both solutions, and to the fifth-order term of a quintic. A linear device must give no IMD3 in the harmonic-balance solution, and a charge :math:`a_2 u^2` must give exactly :math:`j 2\pi f a_2 (A/2)^2` at :math:`2 f_1`.
 
 Parameters
 ----------
@@ -83,13 +95,16 @@ The bench (``python -m benches.model``, run by signoff as the command bench mode
      - CW transient bisection at 1.85 GHz, by the two-tone bench's own functions
      - benches/twotone.spice
    * - :math:`H(f)` and :math:`Z(f)` in both modes, bias point
-     - .ac of the board and the whole circuit, one run for the generator and one for each device port and mode, with 1 A shared by the four cells of each half, signed by mode
+     - .ac of the board and the whole circuit, one run for the generator and one for each port (CS, CG, CG gate) and mode, with 1 A shared by the four cells of each half, signed by mode
      - benches/model_ac.spice
    * - :math:`G_{ab}` of the CS devices
      - .dc of one half of pa_array, CS gate and drain swept, each CG drain tied to its source
      - benches/model_cs.spice
    * - :math:`G_{ab}` of the CG devices
      - .dc of one half of pa_array, CS drain and CG drain swept, CS and CG gates at their bias
+     - benches/model_cg.spice
+   * - CG charges
+     - .ac at 10 MHz at each point of a 13 by 9 grid of the CG span, driving the CS drain and then the CG drain, reading the current of every terminal
      - benches/model_cg.spice
    * - Output noise density
      - .noise of the board and the whole circuit at 1.85 GHz
@@ -98,6 +113,10 @@ The bench (``python -m benches.model``, run by signoff as the command bench mode
 Every mixing product of the plan lies on a 2.5 MHz grid, so one linear .ac sweep from 2.5 MHz to 10.25 GHz holds each of them exactly. The zero-frequency response is read at 100 kHz, since .ac needs a frequency above zero.
 
 The constant and the slopes of each polynomial come from a cubic over the 40 sweep points nearest the bias, so its linear part is the same small-signal device that the .ac network holds. The terms of degree 2 and up are then fitted by least squares over the whole sweep. A Taylor expansion at the bias alone cannot follow the devices at 3 dB back-off, where the CG drain swings into triode at the peaks of the two-tone envelope. The sweep spans the swing of each control voltage at the compared drive, 1.5 times the swing of u and exactly the swing of w, and stops where the device's drain-source voltage reaches zero. The first fit spans the first-order swing at the starting drive. The model is solved there, and the second and final fit spans the swing that the model itself then shows, envelope and harmonics included.
+
+Each capacitance is the imaginary part of a terminal current over :math:`2\pi` times 10 MHz. In (u, w), :math:`\partial Q / \partial u = -C_S - C_D` and :math:`\partial Q / \partial w = C_D`, where :math:`C_S` and :math:`C_D` are taken against the CS drain and the CG drain voltages. The charge is found over the grid by least squares on these slopes, since measured capacitances need not be exactly conservative. The capacitances step where the drain-source voltage crosses zero, which a polynomial in w cannot follow, so the charges are kept as tables only.
+
+The bench sets OPENBLAS_NUM_THREADS to 1 before NumPy loads, because a threaded solve of the Newton steps was about 40 times slower on the shared cores.
 
 Drive
 -----
@@ -115,7 +134,7 @@ Figures
 Bench figures
 ~~~~~~~~~~~~~
 
-Each column is one run of ``signoff sim signoff/kowda.toml model --corner CORNER`` from the project root. The figures are model figures, with parameters taken from the extracted core.
+The figures are model figures, with parameters taken from the extracted core. The tone power, IMD3 and asymmetry rows come from the model half of the model_check runs in the next table, which run the whole model bench. The OP1dB, noise and dynamic-range rows come from earlier runs of ``signoff sim signoff/kowda.toml model --corner CORNER``, made before the harmonic-balance solve, whose decks it does not change apart from the CG gate port.
 
 .. list-table::
    :header-rows: 1
@@ -129,25 +148,25 @@ Each column is one run of ``signoff sim signoff/kowda.toml model --corner CORNER
      - 14.60 dBm
      - 16.01 dBm
    * - Tone power at the input for 3 dB back-off (p_tone_in_dbm)
-     - -6.33 dBm
-     - -7.79 dBm
-     - -5.32 dBm
+     - -6.35 dBm
+     - -7.65 dBm
+     - -5.21 dBm
    * - Lower IMD3 (imd3_lower_dbc)
-     - -29.07 dBc
-     - -32.61 dBc
-     - -32.09 dBc
+     - -26.88 dBc
+     - -27.21 dBc
+     - -27.09 dBc
    * - Upper IMD3 (imd3_upper_dbc)
-     - -27.78 dBc
-     - -31.35 dBc
-     - -30.84 dBc
+     - -25.55 dBc
+     - -25.95 dBc
+     - -25.85 dBc
    * - Upper minus lower (asym_signed_db)
-     - 1.29 dB
+     - 1.33 dB
      - 1.26 dB
-     - 1.25 dB
+     - 1.24 dB
    * - Largest magnitude, 10 to 50 MHz spacing across 1.4 to 2.0 GHz (asym_sweep_max_db)
-     - 1.31 dB
-     - 1.67 dB
-     - 1.29 dB
+     - 1.34 dB
+     - 1.42 dB
+     - 1.28 dB
    * - Output noise floor at 1.85 GHz (noise_floor_dbm_hz)
      - -154.49 dBm/Hz
      - -154.90 dBm/Hz
@@ -161,7 +180,7 @@ Each column is one run of ``signoff sim signoff/kowda.toml model --corner CORNER
      - 103.43 dB
      - 104.37 dB
 
-The modelled asymmetry meets its 1.5 dB row at every corner. The stretch row of 1 dB from 10 to 50 MHz spacing is missed at every corner, with the largest value always at 50 MHz (1.8 GHz at tt, 1.6 GHz at ss_cold, 1.9 GHz at ff_hot). The asymmetry grows nearly in proportion to the spacing. It is 0.35 dB or less at 10 MHz anywhere in the band, and up to 3.1 dB at 100 MHz (1.6 GHz at ss_cold). The bench writes every point of its plan to model_grid.csv in its run folder.
+The modelled asymmetry meets its 1.5 dB row at every corner. The stretch row of 1 dB from 10 to 50 MHz spacing is missed at every corner, with the largest value always at 50 MHz (1.8 GHz at tt, 1.7 GHz at ss_cold, 1.9 GHz at ff_hot). The asymmetry grows nearly in proportion to the spacing. It is 0.30 dB or less at 10 MHz anywhere in the band, and up to 2.63 dB at 100 MHz (1.7 GHz at ss_cold). The bench writes every point of its plan to model_grid.csv in its run folder.
 
 Against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -176,36 +195,36 @@ Each column is one run of ``signoff sim signoff/kowda.toml model_check --corner 
      - ss_cold
      - ff_hot
    * - Model, upper minus lower
-     - 1.286 dB
-     - 1.262 dB
-     - 1.254 dB
+     - 1.330 dB
+     - 1.260 dB
+     - 1.241 dB
    * - Transistors, upper minus lower
      - 1.268 dB
      - 1.207 dB
      - 1.160 dB
    * - Model minus transistors (asym_error_signed_db)
-     - 0.018 dB
-     - 0.055 dB
-     - 0.094 dB
+     - 0.062 dB
+     - 0.052 dB
+     - 0.081 dB
    * - Model, lower and upper IMD3
-     - -29.07, -27.78 dBc
-     - -32.61, -31.35 dBc
-     - -32.09, -30.84 dBc
+     - -26.88, -25.55 dBc
+     - -27.21, -25.95 dBc
+     - -27.09, -25.85 dBc
    * - Transistors, lower and upper IMD3
      - -27.14, -25.87 dBc
      - -27.71, -26.50 dBc
      - -27.22, -26.06 dBc
    * - Tone power at the input, model and transistors
-     - -6.33, -6.22 dBm
-     - -7.79, -7.52 dBm
-     - -5.32, -5.08 dBm
+     - -6.35, -6.22 dBm
+     - -7.65, -7.52 dBm
+     - -5.21, -5.08 dBm
 
-On the extracted core the asymmetry agrees closely, and the model places the upper sideband above the lower at every corner, as the transistors do. The IMD3 level itself is low in the model, by 2 dB at tt and about 5 dB at the two extremes. The level depends on how far the CG drain's polynomial reaches into triode, and the asymmetry does not. A scratch refit of the sweeps of an earlier tt run over 80 to 100% of their spans moved the asymmetry by less than 0.1 dB and the lower sideband by up to 6 dB.
+On the extracted core the asymmetry agrees within 0.1 dB, and the model places the upper sideband above the lower at every corner, as the transistors do. The IMD3 level now agrees within 0.6 dB at every corner. With the order-by-order solve and the polynomials it was 2 dB low at tt and about 5 dB low at the two extremes, because the level depended on how far the CG drain's polynomial reached into triode.
 
 Trap fault
 ~~~~~~~~~~
 
-The circuit fault trap_bond_unit (tests/faults/trap_bond_unit.patch) writes every trap down-bond as 4.5 nH in place of 0.45 nH, so the trap resonates far below 2f0. It was applied to a scratch copy of the project, and the model and twotone benches were run there with ``signoff sim`` at each corner, on the extracted core. The baseline columns are the model_check runs above.
+The circuit fault trap_bond_unit (tests/faults/trap_bond_unit.patch) writes every trap down-bond as 4.5 nH in place of 0.45 nH, so the trap resonates far below 2f0. It was applied to a scratch copy of the project, and the model and twotone benches were run there with ``signoff sim`` at each corner, on the extracted core. The model columns were made with the order-by-order solve and the polynomials, before the harmonic-balance solve, and have not been run again.
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +255,7 @@ Under the fault the model stays within 0.07 dB of the transistors, and both move
 Sweep
 ~~~~~
 
-``make sweep`` (studies/sweep/run.py) runs the model bench and the transistor two-tone at tt on copies of the project under build/sweep, with the trap in place and with it removed by the trap study's patch (studies/trap/removed.patch). The two-tone takes its spacing from KOWDA_SPACING_HZ, and its window grows to a whole number of periods of the tones' common grid. Its output is doc/results/sweep.csv, and one run took about 23 minutes on the shared 8 cores. The table gives the upper minus lower IMD3 at 1.85 GHz from the run recorded there. The transistor columns are schematic, since the no-trap patch changes the schematic cell.
+``make sweep`` (studies/sweep/run.py) runs the model bench and the transistor two-tone at tt on copies of the project under build/sweep, with the trap in place and with it removed by the trap study's patch (studies/trap/removed.patch). The two-tone takes its spacing from KOWDA_SPACING_HZ, and its window grows to a whole number of periods of the tones' common grid. Its output is doc/results/sweep.csv, and the recorded run, with the harmonic-balance model, took 18 min 43 s on the shared 8 cores. The table gives the upper minus lower IMD3 at 1.85 GHz from that run. The transistor columns are schematic, since the no-trap patch changes the schematic cell.
 
 .. list-table::
    :header-rows: 1
@@ -248,46 +267,95 @@ Sweep
      - Model, schematic, no trap
      - Transistors, schematic, no trap
    * - 10 MHz
-     - 0.26 dB
-     - 0.26 dB
-     - 0.15 dB
      - 0.27 dB
+     - 0.19 dB
+     - 0.15 dB
+     - 0.25 dB
      - 0.29 dB
    * - 25 MHz
-     - 0.65 dB
-     - 0.64 dB
+     - 0.67 dB
+     - 0.46 dB
      - 0.38 dB
-     - 0.65 dB
+     - 0.61 dB
      - 0.72 dB
    * - 50 MHz
-     - 1.29 dB
-     - 1.26 dB
+     - 1.33 dB
+     - 0.90 dB
      - 0.73 dB
-     - 1.29 dB
+     - 1.21 dB
      - 1.41 dB
    * - 100 MHz
-     - 2.45 dB
-     - 2.43 dB
+     - 2.53 dB
+     - 1.68 dB
      - not run
-     - 2.48 dB
+     - 2.31 dB
      - not run
 
-Both the model and the transistors show the asymmetry growing in proportion to the spacing. Without the trap, the model agrees with the schematic transistors within 0.12 dB at every spacing. With the trap, the schematic transistors fall to about half of that, while the model hardly moves, so on the schematic the model reads 0.53 dB high at 50 MHz. The model holds no nonlinear capacitance or charge, and the trap's effect on the transistors may act through them. That has not been tested. The close agreement on the extracted core, whose transistors show 1.27 dB with the trap in place, therefore does not show that the model follows the trap. The model_agreement row is met on the extracted core, where it is judged.
+Both the model and the transistors show the asymmetry growing in proportion to the spacing. With the trap, the schematic transistors fall to about half of their value without it, and the model by about a quarter. The first model, solved order by order with the polynomials, gave 0.26, 0.64 and 1.26 dB with the trap and 0.27, 0.65 and 1.29 dB without it at 10, 25 and 50 MHz, so it hardly moved.
 
-Limits of the model
-~~~~~~~~~~~~~~~~~~~
+Following the trap
+~~~~~~~~~~~~~~~~~~
 
-A second look at the model (offline re-solves of the bench's own tables and sweeps at tt, and two-tone transients of the schematic with the CG gate, the CS drains, the CG drains and RFOUT probed) found where its asymmetry comes from:
+The trap study's patch (studies/trap/removed.patch) removes the trap from the schematic cell. ``signoff sim signoff/kowda.toml model --corner tt --schematic`` was run on a scratch copy of the project and on a second copy with that patch applied. The transistor figures at 3 dB back-off are those of the sweep above, and the ones against drive come from two-tone transients of the same schematics at tt.
 
-- With every even-mode response set to zero, so that no envelope or 2f0 path is left, the model still gives 1.24 dB with and without the trap. Flattening the 2f0 responses moves it by 0.04 to 0.11 dB, and a real envelope response by 0.01 dB. The model's asymmetry is therefore the slope of the output network across the tones and their products: the transfer from the CG port to RFOUT rises from 6.63 to 7.23 V/A between 1.80 and 1.90 GHz, and a CG cubic alone gives 1.19 dB.
-- The transistors' asymmetry depends on drive, and the trap matters only at high drive. With the trap it is 0.80, 1.02, 0.86 and 0.72 dB at -15, -10, -7.5 and -5.5 dBm a tone, and without it 0.74, 1.29, 1.45 and 1.41 dB. The model gives 1.24 to 1.31 dB throughout.
-- The trap cuts the 2f0 voltage on the transistors' CS drains by 2.7 times, with a turn of about 90 degrees, and the model's by only 1.3 times. The even-mode transfer to the CG gate at 3.7 GHz does fall with the trap in the model's network (11.0 against 18.4 V/A from the CS port), so the path is present. In the transistors the 2f0 sources themselves change with the trap, and the f0 voltage at the CG gate changes too (5.5 mV at 160 degrees against 7.1 mV at 122 degrees), which a network taken at the bias point cannot show.
-- A nonlinear charge for the CG devices, fitted from their capacitances over a grid of bias points, left the model at 1.35 and 1.32 dB with and without the trap on the schematic, and moved the IMD3 level further from the transistors, so it was not kept.
-- The fit of the CG current is sensitive to its span. Refits over parts of its own sweep move the IMD3 level between -29 and -38 dBc and the asymmetry between 1.0 and 1.6 dB.
+.. list-table::
+   :header-rows: 1
 
-The model therefore reproduces the asymmetry that the network's slope and the devices' third order give, and not the large-signal mechanism by which the trap lowers it. The agreement of about 1.25 dB with the extracted core, and with the schematic without the trap, is close to coincidental, and no circuit fault so far moves the model past its 1.5 dB row.
+   * - Upper minus lower at 1.85 GHz, 50 MHz spacing, tt, schematic
+     - Trap in place
+     - Trap removed
+   * - Transistors
+     - 0.73 dB
+     - 1.41 dB
+   * - Model, harmonic balance with the CG charges
+     - 0.90 dB
+     - 1.21 dB
+   * - Model, harmonic balance with the currents alone
+     - 1.04 dB
+     - 1.19 dB
+   * - Model, order by order with the polynomials
+     - 1.26 dB
+     - 1.29 dB
+   * - Model, lower and upper IMD3, with the CG charges
+     - -27.48, -26.58 dBc
+     - -26.82, -25.61 dBc
 
-Across the band, the modelled asymmetry on the extracted core at tt is:
+The model now follows the trap in the right direction, with about half of the transistors' change. Most of the change comes from the CG charges. At the transistors' own drive (-5.48 dBm a tone with the trap, -5.30 dBm without), the solved node voltages agree with the transient's in magnitude to within 30% and in phase to within 10 degrees at f0, at both IMD3 products, at 2f0 and at the envelope, on the CS gate, the CS drain, the CG gate, the CG drain and RFOUT. The exception is the envelope on the CG gate, which is below 0.3 mV in both. Without the charges, the 2f0 voltage on the CG drain was half the transistors' and the IMD3 voltage on the CS drain twice theirs.
+
+The model does not yet follow the transistors' dependence on drive. Offline re-solves of the runs above give, for the model with the charges against the transistors' two-tone transients:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone power
+     - -15 dBm
+     - -10 dBm
+     - -7.5 dBm
+     - -5.5 dBm
+   * - Transistors, trap in place
+     - 0.80 dB
+     - 1.02 dB
+     - 0.86 dB
+     - 0.72 dB
+   * - Model, trap in place
+     - -1.00 dB
+     - 1.20 dB
+     - 0.93 dB
+     - 0.90 dB
+   * - Transistors, trap removed
+     - 0.74 dB
+     - 1.29 dB
+     - 1.45 dB
+     - 1.41 dB
+   * - Model, trap removed
+     - -0.93 dB
+     - 1.44 dB
+     - 1.37 dB
+     - 1.24 dB
+
+At -15 dBm the model's IMD3 is near -64 dBc and its sign of asymmetry is reversed. There the charges' curvature at the bias point sets the result, and a 13 by 9 grid over the whole large-signal span resolves it poorly. The model is judged at 3 dB back-off only, where the grid is adequate.
+
+Across the band, the modelled asymmetry on the extracted core at tt, from the model_grid.csv of the model_check run above, is:
 
 .. list-table::
    :header-rows: 1
@@ -302,38 +370,38 @@ Across the band, the modelled asymmetry on the extracted core at tt is:
      - 1.9 GHz
      - 2.0 GHz
    * - 10 MHz
-     - 0.05 dB
-     - 0.18 dB
-     - 0.26 dB
-     - 0.26 dB
+     - -0.05 dB
+     - 0.03 dB
+     - 0.14 dB
+     - 0.24 dB
+     - 0.28 dB
      - 0.27 dB
      - 0.26 dB
-     - 0.25 dB
-     - 0.19 dB
+     - 0.20 dB
    * - 25 MHz
-     - 0.11 dB
-     - 0.43 dB
-     - 0.63 dB
-     - 0.65 dB
-     - 0.66 dB
-     - 0.65 dB
-     - 0.61 dB
-     - 0.47 dB
+     - -0.13 dB
+     - 0.05 dB
+     - 0.33 dB
+     - 0.58 dB
+     - 0.68 dB
+     - 0.67 dB
+     - 0.64 dB
+     - 0.49 dB
    * - 50 MHz
-     - 0.21 dB
-     - 0.85 dB
-     - 1.25 dB
-     - 1.28 dB
-     - 1.31 dB
-     - 1.29 dB
-     - 1.21 dB
-     - 0.94 dB
+     - -0.24 dB
+     - 0.11 dB
+     - 0.65 dB
+     - 1.14 dB
+     - 1.34 dB
+     - 1.33 dB
+     - 1.26 dB
+     - 0.98 dB
    * - 100 MHz
-     - 0.54 dB
-     - 1.69 dB
-     - 2.39 dB
-     - 2.44 dB
-     - 2.49 dB
-     - 2.45 dB
-     - 2.32 dB
-     - 1.83 dB
+     - -0.29 dB
+     - 0.31 dB
+     - 1.24 dB
+     - 2.12 dB
+     - 2.53 dB
+     - 2.53 dB
+     - 2.41 dB
+     - 1.91 dB

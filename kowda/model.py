@@ -2,12 +2,19 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import RectBivariateSpline
 from scipy.signal import convolve2d
 
 from kowda.spectrum import TwoTone
 
 ORDER = 5
 R_LOAD = 50.0
+
+# harmonic balance: phase samples of each tone, newton steps and step halvings
+SAMPLES = 32
+ITERATIONS = 40
+TOLERANCE = 1e-4
+HALVINGS = 6
 
 # node voltages of one half against the chip's own ground, and the output
 NODES = ("cs_gate", "cs_drain", "cg_gate", "cg_drain", "rfout")
@@ -35,23 +42,104 @@ class Polynomial:
     def nonlinear(self):
         return {powers: c for powers, c in self.coefficients.items() if sum(powers) >= 2}
 
+    def excess(self, u, w):
+        """The current less its value and slopes at the bias point."""
+        return sum(c * np.power(u, a) * np.power(w, b) for (a, b), c in self.nonlinear().items()) + 0 * u
+
+    def gradient(self, u, w):
+        """Partial derivatives of excess in u and w."""
+        terms = self.nonlinear().items()
+        return (sum(a * c * np.power(u, a - 1) * np.power(w, b) for (a, b), c in terms if a) + 0 * u,
+                sum(b * c * np.power(u, a) * np.power(w, b - 1) for (a, b), c in terms if b) + 0 * u)
+
+
+class SweepTable:
+    """A drain current or a charge interpolated over a rectangular grid of two swept voltages (x, y).
+
+    The sweep voltages follow the control voltages as (x, y) = origin + mapping (u, w). Outside the
+    grid the value is carried on along the slope at its edge.
+    """
+
+    def __init__(self, x, y, current, origin, mapping):
+        x, y, current = (np.asarray(value, dtype=float) for value in (x, y, current))
+        if current.shape != (x.size, y.size) or x.size < 4 or y.size < 4:
+            raise ValueError(f"a {current.shape} table does not fit a {x.size} by {y.size} grid of at least 4 by 4")
+        if not np.all(np.isfinite(current)):
+            raise ValueError("sweep table holds nan or inf")
+        self.spline = RectBivariateSpline(x, y, current, kx=3, ky=3, s=0)
+        self.low = np.array([x[0], y[0]])
+        self.high = np.array([x[-1], y[-1]])
+        self.origin = np.asarray(origin, dtype=float)
+        self.mapping = np.asarray(mapping, dtype=float)
+        if np.any(self.origin < self.low) or np.any(self.origin > self.high):
+            raise ValueError("the bias point lies outside the sweep")
+        self.bias = float(self(0.0, 0.0))
+        gradient = np.array([self.spline.ev(*self.origin, dx=1), self.spline.ev(*self.origin, dy=1)])
+        self.slope_u, self.slope_w = gradient @ self.mapping
+
+    def _sweep(self, u, w):
+        x = self.origin[0] + self.mapping[0, 0] * u + self.mapping[0, 1] * w
+        y = self.origin[1] + self.mapping[1, 0] * u + self.mapping[1, 1] * w
+        return x, y, np.clip(x, self.low[0], self.high[0]), np.clip(y, self.low[1], self.high[1])
+
+    def __call__(self, u, w):
+        x, y, inside_x, inside_y = self._sweep(u, w)
+        return (self.spline.ev(inside_x, inside_y)
+                + self.spline.ev(inside_x, inside_y, dx=1) * (x - inside_x)
+                + self.spline.ev(inside_x, inside_y, dy=1) * (y - inside_y))
+
+    def gradient(self, u, w):
+        """Partial derivatives of excess in u and w."""
+        _, _, inside_x, inside_y = self._sweep(u, w)
+        slope_x = self.spline.ev(inside_x, inside_y, dx=1)
+        slope_y = self.spline.ev(inside_x, inside_y, dy=1)
+        return (slope_x * self.mapping[0, 0] + slope_y * self.mapping[1, 0] - self.slope_u,
+                slope_x * self.mapping[0, 1] + slope_y * self.mapping[1, 1] - self.slope_w)
+
+    def excess(self, u, w):
+        """The value less its value and slopes at the bias point."""
+        return self(u, w) - self.bias - self.slope_u * u - self.slope_w * w
+
+
+@dataclass(frozen=True)
+class Charge:
+    """A terminal charge against the device's (u, w), whose current is drawn through a weighting of the ports."""
+
+    ports: dict
+    charge: object
+
 
 @dataclass(frozen=True)
 class Device:
-    """A drain current drawn from its port, controlled by u and w, each a weighting of the node voltages."""
+    """A drain current drawn from its port, controlled by u and w, each a weighting of the node voltages.
+
+    The harmonic-balance solve takes the table in place of the polynomial when there is one, and adds the charges.
+    """
 
     port: str
     current: Polynomial
     u: np.ndarray
     w: np.ndarray
+    table: SweepTable = None
+    charges: tuple = ()
 
 
-def cs_device(current):
-    return Device("cs", current, node_vector(cs_gate=1), node_vector(cs_drain=1))
+def cs_device(current, table=None):
+    return Device("cs", current, node_vector(cs_gate=1), node_vector(cs_drain=1), table)
 
 
-def cg_device(current):
-    return Device("cg", current, node_vector(cg_gate=1, cs_drain=-1), node_vector(cg_drain=1, cs_drain=-1))
+def cg_device(current, table=None, gate=None, drain=None, source=None):
+    """The cg device, with the charges that it draws from its gate, its drain and the cs drain.
+
+    The cgg port draws from the cg gate into the cs drain, cg from the cg drain into the cs drain and cs
+    from the cs drain into ground, so every terminal's charge current returns through the body to ground.
+    """
+    charges = []
+    for ports, charge in (({"cgg": 1, "cs": 1}, gate), ({"cg": 1, "cs": 1}, drain), ({"cs": 1}, source)):
+        if charge is not None:
+            charges.append(Charge(ports, charge))
+    return Device("cg", current, node_vector(cg_gate=1, cs_drain=-1), node_vector(cg_drain=1, cs_drain=-1), table,
+                  tuple(charges))
 
 
 def monomials(degree, drain_degree):
@@ -97,6 +185,36 @@ def fit_swing(u, w, current, degree=5, drain_degree=2, local=40):
     for (a, b), c in zip(terms, fitted):
         coefficients[(a, b)] = c / scale_u**a / scale_w**b
     return Polynomial(coefficients)
+
+
+def integrate_charge(u_values, w_values, du, dw):
+    """Charge over a (u, w) grid whose partial derivatives fit the sampled capacitances du and dw, both [u, w].
+
+    Least squares over the grid's edges, since measured capacitances need not be exactly conservative.
+    """
+    u_values, w_values = np.asarray(u_values, dtype=float), np.asarray(w_values, dtype=float)
+    du, dw = np.asarray(du, dtype=float), np.asarray(dw, dtype=float)
+    shape = (u_values.size, w_values.size)
+    if du.shape != shape or dw.shape != shape:
+        raise ValueError(f"capacitances shaped {du.shape} and {dw.shape} do not fit a {shape} grid")
+    if not (np.all(np.isfinite(du)) and np.all(np.isfinite(dw))):
+        raise ValueError("capacitances hold nan or inf")
+    index = np.arange(du.size).reshape(shape)
+    rows, values = [], []
+    for i in range(shape[0] - 1):
+        for j in range(shape[1]):
+            rows.append((index[i + 1, j], index[i, j]))
+            values.append((du[i, j] + du[i + 1, j]) / 2 * (u_values[i + 1] - u_values[i]))
+    for i in range(shape[0]):
+        for j in range(shape[1] - 1):
+            rows.append((index[i, j + 1], index[i, j]))
+            values.append((dw[i, j] + dw[i, j + 1]) / 2 * (w_values[j + 1] - w_values[j]))
+    matrix = np.zeros((len(rows) + 1, du.size))
+    for row, (plus, minus) in enumerate(rows):
+        matrix[row, plus], matrix[row, minus] = 1, -1
+    matrix[-1, 0] = 1
+    charge = np.linalg.lstsq(matrix, np.append(values, 0.0), rcond=None)[0]
+    return charge.reshape(shape)
 
 
 class TableNetwork:
@@ -208,15 +326,110 @@ def solve(network, devices, f_low, f_high, amplitude, order=ORDER):
     return sum(voltages[1:])
 
 
+def _embed(spectrum, samples):
+    """A [k1 + order, k2 + order] spectrum placed on the bins of a samples by samples 2-D FFT."""
+    order = spectrum.shape[-1] // 2
+    grid = np.zeros(spectrum.shape[:-2] + (samples, samples), dtype=complex)
+    k = np.arange(-order, order + 1) % samples
+    grid[..., k[:, None], k[None, :]] = spectrum
+    return grid
+
+
+def solve_large(network, devices, f_low, f_high, amplitude, order=ORDER, samples=SAMPLES,
+                iterations=ITERATIONS, tolerance=TOLERANCE):
+    """Harmonic-balance solution of a two-tone drive by Newton's method, in the form that solve returns.
+
+    Each device's current and charges less their linear parts are evaluated over a grid of the two
+    tones' phases, so every order of mixing is kept up to the 2-D FFT's own aliasing, and the spectrum
+    is truncated to |k1| + |k2| <= order.
+    """
+    size = 2 * order + 1
+    k1, k2 = np.meshgrid(np.arange(-order, order + 1), np.arange(-order, order + 1), indexing="ij")
+    kept = np.abs(k1) + np.abs(k2) <= order
+    first, second = k1[kept], k2[kept]
+    count = first.size
+    omega = 2j * np.pi * (first * f_low + second * f_high)
+
+    def column(source, mode, frequency):
+        response = network.response(source, mode, abs(frequency))
+        return np.conj(response) if frequency < 0 else response
+
+    # linear drive and each port's responses on the kept products
+    drive = np.zeros((len(NODES), size, size), dtype=complex)
+    for (a, b), frequency in (((1, 0), f_low), ((0, 1), f_high)):
+        response = column("drive", "odd", frequency) * amplitude / 2
+        drive[:, order + a, order + b] = response
+        drive[:, order - a, order - b] = np.conj(response)
+    if not devices:
+        return drive
+    ports = {device.port for device in devices}
+    ports.update(port for device in devices for charge in device.charges for port in charge.ports)
+    responses = {port: np.array([column(port, "odd" if (a + b) % 2 else "even", a * f_low + b * f_high)
+                                 for a, b in zip(first, second)]).T for port in ports}
+
+    linear = drive[:, kept]
+    shift = ((first[:, None] - first[None, :]) % samples, (second[:, None] - second[None, :]) % samples)
+    bins = (first % samples, second % samples)
+
+    def spread(values):
+        grid = np.zeros((len(NODES), size, size), dtype=complex)
+        grid[:, kept] = values
+        return grid
+
+    def residual(values, jacobian):
+        times = np.real(np.fft.ifft2(_embed(spread(values), samples))) * samples**2
+        result = linear - values
+        matrix = -np.eye(len(NODES) * count, dtype=complex) if jacobian else None
+        for device in devices:
+            u = np.tensordot(device.u, times, axes=1)
+            w = np.tensordot(device.w, times, axes=1)
+            laws = [(device.current if device.table is None else device.table, {device.port: 1}, 1)]
+            laws += [(charge.charge, charge.ports, omega) for charge in device.charges]
+            for law, weights, factor in laws:
+                flow = factor * np.fft.fft2(law.excess(u, w))[bins] / samples**2
+                if jacobian:
+                    # conversion matrices of the small-signal slopes along the trajectory
+                    slope_u, slope_w = (np.fft.fft2(slope)[shift] / samples**2 for slope in law.gradient(u, w))
+                    change = np.concatenate([slope_u * device.u[n] + slope_w * device.w[n] for n in range(len(NODES))], axis=1)
+                    change = np.reshape(factor, (-1, 1)) * change
+                for port, weight in weights.items():
+                    result += weight * responses[port] * flow
+                    if jacobian:
+                        matrix += weight * (responses[port][:, :, None] * change[None]).reshape(len(NODES) * count, -1)
+        return result, matrix
+
+    # newton steps, halved while they make the residual grow
+    output = NODES.index("rfout")
+    sidebands = [np.flatnonzero((first == a) & (second == b))[0] for a, b in ((2, -1), (-1, 2))]
+    floor = 1e-9 * np.abs(linear[output]).max()
+    values = linear.copy()
+    error, matrix = residual(values, True)
+    for _ in range(iterations):
+        scale = max(min(abs(values[output, index]) for index in sidebands), floor)
+        if np.abs(error[output]).max() <= tolerance * scale:
+            return spread(values + error)
+        step = np.linalg.solve(matrix, -error.ravel()).reshape(values.shape)
+        size_now = np.abs(error).max()
+        for _ in range(HALVINGS):
+            trial = values + step
+            trial_error, _ = residual(trial, False)
+            if np.abs(trial_error).max() < size_now:
+                break
+            step = step / 2
+        values = trial
+        error, matrix = residual(values, True)
+    raise RuntimeError(f"the large-signal solve did not settle in {iterations} iterations")
+
+
 def dbm(phasor, r_load=R_LOAD):
     """Power of a two-sided phasor into r_load."""
     with np.errstate(divide="ignore"):
         return float(10 * np.log10((2 * abs(phasor)) ** 2 / (2 * r_load) / 1e-3))
 
 
-def two_tone(network, devices, f_low, f_high, p_tone_dbm, order=ORDER, node="rfout"):
+def two_tone(network, devices, f_low, f_high, p_tone_dbm, order=ORDER, node="rfout", solver=solve):
     """Tones and IMD3 at one node, in the form of the transistor two-tone's reading."""
-    spectra = solve(network, devices, f_low, f_high, generator_amplitude(p_tone_dbm), order)
+    spectra = solver(network, devices, f_low, f_high, generator_amplitude(p_tone_dbm), order)
     output = spectra[NODES.index(node)]
     tone_lower = dbm(output[order + 1, order])
     tone_upper = dbm(output[order, order + 1])
@@ -237,11 +450,12 @@ def two_tone(network, devices, f_low, f_high, p_tone_dbm, order=ORDER, node="rfo
     )
 
 
-def at_output(network, devices, f_low, f_high, target_dbm, p_start_dbm, order=ORDER, tolerance_db=0.01, steps=20):
+def at_output(network, devices, f_low, f_high, target_dbm, p_start_dbm, order=ORDER, tolerance_db=0.01, steps=20,
+              solver=solve):
     """Tone power whose total two-tone output is target_dbm, and the two-tone reading there."""
     p_tone = p_start_dbm
     for _ in range(steps):
-        result = two_tone(network, devices, f_low, f_high, p_tone, order)
+        result = two_tone(network, devices, f_low, f_high, p_tone, order, solver=solver)
         miss = target_dbm - result.total_dbm
         if not math.isfinite(miss):
             break

@@ -137,6 +137,110 @@ def test_swapped_tones_swap_the_sidebands():
     assert swapped.imd3_lower_dbc == pytest.approx(normal.imd3_upper_dbc, abs=1e-6)
 
 
+# large-signal solve
+
+@pytest.mark.parametrize("amplitude", [0.01, 0.03])
+def test_large_signal_cubic_gives_textbook_imd3(amplitude):
+    a1, a3 = 0.1, -0.02
+    network, devices = cubic_case(a1, a3)
+    out = model.solve_large(network, devices, F_LOW, F_HIGH, amplitude)[model.NODES.index("rfout")]
+    o = model.ORDER
+
+    textbook = 0.75 * abs(a3) * amplitude**2 / a1
+    lower = abs(out[o + 2, o - 1]) / abs(out[o + 1, o])
+    upper = abs(out[o - 1, o + 2]) / abs(out[o, o + 1])
+    assert lower == pytest.approx(textbook, rel=0.005)
+    assert upper == pytest.approx(lower, rel=1e-9)
+
+
+def test_large_signal_linear_device_gives_no_imd3():
+    network = Network(lambda f: nodes(cs_gate=1, rfout=5), lambda f: nodes(cs_drain=-10, rfout=-10),
+                      lambda f: nodes(cs_drain=-10, rfout=-10))
+    device = model.cs_device(model.Polynomial({(1, 0): 0.1, (0, 1): 0.01}))
+    out = model.solve_large(network, [device], F_LOW, F_HIGH, 0.5)[model.NODES.index("rfout")]
+    o = model.ORDER
+
+    assert abs(out[o + 1, o]) == pytest.approx(2.5 / 2)
+    assert abs(out[o + 2, o - 1]) < 1e-15
+    assert abs(out[o - 1, o + 2]) < 1e-15
+
+
+def feedback_case():
+    """A cs device whose own drain voltage feeds back through its cross and drain terms, with envelope memory."""
+    network, _ = memory_case(8 * cmath.exp(1j * math.pi / 3), 3 * cmath.exp(1j * math.pi / 6))
+    device = model.cs_device(model.Polynomial({(2, 0): GM2, (1, 1): GMD, (3, 0): GM3, (0, 2): 0.01, (2, 1): 0.05}))
+    return network, [device]
+
+
+def test_large_signal_matches_the_order_by_order_solve_at_small_drive():
+    network, devices = feedback_case()
+    small = model.two_tone(network, devices, F_LOW, F_HIGH, -40.0)
+    large = model.two_tone(network, devices, F_LOW, F_HIGH, -40.0, solver=model.solve_large)
+
+    assert small.asym_db != pytest.approx(0.0, abs=0.1)
+    assert large.asym_db == pytest.approx(small.asym_db, abs=1e-3)
+    assert large.imd3_lower_dbc == pytest.approx(small.imd3_lower_dbc, abs=1e-3)
+
+
+def test_large_signal_solve_that_does_not_settle_fails():
+    network, devices = feedback_case()
+    with pytest.raises(RuntimeError, match="did not settle"):
+        model.solve_large(network, devices, F_LOW, F_HIGH, 0.05, iterations=2)
+
+
+def test_sweep_table_follows_a_sheared_sweep_and_carries_on_past_its_edge():
+    truth = model.Polynomial({(0, 0): 0.2, (1, 0): 0.5, (0, 1): 0.02, (2, 0): 0.3, (1, 1): 0.04, (3, 0): -0.2})
+    source = np.linspace(0.5, 1.5, 41)
+    drain = np.linspace(1.0, 5.0, 81)
+    grid_source, grid_drain = np.meshgrid(source, drain, indexing="ij")
+    # u = 1.1 - source and w = drain - source - 2, as in the cg sweep
+    u, w = 1.1 - grid_source, grid_drain - grid_source - 2.0
+    table = model.SweepTable(source, drain, truth(u, w), (1.1, 3.1), [[-1, 0], [-1, 1]])
+
+    assert table(0.1, -0.3) == pytest.approx(truth(0.1, -0.3), rel=1e-5)
+    assert table.bias == pytest.approx(0.2, rel=1e-6)
+    assert (table.slope_u, table.slope_w) == pytest.approx((0.5, 0.02), rel=1e-4)
+    assert table.excess(0.0, 0.0) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_sweep_table_carries_on_past_its_edge():
+    truth = model.Polynomial({(1, 0): 0.5, (2, 0): 0.3, (3, 0): -0.2, (1, 1): 0.04})
+    u_values, w_values = np.linspace(-0.5, 0.5, 41), np.linspace(-1.0, 1.0, 21)
+    u, w = np.meshgrid(u_values, w_values, indexing="ij")
+    table = model.SweepTable(u_values, w_values, truth(u, w), (0, 0), [[1, 0], [0, 1]])
+
+    slope = 0.5 + 2 * 0.3 * 0.5 + 3 * -0.2 * 0.5**2
+    assert table(0.7, 0.0) == pytest.approx(truth(0.5, 0.0) + 0.2 * slope, rel=1e-4)
+
+
+def test_large_signal_charge_current_is_its_time_derivative():
+    a2, amplitude, load = 2e-12, 0.1, 10.0
+    network = Network(lambda f: nodes(cs_gate=1), lambda f: nodes(rfout=load), lambda f: nodes(rfout=load))
+    charge = model.Charge({"cs": 1}, model.Polynomial({(2, 0): a2}))
+    device = model.Device("cs", model.Polynomial({}), nodes(cs_gate=1).real, nodes(cs_drain=1).real, None, (charge,))
+    out = model.solve_large(network, [device], F_LOW, F_HIGH, amplitude)[model.NODES.index("rfout")]
+    o = model.ORDER
+
+    # q = a2 u^2 puts a2 (A/2)^2 on 2 f_low and twice that on f_high - f_low
+    second = 2j * math.pi * 2 * F_LOW * a2 * (amplitude / 2) ** 2
+    envelope = 2j * math.pi * (F_HIGH - F_LOW) * 2 * a2 * (amplitude / 2) ** 2
+    assert out[o + 2, o] == pytest.approx(load * second, rel=1e-9)
+    assert out[o - 1, o + 1] == pytest.approx(load * envelope, rel=1e-9)
+    assert abs(out[o + 2, o - 1]) < 1e-15
+
+
+def test_charge_from_capacitances():
+    u_values, w_values = np.linspace(-0.3, 0.6, 13), np.linspace(-2.0, 3.0, 9)
+    u, w = np.meshgrid(u_values, w_values, indexing="ij")
+    # q = u^3 / 3 + 0.2 u w + 0.1 w^2
+    charge = model.integrate_charge(u_values, w_values, u**2 + 0.2 * w, 0.2 * u + 0.2 * w)
+    truth = u**3 / 3 + 0.2 * u * w + 0.1 * w**2
+
+    assert charge - charge[0, 0] == pytest.approx(truth - truth[0, 0], abs=2e-3)
+    with pytest.raises(ValueError):
+        model.integrate_charge(u_values, w_values, np.full(u.shape, np.nan), u)
+
+
 # fit over the swing
 
 def test_fit_recovers_a_known_polynomial():
@@ -214,6 +318,24 @@ def test_noise_run_reads_the_poly_share():
     density, share = bench.read_noise(CASES / "model_noise.log")
     assert density == pytest.approx(4e-9)
     assert share == pytest.approx(2 / 16)
+
+
+def test_bad_charge_record_fails(tmp_path):
+    log = tmp_path / "model_charge.log"
+    log.write_text("charge_source 0 1e-4 -5e-5 -1e-4\ncharge_drain 0 5e-5 -1e-4 2e-6\ncharge_source 1 1e-4 -5e-5 -1e-4\n")
+    with pytest.raises(ValueError, match="lack a drain run"):
+        bench.read_charges(log, 2)
+    with pytest.raises(ValueError, match="outside the grid"):
+        bench.read_charges(log, 1)
+
+
+def test_sweep_grid_with_a_hole_fails():
+    x, y = np.meshgrid(np.linspace(0, 1, 5), np.linspace(0, 2, 6), indexing="ij")
+    sweep = np.array([x.ravel(), y.ravel(), (x * y).ravel()])
+    axis_x, axis_y, table = bench.grid_of(sweep)
+    assert table[2, 3] == pytest.approx(0.5 * 1.2)
+    with pytest.raises(ValueError):
+        bench.grid_of(sweep[:, 1:])
 
 
 def test_sweep_spans_stop_at_zero_drain_source_voltage():
