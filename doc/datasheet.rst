@@ -314,16 +314,16 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - startup
    * - Modelled upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz
      - at most 1.5 dB
-     - 1.29 dB
+     - 1.33 dB
      - 1.26 dB
-     - 1.25 dB
+     - 1.24 dB
      - model, parameters from extracted pa_array
      - model
    * - Modelled against transistor asymmetry, 50 MHz spacing at 1.85 GHz
      - at most 1 dB
-     - 0.02 dB
      - 0.06 dB
-     - 0.09 dB
+     - 0.05 dB
+     - 0.08 dB
      - model against extracted pa_array
      - model_check
    * - PAE at compression (stretch)
@@ -335,9 +335,9 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - compression
    * - Modelled asymmetry, 10 to 50 MHz spacing across 1.4 to 2.0 GHz (stretch)
      - at most 1 dB
-     - 1.31 dB
-     - 1.67 dB
-     - 1.29 dB
+     - 1.34 dB
+     - 1.42 dB
+     - 1.28 dB
      - model, parameters from extracted pa_array
      - model
    * - Self-checking bench of kowda_ctrl against its reference model, failures
@@ -460,7 +460,7 @@ The curves below are drawn by doc/plots.py from the run folders of ``signoff run
 .. figure:: plots/asymmetry.png
    :width: 100%
 
-   Upper minus lower IMD3 at 3 dB back-off against tone spacing at 1.85 GHz (model and transistors, with and without the trap), and against centre frequency (model, extracted core), all at tt (``make sweep``). The model does not follow the trap on the schematic core, as doc/model.rst describes.
+   Upper minus lower IMD3 at 3 dB back-off against tone spacing at 1.85 GHz (model and transistors, with and without the trap), and against centre frequency (model, extracted core), all at tt (``make sweep``).
 
 .. figure:: plots/cg_impedance.png
    :width: 80%
@@ -500,7 +500,7 @@ The detector law holds the inferred power within 1.5 dB of the true power from 0
 Model
 -----
 
-The Python model in kowda/model.py computes both IMD3 sidebands against tone spacing and centre frequency by the nonlinear-current method, with device polynomials and network responses taken from simulations of the extracted core at the same corner. Its equations and figures are in doc/model.rst. On the extracted core its asymmetry agrees with the transistors within 0.1 dB at the three corners (model and model_check rows in the results table). It does not follow the trap, however. On the schematic core at tt the transistors give 0.73 dB with the trap and 1.41 dB without it, while the model gives 1.26 and 1.29 dB (``make sweep``). Its figures should therefore be read as those of the circuit without the trap's benefit, and the transistor two-tone remains the reference for the headline.
+The Python model in kowda/model.py computes both IMD3 sidebands against tone spacing and centre frequency. Each half's CS and CG currents, and the CG devices' charges, are taken from DC and capacitance runs of the extracted core at the same corner, the network from .ac runs of the whole circuit, and the two-tone steady state is solved by harmonic balance. Its equations and figures are in doc/model.rst. On the extracted core its asymmetry agrees with the transistors within 0.1 dB and its IMD3 level within 0.6 dB at the three corners (model and model_check rows in the results table). It follows the trap only in part. On the schematic core at tt the transistors give 0.73 dB with the trap and 1.41 dB without it, and the model 0.90 and 1.21 dB, and below about -10 dBm a tone its asymmetry does not follow the transistors' dependence on drive. The transistor two-tone therefore remains the reference for the headline.
 
 Control logic implementation
 ----------------------------

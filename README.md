@@ -94,10 +94,10 @@ Every locked row is judged by `signoff run signoff/kowda.toml`, on the extracted
 | Whole circuit from reset and enable, CW gain at 1.85 GHz, typical | at least 11 dB | 16.23 dB | no row | no row | extracted pa_array | system |
 | Whole circuit from reset and enable, CW gain at 1.85 GHz | at least 11 dB | 16.23 dB | 16.68 dB | 15.71 dB | extracted pa_array | system |
 | Reference settled to 95% after a VDD ramp, within the sequencer's wait | at most 5 us | 0.10 us | 0.15 us | 0.07 us | extracted pa_array | startup |
-| Modelled upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz | at most 1.5 dB | 1.29 dB | 1.26 dB | 1.25 dB | model, parameters from extracted pa_array | model |
-| Modelled against transistor asymmetry, 50 MHz spacing at 1.85 GHz | at most 1 dB | 0.02 dB | 0.06 dB | 0.09 dB | model against extracted pa_array | model_check |
+| Modelled upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz | at most 1.5 dB | 1.33 dB | 1.26 dB | 1.24 dB | model, parameters from extracted pa_array | model |
+| Modelled against transistor asymmetry, 50 MHz spacing at 1.85 GHz | at most 1 dB | 0.06 dB | 0.05 dB | 0.08 dB | model against extracted pa_array | model_check |
 | PAE at compression (stretch) | at least 25 % | 16.22 % | no row | no row | extracted pa_array | compression |
-| Modelled asymmetry, 10 to 50 MHz spacing across 1.4 to 2.0 GHz (stretch) | at most 1 dB | 1.31 dB | 1.67 dB | 1.29 dB | model, parameters from extracted pa_array | model |
+| Modelled asymmetry, 10 to 50 MHz spacing across 1.4 to 2.0 GHz (stretch) | at most 1 dB | 1.34 dB | 1.42 dB | 1.28 dB | model, parameters from extracted pa_array | model |
 | Self-checking bench of kowda_ctrl against its reference model, failures | at most 0 | 0.00 | no row | no row | RTL in Icarus | logic |
 | Outputs unknown after reset in Icarus | at most 0 | 0.00 | no row | no row | RTL in Icarus | logic |
 | Worst setup slack of kowda_ctrl at the slow and fast corners | at least 0 ns | 13.99 ns | no row | no row | routed sky130hd netlist | flow |
