@@ -233,7 +233,7 @@ While designing, one bench runs at one corner with `signoff sim signoff/kowda.to
 | `make rtl` | compiles kowda_ctrl for the system bench's d_cosim |
 | `make corners`, `make cell-op` | the short benches at ss_cold and ff_hot, and one cell's operating points |
 
-On the extracted core, one run of each bench took these wall times within `signoff run signoff/kowda.toml` on 8 cores shared with other simulations, read from its run folders: system about 290 s, detector 260 s, compression 130 to 145 s, model 110 to 140 s, twotone 120 s, model_check 100 to 130 s, flow 130 s and logic 3 s. sparam, zcg and evenmode each take under 30 s with `signoff sim` at tt, most of it the kit's load, and startup a few seconds. The whole of `signoff run signoff/kowda.toml` took 10 min 53 s, and `.ci/run` took 13 min 13 s in a fresh clone on 8 cores, with an empty HOME and the system Python.
+On the extracted core, one run of each bench took these wall times within `signoff run signoff/kowda.toml` on 8 cores shared with other simulations, read from its run folders: system about 290 s, detector 260 s, compression 130 to 145 s, model 120 to 150 s, twotone 120 s, model_check 135 to 160 s, flow 130 s and logic 3 s. sparam, zcg and evenmode each take under 30 s with `signoff sim` at tt, most of it the kit's load, and startup a few seconds. The whole of `signoff run signoff/kowda.toml` took 10 min 53 s, and `.ci/run` took 13 min 13 s in a fresh clone on 8 cores, with an empty HOME and the system Python.
 
 ## Corners
 
