@@ -2,7 +2,6 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -86,17 +85,8 @@ class Simulator:
 
     def run(self, name, body):
         """Run one deck in the run folder and return its log, raising on any failure."""
-        deck = self.folder / f"{name}.spice"
-        deck.write_text(f"kowda model {name}\n.include {self.header}\n.include {self.netlist}\n{body}.end\n")
-        log = self.folder / f"{name}.log"
-        environment = dict(os.environ, ROOT=str(self.root))
-        with open(log, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
-                                    stdout=stream, stderr=subprocess.STDOUT, timeout=1200)
-        if result.returncode != 0:
-            raise RuntimeError(f"ngspice failed in {log}")
-        twotone.check_log(log)
-        return log
+        text = f"kowda model {name}\n.include {self.header}\n.include {self.netlist}\n{body}.end\n"
+        return twotone.run_deck(self.folder, name, text, self.root)
 
 
 def plan(order=model.ORDER):

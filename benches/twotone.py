@@ -47,6 +47,23 @@ def check_log(log):
         raise RuntimeError(f"{log}: ngspice kept the first of several definitions of .subckt {', '.join(names)}")
 
 
+def run_deck(folder, name, text, root):
+    """Write one deck into the run folder, run ngspice on it, and return its log, raising on any failure."""
+    deck = folder / f"{name}.spice"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    environment = dict(os.environ, ROOT=str(root))
+    with open(log, "w") as stream:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=folder, env=environment,
+            stdout=stream, stderr=subprocess.STDOUT, timeout=1200,
+        )
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed in {log}")
+    check_log(log)
+    return log
+
+
 class Bench:
     def __init__(self):
         self.root = Path.cwd()
@@ -58,8 +75,10 @@ class Bench:
     def run(self, tones, p_tone, t_start, t_stop, t_step):
         self.runs += 1
         name = f"tone_{self.runs:02d}"
-        deck = self.folder / f"{name}.spice"
-        deck.write_text(
+        record = self.folder / "tone_rfout.txt"
+        record.unlink(missing_ok=True)
+        log = run_deck(
+            self.folder, name,
             f"kowda tone run {self.runs}\n"
             f".include {self.header}\n"
             f".include {self.netlist}\n"
@@ -69,20 +88,9 @@ class Bench:
             f".param t_stop = {t_stop:.6e}\n"
             f".param t_step = {t_step:.6e}\n"
             f"{self.tone_deck()}"
-            ".end\n"
+            ".end\n",
+            self.root,
         )
-        record = self.folder / "tone_rfout.txt"
-        record.unlink(missing_ok=True)
-        log = self.folder / f"{name}.log"
-        environment = dict(os.environ, ROOT=str(self.root))
-        with open(log, "w") as stream:
-            result = subprocess.run(
-                ["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
-                stdout=stream, stderr=subprocess.STDOUT, timeout=1200,
-            )
-        if result.returncode != 0:
-            raise RuntimeError(f"ngspice failed in {log}")
-        check_log(log)
         if not record.exists():
             raise RuntimeError(f"ngspice wrote no record in {log}")
         kept = self.folder / f"{name}_rfout.txt"
