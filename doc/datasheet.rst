@@ -131,7 +131,7 @@ The three signed-off corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (ss transistor
 Power-up
 --------
 
-RST_N must be held low until VDD is valid. VDDPA must be present for at least 4 ms before EN is asserted. The order in which the two supplies rise has not been simulated. VCG settles through the divider's 3.1 kohm into the 220 nF off-chip capacitor, which takes about 3.5 ms, and kowda_ctrl cannot see VDDPA, so READY only means that the bias is up.
+RST_N must be held low until VDD is valid. VDDPA must be present for at least 4 ms before EN is asserted. The order in which the two supplies rise has not been simulated. VCG settles through the divider's 3.1 kohm into the 220 nF off-chip capacitor, which takes about 3.5 ms by hand (five time constants of 0.68 ms), and kowda_ctrl cannot see VDDPA, so READY only means that the bias is up.
 
 Control sequence
 ----------------
@@ -523,7 +523,7 @@ The block goes through the kit's stock OpenROAD flow on sky130hd (flow/config.mk
    * - Outputs
      - 50 fF each, no output delay
    * - Die
-     - 64.8 by 64.8 um, 1,275 um2 of cells
+     - 64.8 by 64.8 um, 1,275 um2 of cells (flow bench)
 
 Setup slack, hold slack and the count of routing and antenna violations are in the results table (flow bench). In the system bench, kowda_ctrl runs in Icarus through ngspice's d_cosim, and its outputs reach the analog enables with the edges of a sky130_fd_sc_hd__dfrtp_1 into about 0.1 pF (1.4 ns rising and 0.8 ns falling, full swing). The logic's own supply current is not included in the VDD current of that bench.
 
@@ -532,6 +532,7 @@ Known limitations
 
 The following rows are missed and stay open in signoff/pending:
 
-- The CS drain-to-gate voltage reaches 2.04 V at tt and 2.41 V at ff_hot against the 1.8 V rating, with BIAS_EN low while an input 3 dB past compression is still applied. The transceiver must not leave RF applied with the bias off.
-- PAE at compression is 16.2% at tt against the stretch goal of 25%.
-- At the crossings of the resistor corner against the transistors, the replica reading is off by up to 27% and the quiescent current reaches 66.5 mA at tt with the resistors low (``make crossings``, schematic core).
+- The CS drain-to-gate voltage reaches 2.04 V at tt and 2.41 V at ff_hot against the 1.8 V rating, with BIAS_EN low while an input 3 dB past compression is still applied (compression bench, extracted core). The transceiver must not leave RF applied with the bias off.
+- PAE at compression is 16.2% at tt against the stretch goal of 25% (compression bench, extracted core).
+- The modelled asymmetry from 10 to 50 MHz spacing across the band reaches 1.34, 1.42 and 1.28 dB at tt, ss_cold and ff_hot against the stretch goal of 1 dB (model bench, parameters from the extracted core).
+- At the crossings of the resistor corner against the transistors, the replica reading is off by up to 26% and the quiescent current reaches 66.5 mA at tt with the resistors low (``make crossings``, extracted core).

@@ -44,7 +44,7 @@ First review
      - At 3 dB back-off each half cuts off at the envelope peaks, which a Taylor expansion at the bias point cannot follow.
      - serious
      - Coefficients fitted over the swing at the compared back-off, and the model solved at that drive.
-     - model_agreement row, met on the extracted core at the three corners (model bench fits its polynomials over the swing it solves).
+     - model_agreement row, met on the extracted core at the three corners. The model bench sweeps the devices over the swing it solves and solves the two-tone at large signal by harmonic balance.
    * - 7
      - The drawn core's impedance row would have been the project's own to edit.
      - serious
