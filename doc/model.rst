@@ -224,7 +224,7 @@ On the extracted core the asymmetry agrees within 0.1 dB, and the model places t
 Trap fault
 ~~~~~~~~~~
 
-The circuit fault trap_bond_unit (tests/faults/trap_bond_unit.patch) writes every trap down-bond as 4.5 nH in place of 0.45 nH, so the trap resonates far below 2f0. It was applied to a scratch copy of the project, and the model and twotone benches were run there with ``signoff sim`` at each corner, on the extracted core. The model columns were made with the order-by-order solve and the polynomials, before the harmonic-balance solve, and have not been run again.
+The circuit fault trap_bond_unit (tests/faults/trap_bond_unit.patch) writes every trap down-bond as 4.5 nH in place of 0.45 nH, so the trap resonates far below 2f0. It is the circuit fault that moves the model's figures. It was applied to a scratch copy of the project, and the model and model_check benches were run there with ``signoff sim`` at each corner, on the extracted core, with the harmonic-balance solve. The baselines are from the signoff run of signoff/kowda.toml tabled in doc/results/kowda.csv.
 
 .. list-table::
    :header-rows: 1
@@ -234,23 +234,27 @@ The circuit fault trap_bond_unit (tests/faults/trap_bond_unit.patch) writes ever
      - ss_cold
      - ff_hot
    * - Model, upper minus lower, baseline and fault
-     - 1.29, 1.33 dB
-     - 1.26, 1.22 dB
-     - 1.25, 1.31 dB
+     - 1.330, 1.377 dB
+     - 1.260, 1.305 dB
+     - 1.241, 1.289 dB
    * - Transistors, upper minus lower, baseline and fault
-     - 1.27, 1.39 dB
-     - 1.21, 1.27 dB
-     - 1.16, 1.35 dB
+     - 1.268, 1.394 dB
+     - 1.207, 1.274 dB
+     - 1.160, 1.346 dB
    * - Model, largest magnitude from 10 to 50 MHz, baseline and fault
-     - 1.31, 1.38 dB
-     - 1.67, 1.51 dB
-     - 1.29, 1.32 dB
+     - 1.340, 1.426 dB
+     - 1.415, 1.616 dB
+     - 1.279, 1.300 dB
    * - Model, lower and upper IMD3 under the fault
-     - -29.37, -28.04 dBc
-     - -31.97, -30.76 dBc
-     - -32.73, -31.42 dBc
+     - -26.76, -25.38 dBc
+     - -27.05, -25.74 dBc
+     - -26.91, -25.62 dBc
+   * - Transistors, lower and upper IMD3 under the fault
+     - -26.95, -25.56 dBc
+     - -27.70, -26.42 dBc
+     - -26.91, -25.57 dBc
 
-Under the fault the model stays within 0.07 dB of the transistors, and both move by 0.2 dB or less. No model row fails, so the fault is caught by the CG gate impedance row at 2f0 and not by a model row.
+Under the fault the model's asymmetry rises by about 0.05 dB at every corner, where the transistors' rises by 0.07 to 0.19 dB, so the model follows the direction of the change and a quarter to three quarters of its size, as it does for the trap study below. Model and transistors stay within 0.06 dB of each other. Neither reaches the 1.5 dB of model_asym, so the fault is caught by the CG gate impedance row at 2f0 and not by a model row. On the extracted core the trap is worth little asymmetry at 50 MHz spacing: with every trap bond written 0.45u, which leaves the traps open at 2f0, the two-tone gave 1.43 dB at tt (mismatch worst 1.45 dB) and 1.36 dB at ss_cold, and the model 1.36 dB at tt. No slip of the trap can therefore fail model_asym. Other slips were tried with the first model, solved order by order, in scratch copies at tt: a 1.06 kohm CG rail, a divider tap one unit low, the output balun returned to VSS, its two tuning capacitors sized as each other, and its primary or secondary winding resistance written ten times too large. Each left the model at 1.07 to 1.35 dB, and none was repeated with the harmonic-balance solve.
 
 Sweep
 ~~~~~

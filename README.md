@@ -196,6 +196,19 @@ With 1 mohm in place of the board's 2 ohm on VCG (a true 0 ohm stalls ngspice), 
 
 Two cases miss there and are listed in signoff/pending. The replica reading is off by 10 to 26% where the resistors move alone or against the transistors, because REP is a current times the sense string's absolute resistance. The quiescent current is 66.5 mA at tt with the resistors low, because the array current follows the reference resistor. OP1dB keeps 0.08 dB of margin at ss_hot_low (14.08 dBm).
 
+### Planted faults
+
+Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project, where it must fail the check named beside it.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| trap_bond_unit | every trap down-bond written 4.5 nH in place of 0.45 nH | zcg_2f0 |
+| balun_return_vss | output balun returned to VSS in place of TGND | stability_k |
+| ctrl_break_short | break counter loaded with 1 in place of 0, so the break lasts three cycles in place of four | logic_bench |
+| trap_cap_off_rail | trap capacitor straps drawn 1.5 um short of their CG rail vias, in the layout | LVS of the core (signoff/kowda_core.toml) |
+
+trap_bond_unit is the circuit fault that moves the model. In a scratch copy, with the model and model_check benches run by `signoff sim` on the extracted core, the modelled asymmetry rose from 1.33 to 1.38 dB at tt and the transistors' from 1.27 to 1.39 dB, and the model rose by about 0.05 dB at ss_cold and ff_hot as well. No model row fails under it, and doc/model.rst gives the figures at every corner.
+
 ## Tester reading
 
 The tester reads TEST with the RF off (the zero), then at 10 dBm output (the one-point trim), and converts every later reading with one fixed law, the same at every corner:
