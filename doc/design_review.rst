@@ -172,7 +172,7 @@ The first cut and the work that draws the core were reviewed by reading the plan
      - model_agreement at 1 dB cannot tell a model that prints a constant from one that follows the circuit.
      - minor
      - The signed difference is printed beside the magnitude, and ``make sweep`` compares model and transistors with and without the trap at 10, 25 and 50 MHz spacing.
-     - model_check bench; ``make sweep``. The first model, solved order by order, did not follow the trap on the schematic core (1.26 against 1.29 dB with and without it, where the transistors give 0.73 and 1.41 dB). The harmonic-balance model with the CG charges gives 0.90 and 1.21 dB (doc/model.rst, Following the trap).
+     - model_check bench; ``make sweep``. The first model, solved order by order, did not follow the trap on the schematic core (1.26 against 1.29 dB with and without it, where the transistors give 0.73 and 1.41 dB). The harmonic-balance model with the CG charges gives 0.90 and 1.21 dB (doc/model.rst, Following the trap). Under the fault trap_bond_unit the model rises by about 0.05 dB at every corner where the transistors rise by 0.07 to 0.19 dB (model and model_check benches, extracted core, doc/model.rst, Trap fault).
    * - 13
      - IMD3 falls about 4 dB for each dB of back-off between 3 and 6 dB, so a model solved at another drive than the transistors cannot be compared with them.
      - minor
