@@ -42,6 +42,18 @@ def _number(value):
     return f"{value:.6g}"
 
 
+def _device_name(drain, gate, source, taken):
+    """X followed by the device's drain, gate and source nets, so that a bench can probe it by name."""
+    base = "X" + "_".join(re.sub(r"[^A-Za-z0-9]", "_", net) for net in (drain, gate, source))
+    name = base
+    count = 1
+    while name.lower() in taken:
+        count += 1
+        name = f"{base}_{count}"
+    taken.add(name.lower())
+    return name
+
+
 def merge(text):
     """Return the netlist with parallel fingers merged, and the count of fingers and devices."""
     lines = _logical_lines(text)
@@ -68,17 +80,17 @@ def merge(text):
             continue
 
         # one finger
-        name, drain, gate, source, bulk, model = fields[:6]
+        drain, gate, source, bulk, model = fields[1:6]
         params = _parameters(number, fields[6:])
         for key in ("w", "l"):
             if key not in params:
-                raise MergeError(f"line {number}: {name} has no {key}")
+                raise MergeError(f"line {number}: {fields[0]} has no {key}")
         nf = params.pop("nf", 1.0)
         fixed = tuple(sorted((k, v) for k, v in params.items() if k not in SUMMED))
         key = (model, gate, bulk, frozenset((drain, source)), fixed)
         group = groups.get(key)
         if group is None:
-            group = {"name": name, "model": model, "gate": gate, "bulk": bulk, "order": (drain, source),
+            group = {"model": model, "gate": gate, "bulk": bulk, "order": (drain, source),
                      "fixed": dict(fixed), "w": 0.0, "nf": 0.0, "area": {}, "perimeter": {}}
             groups[key] = group
             output.append(group)
@@ -90,6 +102,7 @@ def merge(text):
         fingers += 1
 
     text_out = []
+    taken = set()
     for item in output:
         if isinstance(item, str):
             text_out.append(item)
@@ -109,7 +122,8 @@ def merge(text):
         params += [f"{k}={_number(v)}" for k, v in item["fixed"].items()]
         params += [f"ad={_number(drain_area)}", f"as={_number(source_area)}",
                    f"pd={_number(drain_perimeter)}", f"ps={_number(source_perimeter)}"]
-        text_out.append(" ".join([item["name"], first, item["gate"], second, item["bulk"], item["model"]] + params))
+        name = _device_name(first, item["gate"], second, taken)
+        text_out.append(" ".join([name, first, item["gate"], second, item["bulk"], item["model"]] + params))
     return "\n".join(text_out) + "\n", fingers, len(groups)
 
 

@@ -23,7 +23,7 @@ def params(fields):
 def test_fingers_become_one_device():
     text, fingers, groups = merge.merge((CASES / "merge_fingers.spice").read_text())
     assert (fingers, groups) == (6, 3)
-    merged = devices(text)["X0"]
+    merged = devices(text)["XA_G_B"]
     # A carries 0.8 um2 of junction and B 1.2, so A is the drain
     assert merged[1:6] == ["A", "G", "B", "VSS", "sky130_fd_pr__nfet_01v8"]
     values = params(merged)
@@ -34,15 +34,15 @@ def test_fingers_become_one_device():
     assert float(values["as"]) == pytest.approx(1.2)
     assert float(values["pd"]) == pytest.approx(8.8)
     assert float(values["ps"]) == pytest.approx(10.4)
-    for name in ("X1", "X2", "X3"):
+    for name in ("X0", "X1", "X2", "X3"):
         assert name not in devices(text)
 
 
 def test_other_length_or_model_stays_apart():
     found = devices(merge.merge((CASES / "merge_fingers.spice").read_text())[0])
-    assert params(found["X4"])["l"] == "0.3"
-    assert params(found["X4"])["nf"] == "1"
-    assert found["X5"][5] == "sky130_fd_pr__nfet_01v8_lvt"
+    assert params(found["XA_G_B_2"])["l"] == "0.3"
+    assert params(found["XA_G_B_2"])["nf"] == "1"
+    assert found["XA_G_B_3"][5] == "sky130_fd_pr__nfet_01v8_lvt"
 
 
 def test_passives_are_kept():
