@@ -131,7 +131,7 @@ The three signed-off corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (ss transistor
 Power-up
 --------
 
-RST_N must be held low until VDD is valid. VDDPA must be present for at least 4 ms before EN is asserted. The order in which the two supplies rise has not been simulated. VCG settles through the divider's 3.1 kohm into the 220 nF off-chip capacitor, which takes about 3.5 ms by hand (five time constants of 0.68 ms), and kowda_ctrl cannot see VDDPA, so READY only means that the bias is up.
+RST_N must be held low until VDD is valid. VDDPA must be present for at least 4 ms before EN is asserted. The order in which the two supplies rise has not been simulated. VCG settles through the divider's Thevenin resistance of 3.47 kohm (4.95 kohm above the tap in parallel with 11.55 kohm below it) into the 220 nF off-chip capacitor, a time constant of 0.76 ms, or about 0.87 ms with the resistors high (by hand). After 4 ms VCG is therefore within 0.5% of its final value with nominal resistors (12 mV at 3.3 V) and within 1.0% with the resistors high (21 mV at 3.0 V). kowda_ctrl cannot see VDDPA, so READY only means that the bias is up.
 
 Control sequence
 ----------------
@@ -484,7 +484,7 @@ Tester procedure
 
 The tester drives RFIN with a CW tone at 1.85 GHz, loads TEST with at most 10 pF and at least 10 Mohm, and reads TEST with a DC meter. The sequence below assumes the part has been enabled and READY is high.
 
-1. Select the detector (TSEL = 01) and wait at least 200 ns after SEL_DET rises.
+1. Select the detector (TSEL = 01) and wait at least 4 CLK cycles plus 200 ns from the rising edge of CLK that first samples it (14 cycles at 50 MHz, 6 cycles at 10 MHz). SEL_DET rises on the fourth edge after it.
 2. With the RF off, read TEST. This is the zero, V_zero.
 3. Set the output to 10 dBm, measured at RFOUT, and read TEST. This is the trim, V_trim.
 4. Any later reading V converts to output power by one fixed law, the same at every corner:
