@@ -1,12 +1,11 @@
 * trap down-bonds
 .subckt trap_l TRAP0 TRAP1 TRAP2 TRAP3 TRAP4 TRAP5 TRAP6 TRAP7 TGND
 
-* each half has four 0.45 mm down-bonds at a 0.25 mm pitch in one row along its side of the core.
-* the two rows lie on opposite sides of the centre line, so coupling between the halves is left out.
+* the eight 0.45 mm down-bonds stand in one row along the core's TRAP edge, at the drawn TRAP ports:
+* a 0.25 mm pitch within a half and 0.26 mm between the inner pair, so every pair couples.
 * self inductance is taken as 1 nH/mm. mutuals follow the parallel-filament formula
 * 0.2 l (asinh(l/d) - sqrt(1 + (d/l)^2) + d/l) nH, with l and d in mm.
-* in the even mode each bond carries about 0.6 nH, and 1.4 ohm gives it a Q of 10 at 3.7 GHz.
-* the pitch is that of the drawn TRAP ports.
+* in the even mode each bond carries about 0.7 nH, and 1.4 ohm gives it a Q of 11 at 3.5 GHz.
 
 * trap routes inside the core
 * each cell's two capacitors reach their TRAP port over 127 and 108 um, about 1 nH/mm,
@@ -51,4 +50,22 @@ K47 L4 L7 0.0584
 K56 L5 L6 0.1524
 K57 L5 L7 0.0851
 K67 L6 L7 0.1524
+
+* mutuals between the halves, from 0.067 nH for the inner pair down to 0.011 nH for the outer
+K04 L0 L4 0.1478
+K05 L0 L5 0.0835
+K06 L0 L6 0.0576
+K07 L0 L7 0.0439
+K14 L1 L4 0.0835
+K15 L1 L5 0.0576
+K16 L1 L6 0.0439
+K17 L1 L7 0.0353
+K24 L2 L4 0.0576
+K25 L2 L5 0.0439
+K26 L2 L6 0.0353
+K27 L2 L7 0.0296
+K34 L3 L4 0.0439
+K35 L3 L5 0.0353
+K36 L3 L6 0.0296
+K37 L3 L7 0.0254
 .ends trap_l
