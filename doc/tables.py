@@ -134,6 +134,38 @@ def grid_table(values, key, columns, label):
     return lines
 
 
+def density_table(values):
+    """One line a strap or via array, its worst average and RMS density over the corners against the limit there."""
+    order, worst = [], {}
+    for record in values:
+        key = (record["route"], record["layer"])
+        try:
+            ratio = record["value"] / float(record["limit"])
+        except (TypeError, ValueError, ZeroDivisionError):
+            raise SystemExit(f"{key[0]} ({key[1]}): no limit in the density values")
+        if key not in worst:
+            order.append(key)
+            worst[key] = {}
+        if record["kind"] not in worst[key] or ratio > worst[key][record["kind"]][0]:
+            worst[key][record["kind"]] = (ratio, record)
+    lines = ["| Route | Layer | Width or cuts | Share of the cell current | Average | Limit | RMS | Limit |",
+             "|---|---|---|---|---|---|---|---|"]
+    for key in order:
+        if "average" not in worst[key]:
+            raise SystemExit(f"{key[0]} ({key[1]}): no average density")
+        first = worst[key]["average"][1]
+        size = f"{float(first['size']):g} {'um' if first['unit'] == 'mA/um' else 'cuts'}"
+        cells = []
+        for kind in ("average", "rms"):
+            if kind in worst[key]:
+                record = worst[key][kind][1]
+                cells += [f"{number(record['value'], record['unit'])} ({record['corner']})", number(float(record["limit"]), record["unit"])]
+            else:
+                cells += ["", "none given"]
+        lines.append(f"| {key[0]} | {key[1]} | {size} | {float(first['share']):g} | {' | '.join(cells)} |")
+    return lines
+
+
 def tables():
     """Each generated table of the README by its block name."""
     made = {}
@@ -156,6 +188,12 @@ def tables():
         for record in values:
             record["where"] = corner_of(record["where"])
         made["trap"] = grid_table(values, ("variant", "row"), "where", ("Variant", "Row"))
+    if (RESULTS / "core_drop.csv").is_file():
+        values = read_values(RESULTS / "core_drop.csv", ("cell", "figure", "value", "unit"))
+        made["drop"] = grid_table(values, ("cell",), "figure", ("Cell",))
+    if (RESULTS / "core_density.csv").is_file():
+        columns = ("route", "layer", "size", "share", "corner", "kind", "value", "limit", "unit")
+        made["density"] = density_table(read_values(RESULTS / "core_density.csv", columns))
     return made
 
 

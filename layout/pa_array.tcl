@@ -168,16 +168,23 @@ rect via1 -13.5 [expr {$cs_y - 1.0}] -11.5 [expr {$cs_y + 1.0}]
 rect m2 -13.5 [expr {$cs_y - 1.0}] -11.5 $in_y2
 stack {via2 via3 via4} -13.5 [expr {$in_y1 + 1}] -11.5 [expr {$in_y2 - 1}]
 
-# mid: cs drain, cg source and bleed, one block as wide as the cs device
-rect m2 [expr {-$cs_half}] [expr {$row + $strap_in}] $cs_half [expr {$cs_y - $cs_strap}]
+# mid: cs drain, cg source and bleed, one block as wide as the cs device but narrower under the
+# output rail
+rect m2 [expr {-$cs_half}] [expr {$row + $strap_in}] $cs_half [expr {$out_y1 - 2}]
+rect m2 -4.0 [expr {$out_y1 - 2}] 4.0 [expr {$out_y2 + 2}]
+rect m2 [expr {-$cs_half}] [expr {$out_y2 + 2}] $cs_half [expr {$cs_y - $cs_strap}]
 rect via1 -75.2 82.5 -74.8 84.2
 rect m2 -75.3 82.5 -4.0 84.2
 
 # vss: cs source and bleed up to the rail, and on to the top of the ring
+# met3 doubles the riser except under the input rail, where it would face IN
 set riser_y1 [expr {$cs_y + $cs_strap + 0.6}]
+set riser_m3 [list $riser_y1 [expr {$in_y1 - 2}] [expr {$in_y2 + 2}] $vss_y1]
 rect m2 [expr {-$cs_half}] [expr {$cs_y + $cs_strap}] $cs_half [expr {$vss_y1 + 14}]
-rect m3 [expr {-$cs_half}] $riser_y1 $cs_half $vss_y1
-rect via2 [expr {-$cs_half}] $riser_y1 $cs_half [expr {$riser_y1 + 2}]
+foreach {y1 y2} $riser_m3 { rect m3 [expr {-$cs_half}] $y1 $cs_half $y2 }
+foreach y [list [lindex $riser_m3 0] [expr {[lindex $riser_m3 1] - 4}] [lindex $riser_m3 2]] {
+    rect via2 [expr {-$cs_half}] $y $cs_half [expr {$y + 4}]
+}
 stack {via2 via3 via4} [expr {-$cs_half}] [expr {$vss_y1 + 1}] $cs_half [expr {$vss_y1 + 13}]
 rect m2 -5.0 [expr {$vss_y1 + 14}] 5.0 $ring_y2
 rect via1 -5.0 [expr {$ring_y2 - 1.8}] 5.0 [expr {$ring_y2 - 0.2}]
@@ -230,15 +237,6 @@ rect m5 $rail_x1 $rail_y1 [expr {$last + 96}] $rail_y2
 # so no input route crosses or runs beside an output route
 rect m5 10 $in_y1 [expr {$last + 106}] $in_y2
 rect m5 10 $out_y1 [expr {$last + 83}] $out_y2
-# met4 doubles the output rail except over each mid block, where it would face the cs drain.
-# the drain pickups' and feedback's via stacks tie it to met5, and one more stack at the port.
-set out_start 10.0
-for {set i 0} {$i <= 4} {incr i} {
-    set x2 [expr {$i < 4 ? $first_cell + $i * $cell_pitch - 12 : $last + 83}]
-    rect m4 $out_start $out_y1 $x2 $out_y2
-    set out_start [expr {$x2 + 24}]
-}
-rect via4 14 [expr {$out_y1 + 1}] 22 [expr {$out_y2 - 1}]
 # vss rail on met3, met4 and met5, tied at every cell and between cells
 foreach layer {m3 m4 m5} { rect $layer $ring_x1 $vss_y1 $ring_x2 $vss_y2 }
 for {set i 0} {$i <= 4} {incr i} {
@@ -356,7 +354,7 @@ report [format "vias cs_stripe mcon %d %.4f" $cs_mcon [expr {1 / 20.0}]]
 report [format "vias cs_stripe via1 %d %.4f" $cs_via1 [expr {1 / 20.0}]]
 report [format "strap cs_finger met2 0.32 %.4f" [expr {1 / 20.0}]]
 report [format "strap cs_source_riser met2 %.2f 1" [expr {2 * $cs_half}]]
-report [format "vias cs_source_riser via2 %d 1" [cuts via2 0 0 [expr {2 * $cs_half}] 2]]
+report [format "vias cs_source_riser via2 %d 1" [cuts via2 0 0 [expr {2 * $cs_half}] 4]]
 foreach {layer count} $riser_stack { report [format "vias vss_stack %s %d 1" $layer $count] }
 report [format "strap cs_drain_block met2 %.2f 1" [expr {2 * $cs_half}]]
 
@@ -423,8 +421,9 @@ report [format "strap out_rail met5 %.2f 4" $out_width]
 set vss_own [expr {[cut_ohm mcon [expr {20 * $cs_mcon}]] + [cut_ohm via1 [expr {20 * $cs_via1}]] \
     + [ohm met2 [expr {2 * $cs_via / 3 + $cs_strap - $cs_via}] 0.32] / 20 \
     + [ohm met2 [expr {$riser_y1 + 1 - $cs_y - $cs_strap}] [expr {2 * $cs_half}]] \
-    + [cut_ohm via2 [cuts via2 0 0 [expr {2 * $cs_half}] 2]] \
-    + [ohm {met2 met3} [expr {$vss_y1 + 7 - $riser_y1 - 1}] [expr {2 * $cs_half}]]}]
+    + 3 * [cut_ohm via2 [cuts via2 0 0 [expr {2 * $cs_half}] 4]] \
+    + [ohm {met2 met3} [expr {$vss_y1 + 7 - $riser_y1 - 1 - ($in_y2 - $in_y1 + 4)}] [expr {2 * $cs_half}]] \
+    + [ohm met2 [expr {$in_y2 - $in_y1 + 4}] [expr {2 * $cs_half}]]}]
 foreach {layer count} $riser_stack { set vss_own [expr {$vss_own + [cut_ohm $layer $count]}] }
 set pickup_weight 0.0
 foreach share $pickup_share { set pickup_weight [expr {$pickup_weight + $share * $share}] }
@@ -439,15 +438,11 @@ report [format "own out %.4f" $out_own]
 for {set j 0} {$j < 4} {incr j} {
     set x1 [expr {$j == 0 ? 0.0 : $first_cell + ($j - 1) * $cell_pitch}]
     set x2 [expr {$first_cell + $j * $cell_pitch}]
-    report [format "rail vss %d %.4f" $j [ohm {met3 met4 met5} [expr {$x2 - $x1}] $vss_width]]
-    if {$j == 0} {
-        set out_ohm [expr {[ohm {met4 met5} [expr {$x2 - 12 - 12}] $out_width] + [ohm met5 12 $out_width]}]
-    } else {
-        set out_ohm [expr {[ohm {met4 met5} [expr {$x2 - $x1 - 24}] $out_width] + [ohm met5 24 $out_width]}]
-    }
-    report [format "rail out %d %.4f" $j $out_ohm]
     set rail(vss,$j) [ohm {met3 met4 met5} [expr {$x2 - $x1}] $vss_width]
-    set rail(out,$j) $out_ohm
+    # the output ports sit 12 um off the centre line
+    set rail(out,$j) [ohm met5 [expr {$x2 - max($x1, 12.0)}] $out_width]
+    report [format "rail vss %d %.4f" $j $rail(vss,$j)]
+    report [format "rail out %d %.4f" $j $rail(out,$j)]
 }
 
 # each cell's resistance with every cell at the same current, and its drop at the ff_hot cell current
