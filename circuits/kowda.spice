@@ -30,10 +30,11 @@ coutn outn VSS 60f
 xbalun_out outp_w outn_w VDDPA RFOUT TGND balun_out
 
 * cg rails from the divider tap
-* 37.3 squares of 25 um met5 from the VCG entry to the far cell, so every gate of a half is read at the far one
+* 37.3 squares of 25 um met5 from the VCG entry to the far cell, so every gate of a half is read at the far one,
+* and 0.20 ohm a half from the rail through each cell's gate straps and risers
 xcg_bias VDDPA VCG VSS cg_bias
-rcgp VCG cgp 1.06
-rcgn VCG cgn 1.06
+rcgp VCG cgp 1.26
+rcgn VCG cgn 1.26
 
 * trap down-bonds
 xtrap trap0 trap1 trap2 trap3 trap4 trap5 trap6 trap7 TGND trap_l

@@ -11,10 +11,11 @@ ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "doc" / "results"
 ROUTES = ROOT / "build" / "layout" / "pa_array_routes.txt"
 TLEF = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
-USAGE = """usage: python3 layout/core_routes.py RUN [RUN ...]
+USAGE = """usage: python3 layout/core_routes.py [--runs "WHAT RAN"] RUN [RUN ...]
     RUN is a compression run folder, build/signoff/CONFIG/spec/compression/CORNER, whose post.log
     holds cell{k}_id_rest_ma, cell{k}_id_avg_ma and cell{k}_id_rms_ma; the tables go to
-    doc/results/core_drop.csv and doc/results/core_density.csv"""
+    doc/results/core_drop.csv and doc/results/core_density.csv, whose first line names the runs
+    (or WHAT RAN)"""
 
 CELLS = 8
 HALF = 4
@@ -33,7 +34,7 @@ BOLTZMANN_EV = 8.617e-5
 THETA_JA_C_PER_W = 40.0
 
 # gm/ID of the cs device at its rest current, from a scratch operating point of one merged cs device
-GM_OVER_ID = {"tt": 4.6, "ss_cold": 5.3, "ff_hot": 4.3}
+GM_OVER_ID = {"tt": 4.71, "ss_cold": 5.41, "ff_hot": 4.38}
 
 # route names on the layout side, and the limit names in the kit's technology LEF
 LEF_LAYER = {"via1": "via"}
@@ -156,23 +157,24 @@ def derating(junction_c):
 
 
 def drop_rows(routes, runs):
-    """Rows of the drop table: each cell's resistance, and its drops and current change at each corner."""
+    """Rows of the drop table: each cell's resistance with every cell at one current, its source drop and
+    current change at rest at each corner, and both drops under drive at the corner of the most current."""
     equal = [1.0] * CELLS
     rows = []
     for cell, (vss, out) in enumerate(zip(drops(routes, "vss", equal), drops(routes, "out", equal))):
         rows.append((cell, "Source to VSS", vss, "ohm"))
         rows.append((cell, "Drain to OUT", out, "ohm"))
     for corner, currents, _ in runs:
+        if corner not in GM_OVER_ID:
+            raise SystemExit(f"no gm/ID of the cs device at {corner}")
         vss_rest = drops(routes, "vss", currents["rest"])
-        vss_drive = drops(routes, "vss", currents["avg"])
-        out_drive = drops(routes, "out", currents["avg"])
         for cell in range(CELLS):
             rows.append((cell, f"VSS drop at rest ({corner})", vss_rest[cell], "mV"))
-            rows.append((cell, f"VSS drop driven ({corner})", vss_drive[cell], "mV"))
-            rows.append((cell, f"OUT drop driven ({corner})", out_drive[cell], "mV"))
-            if corner in GM_OVER_ID:
-                change = -GM_OVER_ID[corner] * vss_rest[cell] * 1e-3 * 100
-                rows.append((cell, f"Current at rest ({corner})", change, "%"))
+            rows.append((cell, f"Current at rest ({corner})", -GM_OVER_ID[corner] * vss_rest[cell] * 0.1, "%"))
+    corner, currents, _ = max(runs, key=lambda run: max(run[1]["avg"]))
+    for net, name in (("vss", "VSS"), ("out", "OUT")):
+        for cell, drop in enumerate(drops(routes, net, currents["avg"])):
+            rows.append((cell, f"{name} drop driven ({corner})", drop, "mV"))
     return rows
 
 
@@ -216,6 +218,9 @@ def write_tables(routes, runs, limits, temperatures, source, folder=RESULTS):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    what = None
+    if argv[:1] == ["--runs"] and len(argv) > 2:
+        what, argv = argv[1], argv[2:]
     if not argv or argv[0].startswith("-"):
         print(USAGE, file=sys.stderr)
         return 2
@@ -225,7 +230,7 @@ def main(argv=None):
     corners = [run[0] for run in runs]
     if len(set(corners)) != len(corners):
         raise SystemExit(f"two runs of one corner: {', '.join(corners)}")
-    source = "the compression runs " + ", ".join(str(Path(folder)) for folder in argv) + ", extracted core"
+    source = what or "the compression runs " + ", ".join(str(Path(folder)) for folder in argv) + ", extracted core"
     rows = write_tables(routes, runs, limits, corner_temperatures(), source)
     over = [row for row in rows if row["value"] > row["limit"]]
     for row in over:

@@ -446,8 +446,8 @@ for {set j 0} {$j < 4} {incr j} {
 }
 
 # each cell's resistance with every cell at the same current, and its drop at the ff_hot cell current
-# (about 9.6 mA a cell 3 dB past compression, from the compression bench's supply current)
-set cell_ma 9.6
+# (10.6 mA, the average cs drain current 3 dB past compression in the compression bench)
+set cell_ma 10.6
 foreach net {vss out} {
     set own [expr {$net eq "vss" ? $vss_own : $out_own}]
     for {set k 0} {$k < 4} {incr k} {

@@ -143,3 +143,18 @@ def test_kit_limits_read_when_installed():
     limits = core_routes.read_limits(path)
     assert limits["met1"]["average"] == 2.8 and limits["met5"]["rms"] == 22.34
     assert limits["via4"]["average"] == 2.49 and math.isclose(limits["mcon"]["average"], 0.36)
+
+
+def test_current_change_follows_the_source_drop(tmp_path, routes):
+    run = core_routes.read_run(run_folder(tmp_path))
+    rows = {(cell, figure): value for cell, figure, value, unit in core_routes.drop_rows(routes, [run])}
+    drop = rows[3, "VSS drop at rest (tt)"]
+    assert drop == pytest.approx(core_routes.drops(routes, "vss", run[1]["rest"])[3])
+    assert rows[3, "Current at rest (tt)"] == pytest.approx(-core_routes.GM_OVER_ID["tt"] * drop * 0.1)
+    assert rows[3, "Current at rest (tt)"] < rows[0, "Current at rest (tt)"] < 0
+
+
+def test_corner_without_gm_over_id_fails(tmp_path, routes):
+    run = core_routes.read_run(run_folder(tmp_path, "ff_cold"))
+    with pytest.raises(SystemExit):
+        core_routes.drop_rows(routes, [run])
