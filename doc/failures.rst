@@ -136,10 +136,13 @@ Source drop outside the extraction
    Each CS source reached the VSS rail through about 97 um of 10 um met2, and the 20 um met5 rail ran 880 um to the VSS port on the centre line. By hand from the sheet resistances, the sources sat 14 to 29 mV above VSS at tt at rest, which by the CS device's gm/ID of 4.7 /V (scratch operating point of one CS device at tt) is 5 to 10% less cell current than every extracted row assumes, and REP read high by as much. The capacitance-only extraction cannot show it. The CS device now has a via column on every stripe, its source rises across the device's full width on met2 and met3 to a VSS rail of met3, met4 and met5 70 um wide, and the drop at rest is 3.0 to 4.9 mV at tt (layout/core_routes.py on the compression bench's cell currents).
 
 Strap current density
-   The CS drain strap was 0.7 um of met2 and carried about 30% of the cell current sideways to the mid strap. By hand that is about 3.1 mA/um at tt at rest and 4.0 mA/um at ff_hot 3 dB past compression, against the kit's 2.8 mA/um average for met2 at a junction temperature of 90 C. The CS source strap and the 1.4 um CG source strap came close to 3 mA/um too. The CS stripes now carry met2 fingers straight into two blocks as wide as the device, so no strap of the CS device carries current sideways, and the CG source strap is 2.9 um wide, which keeps it under 3 um and so inside the narrow-metal spacing of the via pads beside it.
+   The CS drain strap was 0.7 um of met2 and carried about 30% of the cell current sideways to the mid strap. By hand that is about 3.1 mA/um at tt at rest and 4.0 mA/um at ff_hot 3 dB past compression, against the kit's 2.8 mA/um average for met2 at a junction temperature of 90 C. The CS source strap and the 1.4 um CG source strap came close to 3 mA/um too. The CS stripes now carry met2 fingers straight into two blocks as wide as the device, so no strap of the CS device carries current sideways, and the CG source strap is 2.9 um wide, which keeps it under 3 um and so inside the narrow-metal spacing of the via pads beside it. At ff_hot 3 dB past compression, with the junction taken at 94 C and the limits derated to 86%, the worst averages are the output rail's 6.1 mA/um against 8.7, the CS fingers' 1.66 mA/um against 2.40 and the CG source strap's 1.46 mA/um against 2.40 (layout/core_routes.py).
 
 Output rail doubled on met4
-   Met4 under the 7 um met5 output rail, left out only over the mid blocks, cut the far cell's output rail drop by a third but added 55 fF a half from OUT to VSS and 5 fF from OUT to the CS drains (merged netlists compared). The OP1dB fell from 15.38 to 15.13 dBm (compression at tt, extracted). The output rail is met5 alone again. Its drop (up to 79 mV at the far cell at 9.6 mA a cell) lowers only the CG drains, which have volts of headroom. Painting the met4 as via4 arrays first gave 432 via4.1_a and via4.2 errors where they overlapped the drain pickups' via stacks (``signoff run signoff/kowda_core.toml``), so the met4 was painted plain and tied by the existing stacks.
+   Met4 under the 7 um met5 output rail, left out only over the mid blocks, cut the far cell's output rail drop by a third but added 55 fF a half from OUT to VSS and 5 fF from OUT to the CS drains (merged netlists compared). The OP1dB fell from 15.38 to 15.13 dBm (compression at tt, extracted). The output rail is met5 alone again. Its drop (up to 88 mV at the far cell at ff_hot 3 dB past compression) lowers only the CG drains, which have volts of headroom. Painting the met4 as via4 arrays first gave 432 via4.1_a and via4.2 errors where they overlapped the drain pickups' via stacks (``signoff run signoff/kowda_core.toml``), so the met4 was painted plain and tied by the existing stacks.
+
+Asymmetry added by the wider paths
+   The wider CS blocks, the CG source strap widened under the drain pickups and the wide source riser add 15 fF a half from OUT to the CS drains, 10 fF from IN to VSS and 11 fF a cell from the CS drain to VSS (merged netlists compared). With the old trap_l the asymmetry rose from 1.27 to 1.29 dB (twotone at tt, extracted, scratch copy), and the CS drain peak at ff_hot from 1.783 to 1.793 V against 1.8 V (compression, extracted, scratch copy with the old trap_l and rcgp). An earlier form, with the riser's met3 also under the input rail and the mid block at full width under the output rail, had 19 and 15 fF and gave 1.313 dB against 1.309 dB (twotone at tt, extracted, new trap_l). Taking them out gained 0.004 dB for 0.05 ohm more in each source path, and is kept.
 
 Trap bonds coupled across the halves
    All eight TRAP ports sit in one row, the inner pair 260 um apart, but trap_l counted mutual inductance within each half only. With the cross terms from the same filament formula, each bond carries about 0.70 nH in the even mode in place of 0.60 nH, zcg_2f0 rose from 1.99 to 2.28 ohm, and the asymmetry from 1.29 to 1.31 dB (zcg and twotone at tt, extracted, the second against a scratch copy with the old trap_l).
