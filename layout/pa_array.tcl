@@ -356,7 +356,7 @@ report [format "strap cs_finger met2 0.32 %.4f" [expr {1 / 20.0}]]
 report [format "strap cs_source_riser met2 %.2f 1" [expr {2 * $cs_half}]]
 report [format "vias cs_source_riser via2 %d 1" [cuts via2 0 0 [expr {2 * $cs_half}] 4]]
 foreach {layer count} $riser_stack { report [format "vias vss_stack %s %d 1" $layer $count] }
-report [format "strap cs_drain_block met2 %.2f 1" [expr {2 * $cs_half}]]
+report "strap cs_drain_block met2 8.00 1"
 
 # cg device: source stripes feed the strap on either side of the mid block, drain stripes the pickups
 set outside 0.0

@@ -75,7 +75,7 @@ The extraction holds capacitance only. As `make layout` prints, the CG rail is 3
 | vss_stack | via2 | 1470 cuts | 1 | 0.01 mA/cut (ff_hot) | 0.41 mA/cut |  | none given |
 | vss_stack | via3 | 1470 cuts | 1 | 0.01 mA/cut (ff_hot) | 0.41 mA/cut |  | none given |
 | vss_stack | via4 | 84 cuts | 1 | 0.13 mA/cut (ff_hot) | 2.13 mA/cut |  | none given |
-| cs_drain_block | met2 | 19.8 um | 1 | 0.54 mA/um (ff_hot) | 2.40 mA/um | 0.72 mA/um (ff_hot) | 5.22 mA/um |
+| cs_drain_block | met2 | 8 um | 1 | 1.33 mA/um (ff_hot) | 2.40 mA/um | 1.79 mA/um (ff_hot) | 5.22 mA/um |
 | cg_source_strap | met2 | 2.9 um | 0.3984 | 1.46 mA/um (ff_hot) | 2.40 mA/um | 1.97 mA/um (ff_hot) | 5.22 mA/um |
 | cg_stripe | mcon | 5 cuts | 0.0156 | 0.03 mA/cut (ff_hot) | 0.31 mA/cut |  | none given |
 | cg_source_stripe | via1 | 4 cuts | 0.0156 | 0.04 mA/cut (ff_hot) | 0.25 mA/cut |  | none given |
