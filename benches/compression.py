@@ -9,6 +9,10 @@ F0 = 1.85e9
 WINDOW_PERIODS = 20
 PAST_COMPRESSION_DB = 3.0
 
+# the BIAS_EN fall counts once no peak moves by more than this between its last two windows
+SETTLE_WINDOW = 20e-9
+SETTLE_V = 0.005
+
 # ports of the record, and the half that each of the eight cells sits in
 PORTS = ("inp", "inn", "outp", "outn", "cgp", "cgn")
 HALF = np.repeat([0, 1], 4)
@@ -34,11 +38,20 @@ def staircase(t, v_out, i_vdd, i_vddpa, deck):
     return p_in, p_out, p_dc
 
 
-def stress(t, mids, ports, until):
-    """Worst terminal voltages of the eight cells before until, each as a magnitude."""
-    if t[-1] < until:
+def stress(t, mids, ports, until=None, since=None):
+    """Worst terminal voltages of the eight cells from since to before until, each as a magnitude.
+
+    Without until the record is read to its end, and without since from its start.
+    """
+    if until is not None and t[-1] < until:
         raise ValueError(f"the record stops at {t[-1] * 1e9:.2f} ns, short of {until * 1e9:.2f} ns")
-    keep = t < until
+    keep = np.ones(t.size, dtype=bool)
+    if until is not None:
+        keep &= t < until
+    if since is not None:
+        keep &= t >= since
+    if not keep.any():
+        raise ValueError("no sample lies in the window")
     mid = mids[:, keep]
     cs_gate = ports[HALF, :][:, keep]
     cg_drain = ports[2 + HALF, :][:, keep]
@@ -52,15 +65,47 @@ def stress(t, mids, ports, until):
     }
 
 
-def figures(p_in, p_out, p_dc, driven, off, deck):
-    """Figures of both staircases, and a note when one of them cannot be given.
+def fall_stress(t, mids, ports, t_fall):
+    """Peaks from the BIAS_EN edge to the end of the record, and the largest change of a peak
+    between the record's last two windows."""
+    end = t[-1]
+    if end - 2 * SETTLE_WINDOW < t_fall:
+        raise ValueError(f"the record stops at {end * 1e9:.2f} ns, too soon after the edge at {t_fall * 1e9:.2f} ns to judge settling")
+    peaks = stress(t, mids, ports, since=t_fall)
+    last = stress(t, mids, ports, since=end - SETTLE_WINDOW)
+    before = stress(t, mids, ports, end - SETTLE_WINDOW, since=end - 2 * SETTLE_WINDOW)
+    return peaks, max(abs(last[name] - before[name]) for name in last)
 
-    driven and off are (t, mids, ports) of the runs with BIAS_EN high and low.
+
+def cell_currents(t, ids, start, window):
+    """Each cell's cs drain current, mean and RMS in mA over the window from start."""
+    sample = spectrum.uniform_step(t)
+    if t[-1] < start + window - sample:
+        raise ValueError(f"the current record stops at {t[-1] * 1e9:.2f} ns, short of {(start + window) * 1e9:.2f} ns")
+    inside = (t >= start - sample / 2) & (t < start + window - sample / 2)
+    if not inside.any():
+        raise ValueError("no current sample lies in the window")
+    found = {}
+    for cell, current in enumerate(ids):
+        found[f"cell{cell}_id_avg_ma"] = np.mean(current[inside]) * 1e3
+        found[f"cell{cell}_id_rms_ma"] = np.sqrt(np.mean(current[inside] ** 2)) * 1e3
+    return found
+
+
+def figures(p_in, p_out, p_dc, driven, off, fall, currents, deck):
+    """Figures of the staircases and of the BIAS_EN fall, and a note when some cannot be given.
+
+    driven and off are (t, mids, ports) of the staircases with BIAS_EN high and low, fall is the
+    same for the run in which BIAS_EN falls under the input of the step 3 dB past compression,
+    and currents is (t, ids) of the eight cs devices in the driven staircase.
     """
     gain = p_out - p_in
     compression = gain[0] - gain
     # the cs-off run starts from its operating point
     found = {"gain_ss_db": gain[0], "vds_cs_rest_v": float(off[1][:, 0].max())}
+    # the driven run starts from its operating point too
+    for cell, current in enumerate(currents[1]):
+        found[f"cell{cell}_id_rest_ma"] = current[0] * 1e3
 
     # 1 dB point between the steps around it
     over = np.nonzero(compression >= 1.0)[0]
@@ -81,14 +126,29 @@ def figures(p_in, p_out, p_dc, driven, off, deck):
     if last_in > p_in[-1]:
         return found, f"the staircase ends at {p_in[-1]:.1f} dBm, short of {last_in:.1f} dBm, so no device peaks are given"
     last_step = int(np.searchsorted(p_in, last_in))
+    t_step = deck["t_step_ns"] * 1e-9
+    window = WINDOW_PERIODS / F0
+    found.update(cell_currents(*currents, (last_step + 1) * t_step - window, window))
+
     peaks = {}
     for run, record in (("drive", driven), ("off", off)):
-        until = (last_step + 1) * deck["t_step_ns"] * 1e-9 - spectrum.uniform_step(record[0]) / 2
+        until = (last_step + 1) * t_step - spectrum.uniform_step(record[0]) / 2
         peaks[run] = stress(*record, until)
+    peaks["fall"], drift = fall_stress(*fall, deck["t_fall_ns"] * 1e-9)
+    found["fall_drift_mv"] = drift * 1e3
     for name in peaks["drive"]:
-        found[f"{name}_drive_v"] = peaks["drive"][name]
-        found[f"{name}_off_v"] = peaks["off"][name]
-        found[f"{name}_max_v"] = max(peaks["drive"][name], peaks["off"][name])
+        for run in peaks:
+            found[f"{name}_{run}_v"] = peaks[run][name]
+
+    # the fall run holds the step that the deck found, which must be this one
+    if abs(deck["fall_p_in_dbm"] - p_in[last_step]) > 1e-6:
+        return found, (f"BIAS_EN fell under {deck['fall_p_in_dbm']:.1f} dBm, not under the {p_in[last_step]:.1f} dBm "
+                       "step 3 dB past compression, so no worst peaks are given")
+    if drift > SETTLE_V:
+        return found, (f"a peak still moved {drift * 1e3:.1f} mV between the last two windows after BIAS_EN fell, "
+                       "so no worst peaks are given")
+    for name in peaks["drive"]:
+        found[f"{name}_max_v"] = max(peaks[run][name] for run in peaks)
     return found, None
 
 
@@ -103,18 +163,34 @@ def read_cells(run, name):
     return t, mids, ports
 
 
+def read_currents(run, t):
+    """(t, ids) of the eight cs devices, on the time scale of the driven staircase."""
+    path = run / "compression_id.txt"
+    if not path.is_file():
+        raise ValueError(f"{path}: no cs drain currents; the deck reads them inside the extracted core's merged "
+                         "devices (xcore.Xxcell0_mid_INP_VSS and the like), so it runs on the extracted core only")
+    t_ids, ids = spectrum.read_wrdata(path)
+    if ids.shape[0] != 8:
+        raise ValueError(f"{path}: {ids.shape[0]} cs drain currents, expected 8")
+    if not np.array_equal(t_ids, t):
+        raise ValueError(f"{path}: the cs drain currents are not on the time scale of the output")
+    return t_ids, ids
+
+
 def main():
     run = runlog.folder()
-    deck = runlog.figures(["p_first_dbm", "steps", "t_step_ns", "vdd_v", "vddpa_v"])
+    deck = runlog.figures(["p_first_dbm", "steps", "t_step_ns", "vdd_v", "vddpa_v", "fall_p_in_dbm", "t_fall_ns"])
     t, (v_out, i_vdd, i_vddpa) = spectrum.read_wrdata(run / "compression_rfout.txt")
+    currents = read_currents(run, t)
     driven = read_cells(run, "compression")
     off = read_cells(run, "compression_off")
+    fall = read_cells(run, "compression_fall")
 
     p_in, p_out, p_dc = staircase(t, v_out, i_vdd, i_vddpa, deck)
     for step, gain in enumerate(p_out - p_in):
         print(f"step_{step:02d}: pin {p_in[step]:.1f} dBm, pout {p_out[step]:.3f} dBm, gain {gain:.3f} dB, pdc {p_dc[step] * 1e3:.1f} mW")
 
-    found, note = figures(p_in, p_out, p_dc, driven, off, deck)
+    found, note = figures(p_in, p_out, p_dc, driven, off, fall, currents, deck)
     runlog.report(found, note, digits=4)
     return 0
 

@@ -92,9 +92,23 @@ MID_SWING_STEP = 0.02
 QUIET_PORTS = (0.5, 0.5, 3.3, 3.3, 2.3, 2.3)
 QUIET_MID = 1.0
 
+# BIAS_EN falls 20 ns into a 160 ns run
+T_FALL_NS = 20.0
+FALL_SAMPLES = round(160e-9 / SAMPLE) + 1
+FALL_EDGE = round(T_FALL_NS * 1e-9 / SAMPLE)
+
+# cs drain currents: each step adds 0.2 mA of mean and 0.5 mA of carrier, and rest is apart
+ID_MEAN = 7e-3
+ID_MEAN_STEP = 0.2e-3
+ID_SWING = 4e-3
+ID_SWING_STEP = 0.5e-3
+ID_CELL = 0.1e-3
+ID_REST = 5e-3
+
 
 def compression_deck(steps=26):
-    return {"p_first_dbm": -16.0, "steps": float(steps), "t_step_ns": 20.0, "vdd_v": 1.8, "vddpa_v": 3.3}
+    return {"p_first_dbm": -16.0, "steps": float(steps), "t_step_ns": 20.0, "vdd_v": 1.8, "vddpa_v": 3.3,
+            "fall_p_in_dbm": 6.0, "t_fall_ns": T_FALL_NS}
 
 
 def compression_record(deck, op1db_in=OP1DB_IN):
@@ -126,10 +140,27 @@ def off_record(deck, spikes=()):
     return quiet_record(int(deck["steps"]) * SAMPLES_PER_STEP + 1, spikes)
 
 
-def compression_figures(deck, op1db_in=OP1DB_IN, off=None):
+def fall_record(spikes=()):
+    return quiet_record(FALL_SAMPLES, spikes)
+
+
+def current_record(deck):
+    """Cs drain currents of the eight cells through the staircase, with the operating point first."""
+    steps = int(deck["steps"])
+    t = np.arange(steps * SAMPLES_PER_STEP + 1) * SAMPLE
+    step = np.minimum(np.arange(t.size) // SAMPLES_PER_STEP, steps - 1)
+    carrier = np.cos(2 * np.pi * F0 * t)
+    ids = np.array([ID_MEAN + ID_CELL * cell + ID_MEAN_STEP * step + (ID_SWING + ID_SWING_STEP * step) * carrier
+                    for cell in range(8)])
+    ids[:, 0] = ID_REST + ID_CELL * np.arange(8)
+    return t, ids
+
+
+def compression_figures(deck, op1db_in=OP1DB_IN, off=None, fall=None, currents=None):
     t, v_out, i_vdd, i_vddpa, mids, ports = compression_record(deck, op1db_in)
     p_in, p_out, p_dc = compression.staircase(t, v_out, i_vdd, i_vddpa, deck)
-    return compression.figures(p_in, p_out, p_dc, (t, mids, ports), off or off_record(deck), deck)
+    return compression.figures(p_in, p_out, p_dc, (t, mids, ports), off or off_record(deck),
+                               fall or fall_record(), currents or current_record(deck), deck)
 
 
 def test_compression_steps():
@@ -240,10 +271,122 @@ def test_compression_off_record_stops_short():
         compression_figures(deck, off=(t[keep], mids[:, keep], ports[:, keep]))
 
 
+@pytest.mark.parametrize("cell", range(8))
+def test_compression_cell_currents(cell):
+    found, note = compression_figures(compression_deck())
+    assert note is None
+
+    # rest from the operating point, mean and rms from the last 20 periods of step 22
+    mean = ID_MEAN + ID_CELL * cell + 22 * ID_MEAN_STEP
+    swing = ID_SWING + 22 * ID_SWING_STEP
+    assert found[f"cell{cell}_id_rest_ma"] == pytest.approx((ID_REST + ID_CELL * cell) * 1e3, rel=1e-9)
+    assert found[f"cell{cell}_id_avg_ma"] == pytest.approx(mean * 1e3, rel=1e-6)
+    assert found[f"cell{cell}_id_rms_ma"] == pytest.approx(math.sqrt(mean**2 + swing**2 / 2) * 1e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("offset, counted", [(-1, False), (0, True), (1079, True), (1080, False)])
+def test_cell_currents_window_edges(offset, counted):
+    t = np.arange(4000) * SAMPLE
+    ids = np.full((8, t.size), 1e-3)
+    ids[3, 2000 + offset] = 1e-3 + 1080 * 1e-3
+    found = compression.cell_currents(t, ids, 2000 * SAMPLE, 20 / F0)
+    assert found["cell3_id_avg_ma"] == pytest.approx(2.0 if counted else 1.0)
+    assert found["cell2_id_avg_ma"] == pytest.approx(1.0)
+
+
+def test_cell_currents_record_stops_short():
+    t = np.arange(3000) * SAMPLE
+    with pytest.raises(ValueError, match="short of"):
+        compression.cell_currents(t, np.full((8, t.size), 1e-3), 2000 * SAMPLE, 20 / F0)
+
+
+@pytest.mark.parametrize("sample, counted", [(FALL_EDGE - 1, False), (FALL_EDGE, True), (FALL_SAMPLES - 1, True)])
+def test_compression_fall_counts_from_the_edge(sample, counted):
+    found, note = compression_figures(compression_deck(), fall=fall_record([(2, sample, 2.6)]))
+    if sample == FALL_SAMPLES - 1:
+        # a peak in the last sample is also a peak that has not settled
+        assert "still moved" in note and "vdg_cs_max_v" not in found
+        assert found["vdg_cs_fall_v"] == pytest.approx(2.1)
+        return
+    assert note is None
+    assert found["vdg_cs_fall_v"] == pytest.approx(2.1 if counted else QUIET_MID - 0.5)
+    assert found["vdg_cs_max_v"] == pytest.approx(2.1 if counted else found["vdg_cs_drive_v"])
+    assert found["vds_cs_max_v"] == pytest.approx(2.6 if counted else MID_DC + 22 * MID_SWING_STEP, abs=1e-6)
+
+
+@pytest.mark.parametrize("rise, settled", [(0.004, True), (0.006, False)])
+def test_compression_fall_must_settle(rise, settled):
+    # the cs drains of the n half creep up through the last window
+    t, mids, ports = fall_record()
+    last = t >= t[-1] - 20e-9
+    mids[4:, last] += rise
+    found, note = compression_figures(compression_deck(), fall=(t, mids, ports))
+    assert found["fall_drift_mv"] == pytest.approx(rise * 1e3)
+    assert ("vdg_cs_max_v" in found) == settled
+    assert (note is None) == settled
+
+
+def test_compression_fall_under_another_step():
+    deck = compression_deck()
+    deck["fall_p_in_dbm"] = 5.0
+    found, note = compression_figures(deck)
+    assert "5.0 dBm" in note and "6.0 dBm" in note
+    assert "vdg_cs_fall_v" in found
+    assert not any(name.endswith("_max_v") for name in found)
+
+
+def test_compression_fall_record_too_short():
+    t, mids, ports = fall_record()
+    keep = t < 55e-9
+    with pytest.raises(ValueError, match="too soon after the edge"):
+        compression_figures(compression_deck(), fall=(t[keep], mids[:, keep], ports[:, keep]))
+
+
+def test_read_currents(tmp_path):
+    t, ids = current_record(compression_deck(steps=2))
+    write_wrdata(tmp_path / "compression_id.txt", t, *ids)
+    # the output's record is written with the same digits
+    t_written = np.loadtxt(tmp_path / "compression_id.txt")[:, 0]
+    t_read, ids_read = compression.read_currents(tmp_path, t_written)
+    assert ids_read.shape == (8, t.size)
+    assert ids_read[5, 0] == pytest.approx(ID_REST + 5 * ID_CELL)
+
+
+def test_read_currents_missing(tmp_path):
+    with pytest.raises(ValueError, match="no cs drain currents.*extracted core only"):
+        compression.read_currents(tmp_path, np.arange(10) * SAMPLE)
+
+
+def test_read_currents_seven_cells(tmp_path):
+    t, ids = current_record(compression_deck(steps=2))
+    write_wrdata(tmp_path / "compression_id.txt", t, *ids[:7])
+    with pytest.raises(ValueError, match="7 cs drain currents, expected 8"):
+        compression.read_currents(tmp_path, t)
+
+
+def test_read_currents_other_time_scale(tmp_path):
+    t, ids = current_record(compression_deck(steps=2))
+    write_wrdata(tmp_path / "compression_id.txt", t, *ids)
+    with pytest.raises(ValueError, match="not on the time scale"):
+        compression.read_currents(tmp_path, t[:-1])
+
+
+def test_read_currents_garbled(tmp_path):
+    t, ids = current_record(compression_deck(steps=2))
+    write_wrdata(tmp_path / "compression_id.txt", t, *ids)
+    text = (tmp_path / "compression_id.txt").read_text().splitlines()
+    text[7] = text[7].replace("e-03", "e-0x", 1)
+    (tmp_path / "compression_id.txt").write_text("\n".join(text))
+    with pytest.raises(ValueError, match="non-numeric"):
+        compression.read_currents(tmp_path, t)
+
+
 def test_compression_never_compresses():
     found, note = compression_figures(compression_deck(), op1db_in=40.0)
     assert found["gain_ss_db"] == pytest.approx(GAIN_DB, abs=0.01)
+    assert found["cell7_id_rest_ma"] == pytest.approx((ID_REST + 7 * ID_CELL) * 1e3)
     assert "op1db_dbm" not in found and "pae_pct" not in found
+    assert "cell0_id_avg_ma" not in found
     assert not any(name.endswith("_max_v") for name in found)
     assert "never crossed" in note
 
@@ -258,16 +401,30 @@ def test_compression_staircase_short_of_3_db_past(steps, given):
     assert (note is None) == given
 
 
-def test_compression_command(tmp_path, monkeypatch, capsys):
-    deck = compression_deck()
+def write_compression_run(folder, deck, leave_out=()):
+    """Every record of a compression run, with a spike in the off staircase and one after BIAS_EN falls."""
     t, v_out, i_vdd, i_vddpa, mids, ports = compression_record(deck)
     t_off, mids_off, ports_off = off_record(deck, [(2, 100, 3.5)])
-    write_log(tmp_path, deck)
-    write_wrdata(tmp_path / "compression_rfout.txt", t, v_out, i_vdd, i_vddpa)
-    write_wrdata(tmp_path / "compression_mid.txt", t, *mids)
-    write_wrdata(tmp_path / "compression_ports.txt", t, *ports)
-    write_wrdata(tmp_path / "compression_off_mid.txt", t_off, *mids_off)
-    write_wrdata(tmp_path / "compression_off_ports.txt", t_off, *ports_off)
+    t_fall, mids_fall, ports_fall = fall_record([(6, FALL_EDGE + 500, 2.1)])
+    t_ids, ids = current_record(deck)
+    write_log(folder, deck)
+    records = {
+        "compression_rfout.txt": (t, v_out, i_vdd, i_vddpa),
+        "compression_mid.txt": (t, *mids),
+        "compression_ports.txt": (t, *ports),
+        "compression_id.txt": (t_ids, *ids),
+        "compression_off_mid.txt": (t_off, *mids_off),
+        "compression_off_ports.txt": (t_off, *ports_off),
+        "compression_fall_mid.txt": (t_fall, *mids_fall),
+        "compression_fall_ports.txt": (t_fall, *ports_fall),
+    }
+    for name, record in records.items():
+        if name not in leave_out:
+            write_wrdata(folder / name, *record)
+
+
+def test_compression_command(tmp_path, monkeypatch, capsys):
+    write_compression_run(tmp_path, compression_deck())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
     assert compression.main() == 0
@@ -276,17 +433,35 @@ def test_compression_command(tmp_path, monkeypatch, capsys):
     assert figures["vds_cs_max_v"] == pytest.approx(3.5, abs=1e-3)
     assert figures["vds_cg_max_v"] == pytest.approx(3.3 - MID_DC + 22 * MID_SWING_STEP, abs=1e-3)
     assert figures["vdg_cs_max_v"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["vds_cs_fall_v"] == pytest.approx(2.1, abs=1e-3)
+    assert figures["vgs_cg_fall_v"] == pytest.approx(2.3 - QUIET_MID, abs=1e-3)
+    assert figures["cell4_id_rest_ma"] == pytest.approx((ID_REST + 4 * ID_CELL) * 1e3, abs=1e-3)
+    assert figures["cell4_id_avg_ma"] == pytest.approx((ID_MEAN + 4 * ID_CELL + 22 * ID_MEAN_STEP) * 1e3, abs=1e-3)
 
 
-def test_compression_command_needs_every_record(tmp_path, monkeypatch):
-    deck = compression_deck()
-    t, v_out, i_vdd, i_vddpa, mids, ports = compression_record(deck)
-    write_log(tmp_path, deck)
-    write_wrdata(tmp_path / "compression_rfout.txt", t, v_out, i_vdd, i_vddpa)
-    write_wrdata(tmp_path / "compression_mid.txt", t, *mids)
-    write_wrdata(tmp_path / "compression_ports.txt", t, *ports)
+@pytest.mark.parametrize("record", ["compression_off_mid.txt", "compression_fall_mid.txt", "compression_fall_ports.txt"])
+def test_compression_command_needs_every_record(tmp_path, monkeypatch, record):
+    write_compression_run(tmp_path, compression_deck(), leave_out=[record])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError, match="compression_off_mid.txt: record not found"):
+    with pytest.raises(ValueError, match=f"{record}: record not found"):
+        compression.main()
+
+
+def test_compression_command_needs_the_currents(tmp_path, monkeypatch):
+    write_compression_run(tmp_path, compression_deck(), leave_out=["compression_id.txt"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="no cs drain currents"):
+        compression.main()
+
+
+@pytest.mark.parametrize("name", ["fall_p_in_dbm", "t_fall_ns"])
+def test_compression_command_needs_the_fall_figures(tmp_path, monkeypatch, name):
+    deck = compression_deck()
+    write_compression_run(tmp_path, deck)
+    del deck[name]
+    write_log(tmp_path, deck)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match=f"printed no {name}"):
         compression.main()
 
 
