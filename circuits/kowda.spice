@@ -17,6 +17,9 @@ cinp inp VSS 40f
 rinn inn_w inn 0.3
 cinn inn VSS 40f
 
+* cs gates shorted with BIAS_EN low
+xgate_short inp inn BIAS_EN VDD VSS gate_short
+
 * core
 xcore inp inn outp outn cgp cgn trap0 trap1 trap2 trap3 trap4 trap5 trap6 trap7 VSS pa_array
 
