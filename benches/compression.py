@@ -121,15 +121,18 @@ def figures(p_in, p_out, p_dc, driven, off, fall, currents, deck):
     found["op1db_dbm"] = op1db_out
     found["pae_pct"] = (10 ** (op1db_out / 10) - 10 ** (op1db_in / 10)) * 1e-3 / dc_at_op1db * 100
 
-    # device peaks through the step 3 dB past the 1 dB input, in both runs
+    # step 3 dB past the 1 dB input
     last_in = op1db_in + PAST_COMPRESSION_DB
     if last_in > p_in[-1]:
         return found, f"the staircase ends at {p_in[-1]:.1f} dBm, short of {last_in:.1f} dBm, so no device peaks are given"
     last_step = int(np.searchsorted(p_in, last_in))
     t_step = deck["t_step_ns"] * 1e-9
     window = WINDOW_PERIODS / F0
+
+    # cs drain currents over that step's last 20 periods
     found.update(cell_currents(*currents, (last_step + 1) * t_step - window, window))
 
+    # device peaks through that step in both staircases, and from the BIAS_EN edge on
     peaks = {}
     for run, record in (("drive", driven), ("off", off)):
         until = (last_step + 1) * t_step - spectrum.uniform_step(record[0]) / 2
@@ -167,7 +170,7 @@ def read_currents(run, t):
     """(t, ids) of the eight cs devices, on the time scale of the driven staircase."""
     path = run / "compression_id.txt"
     if not path.is_file():
-        raise ValueError(f"{path}: no cs drain currents; the deck reads them inside the extracted core's merged "
+        raise ValueError(f"{path}: no cs drain currents, which the deck reads inside the extracted core's merged "
                          "devices (xcore.Xxcell0_mid_INP_VSS and the like), so it runs on the extracted core only")
     t_ids, ids = spectrum.read_wrdata(path)
     if ids.shape[0] != 8:

@@ -13,7 +13,7 @@ kowda single-tone compression staircase at 1.85 GHz
 .csparam vdd_v = {vdd}
 .csparam vddpa_v = {vddpa}
 
-* BIAS_EN fall under a held input; the control block sets these for that run
+* BIAS_EN fall under a held input, set by the control block for that run
 .param hold = 0
 .param p_hold = 0
 .param bias_start = {vdd}
