@@ -37,13 +37,13 @@ Off state
 ~~~~~~~~~
 
 CS gates driven below VSS with BIAS_EN low
-   With BIAS_EN low, cs_bias pulls VGCS to VSS, and an input 3 dB past compression still swung the CS gates about 0.7 V below VSS under drains that the CG's subthreshold current through the bleed holds at 1.37 V at tt and 1.67 V at ff_hot. The CS drain-to-gate peak was 2.04 V at tt, 2.41 V at ff_hot and 1.57 V at ss_cold against 1.8 V, from rest with BIAS_EN low (compression bench, extracted). Run as a BIAS_EN fall with a 1 ns edge from the biased and driven state, the case gave 2.03, 2.41 and 1.57 V, because the edge itself adds nothing and the settled off state sets the peak.
+   With BIAS_EN low, cs_bias pulls VGCS to VSS, and an input 3 dB past compression still swung the CS gates about 0.7 V below VSS under drains that the CG's subthreshold current through the bleed holds at 1.37 V at tt and 1.67 V at ff_hot. The CS drain-to-gate peak was 2.04 V at tt, 2.41 V at ff_hot and 1.57 V at ss_cold against 1.8 V, from rest with BIAS_EN low (compression bench, extracted). With VDD at 1.62 V and VDDPA at 3.6 V it was 2.41 V at ff 85 C and 1.99 V at ss -40 C (the same bench in a scratch copy of the crossings). Run as a BIAS_EN fall with a 1 ns edge from the biased and driven state, the case gave 2.03, 2.41 and 1.57 V, because the edge itself adds nothing and the settled off state sets the peak.
 
 CG gate tap against the off-state drains
-   A scratch sweep of the compression bench with VCG forced at 0.65, 0.70 and 0.75 of VDDPA gave peaks of 1.90, 2.04 and 2.11 V at tt (extracted), so the tap alone cannot close the row. VCG also sits on the off-chip 220 nF through the divider's 3.47 kohm, so a change there acts only about a millisecond after the edge. Holding VGCS just under threshold in the off state was estimated to leave about 2.1 V at ff_hot, and pulling the drains lower would need milliamps of bleed in every cell. Both were dropped.
+   A scratch sweep of the compression bench with VCG forced at 0.65, 0.70 and 0.75 of VDDPA gave peaks of 1.90, 2.04 and 2.11 V at tt (extracted), so the tap alone cannot close the row. VCG also sits on the off-chip 220 nF through the divider's 3.47 kohm, so a change there acts only about a millisecond after the edge. Holding VGCS just under threshold in the off state was estimated to leave about 2.1 V at ff_hot, and pulling the drains lower would need milliamps of bleed in every cell. None of these was taken further.
 
 Gate short sized against its loading
-   gate_short closes an nfet_01v8 across INP and INN, driven from an inverter of BIAS_EN, while BIAS_EN is low. Its resistance against the balun's source impedance sets the gate swing that is left, and its capacitance loads the gates in normal operation. A 100 um switch left 0.06 V of swing at tt and peaks of 1.42 V at tt, 1.73 V at ff_hot and 1.74 V at ff 85 C with VDD at 1.62 V and VDDPA at 3.6 V, where the switch's gate drive is lowest (scratch BIAS_EN fall under 4, 5 and 6 dBm, extracted). The switch is 120 um, which gives 1.41 V at tt, 1.72 V at ff_hot, 1.10 V at ss_cold, 1.73 V at that ff split and 1.46 V at ss -40 C with the same supplies (compression bench, extracted, the splits in a scratch copy of the crossings). Open, it adds 61 fF from each gate to AC ground (scratch .ac of the block at tt). The gain rose by 0.04 dB at tt (sparam), and the IMD3 asymmetry rose from 1.27 to 1.31 dB at tt and from 1.16 to 1.26 dB at ff_hot, with no change at ss_cold (twotone, extracted). A 60 um switch gave 1.22 dB at ff_hot, and the 120 um switch with the input balun's 0.31 pF tuning capacitor cut to 0.28 pF gave 1.19 dB (twotone at ff_hot on scratch copies), so most of the cost is the detuned input and not the switch's junctions.
+   gate_short closes an nfet_01v8 across INP and INN, driven from an inverter of BIAS_EN, while BIAS_EN is low. Its resistance against the balun's source impedance sets the gate swing that is left, and its capacitance loads the gates in normal operation. A 100 um switch left 0.06 V of swing at tt and peaks of 1.42 V at tt, 1.73 V at ff_hot and 1.74 V at ff 85 C with VDD at 1.62 V and VDDPA at 3.6 V, where the switch's gate drive is lowest (scratch BIAS_EN fall under 4, 5 and 6 dBm, extracted). The switch is 120 um, which gives 1.41 V at tt, 1.72 V at ff_hot, 1.10 V at ss_cold, 1.73 V at that ff split and 1.46 V at ss -40 C with the same supplies (compression bench, extracted, the splits in a scratch copy of the crossings). Open, it adds 61 fF from each gate to AC ground (scratch .ac of the block at tt). The gain rose by 0.04 dB at tt (sparam), and the IMD3 asymmetry rose from 1.27 to 1.31 dB at tt and from 1.16 to 1.26 dB at ff_hot, with no change at ss_cold (twotone, extracted). A 60 um switch gave 1.22 dB at ff_hot. The 120 um switch with the input balun's 0.31 pF tuning capacitor cut to 0.28 pF gave 1.19 dB at ff_hot and 1.28 dB at tt, with the gain and input match of the design before the switch (twotone and sparam on scratch copies, extracted), so most of the cost is the detuned input and not the switch's junctions. That retune is not made.
 
 Bias
 ----
