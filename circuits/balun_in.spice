@@ -23,5 +23,5 @@ XRct2 centre CT VSS sky130_fd_pr__res_high_po w=5.73 l=1
 * tuning
 XCp1 RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=23.89 l=23.89 $ 2.31 pF with XCp2, with the pad and the 0.5 nH bond
 XCp2 RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=23.89 l=23.89
-XCs INP INN sky130_fd_pr__cap_mim_m3_1 w=12.26 l=12.26 $ 0.31 pF across the cs gates
+XCs INP INN sky130_fd_pr__cap_mim_m3_1 w=11.64 l=11.64 $ 0.28 pF across the cs gates, 0.31 pF less what gate_short adds when open
 .ends balun_in

@@ -21,7 +21,13 @@ cinn inn VSS 40f
 xgate_short inp inn BIAS_EN VDD VSS gate_short
 
 * core
-xcore inp inn outp outn cgp cgn trap0 trap1 trap2 trap3 trap4 trap5 trap6 trap7 VSS pa_array
+xcore inp inn outp outn cgp cgn trap0 trap1 trap2 trap3 trap4 trap5 trap6 trap7 vss_core pa_array
+
+* core ground
+* The extraction gives the source straps and the VSS rail no resistance. 72 mohm puts the mean
+* drop of 3 to 5 mV at rest (layout/core_routes.py) under every cs source, and leaves out the
+* rail's differential degeneration.
+rvss_core vss_core VSS 0.072
 
 * core output routes
 routp outp outp_w 0.2
