@@ -8,7 +8,11 @@ CONFIG = "studies/crossings.toml"
 RESULT = Path("doc/results/crossings.csv")
 SAVED = Path("build/crossings")
 
-CROSSINGS = ["ss_hot_low", "ff_hot_low", "ff_cold_high", "tt_rc_high", "tt_rc_low", "ss_rc_low", "ff_rc_high"]
+CROSSINGS = [
+    "ss_hot_low", "ff_hot_low", "ff_cold_high", "tt_rc_high", "tt_rc_low", "ss_rc_low", "ff_rc_high",
+    # VDD and VDDPA split, VDD named first
+    "ss_hot_high_low", "ss_cold_high_low", "tt_high_low", "ff_hot_low_high", "ss_cold_low_high",
+]
 DAMPING = ["tt_vcg0", "ss_cold_vcg0", "ff_hot_vcg0"]
 
 # two lanes, so that at most two simulations run and no bench shares its run folder
