@@ -6,8 +6,7 @@ rsup sup vdd_b 1
 cdec vdd_b 0 100n
 lvdd vdd_b vdd_l 1n
 rvdd vdd_l vdd_p 0.1
-* a 20 mv drop at the pin at 8 us, with a 1 ns edge, steps the drain loop of cs_bias
-vam_vdd vdd_p vdd pwl(0 0 8u 0 8.001u 20m)
+vam_vdd vdd_p vdd 0
 vsuppa suppa 0 pwl(0 0 0.5u 0 1.5u {vddpa})
 rsuppa suppa vddpa_b 1
 cdecpa vddpa_b 0 1u
@@ -27,13 +26,18 @@ rcg_bot vcg 0 7k
 xref vdd 0 ref_en iref_o idet_o bias_ref
 vam_iref iref_o iref 0
 vam_idet idet_o idet 0
-xcs vdd 0 bias_en iref vgcs cs_bias
+xcs vdd vddpa 0 bias_en iref vcg vgcs cs_bias
 xrep vddpa vdd 0 vgcs vcg rep replica
 
 * loads: detector input diode, array gates, tester on TEST
 xdet idet idet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cgate vgcs 0 2p
 rtester rep 0 10meg
+
+* drain loop step
+* The drain reference follows VCG through a 36 ns filter, which would hide the loop from a step of
+* VCG. An 8 ua step drawn from the reference at 8 us, with a 1 ns edge, moves it by about 20 mv at once.
+istep 0 xcs.vref pwl(0 0 8u 0 8.001u -8u)
 
 .control
 set num_threads=1

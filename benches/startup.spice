@@ -3,6 +3,13 @@ kowda bias reference start-up
 .param tstep=2u
 .csparam vdd_set={vdd}
 
+* vddpa and the cg gate already up, as when VDD comes last
+vsuppa suppa 0 {vddpa}
+rsuppa suppa vddpa 1
+cdecpa vddpa 0 1u
+rcg_top vddpa vcg 3k
+rcg_bot vcg 0 7k
+
 * enable step at steady vdd
 vsup1 sup1 0 {vdd}
 rsup1 sup1 vdd1_b 1
@@ -15,7 +22,7 @@ len1 en1_b en1 1n
 rbias1 vdd1_b bias1 10k
 xref1 vdd1 0 en1 iref1_o idet1 bias_ref
 vam1 iref1_o iref1 0
-xcs1 vdd1 0 bias1 iref1 vgcs1 cs_bias
+xcs1 vdd1 vddpa 0 bias1 iref1 vcg vgcs1 cs_bias
 cgate1 vgcs1 0 2p
 xdet1 idet1 idet1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -29,7 +36,7 @@ ren2 vdd2_b en2 10k
 rbias2 vdd2_b bias2 10k
 xref2 vdd2 0 en2 iref2_o idet2 bias_ref
 vam2 iref2_o iref2 0
-xcs2 vdd2 0 bias2 iref2 vgcs2 cs_bias
+xcs2 vdd2 vddpa 0 bias2 iref2 vcg vgcs2 cs_bias
 cgate2 vgcs2 0 2p
 xdet2 idet2 idet2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -43,7 +50,7 @@ ren3 vdd3_b en3 10k
 rbias3 vdd3_b bias3 10k
 xref3 vdd3 0 en3 iref3_o idet3 bias_ref
 vam3 iref3_o iref3 0
-xcs3 vdd3 0 bias3 iref3 vgcs3 cs_bias
+xcs3 vdd3 vddpa 0 bias3 iref3 vcg vgcs3 cs_bias
 cgate3 vgcs3 0 2p
 xdet3 idet3 idet3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -56,7 +63,7 @@ let started = 0
 * Each crossing time is preset to 1 s, so a failed measure reads as a failure and not as a stale value.
 
 * fast cases
-save i(vam1) i(vam2) v(en1) v(vdd2)
+save i(vam1) i(vam2) v(en1) v(vdd2) v(xcs1.vref) v(xcs2.vref)
 tran 2n 12u 0 5n
 meas tran ifin1 avg i(vam1) from=11u to=12u
 meas tran ifin2 avg i(vam2) from=11u to=12u
@@ -67,6 +74,14 @@ let err2 = abs(i(vam2)/ifin2 - 1)
 let tlast1 = 1
 let tlast2 = 1
 let reference = ifin1
+
+* peak of the drain reference, which feeds thin gates in cs_bias
+meas tran vref_peak1 max v(xcs1.vref)
+meas tran vref_peak2 max v(xcs2.vref)
+let vref_peak = vref_peak1
+if vref_peak2 > vref_peak
+  let vref_peak = vref_peak2
+end
 if ifin1 > 5e-6
   meas tran tlast1 when err1=0.05 cross=last
   let settle1 = (tlast1 - ten1)*1e6
@@ -91,8 +106,13 @@ if abs(ifin2/reference - 1) < 0.1
 end
 
 * slow ramp
-save i(vam3) v(vdd3)
+save i(vam3) v(vdd3) v(xcs3.vref)
 tran 100n 1.1m 0 2u
+meas tran vref_peak3 max v(xcs3.vref)
+if vref_peak3 > tran1.vref_peak
+  let tran1.vref_peak = vref_peak3
+end
+echo "vref_peak_v = $&tran1.vref_peak"
 meas tran ifin3 avg i(vam3) from=1.06m to=1.1m
 meas tran t95_3 when v(vdd3)=0.95*$&vdd_set rise=1
 let err3 = abs(i(vam3)/ifin3 - 1)

@@ -40,7 +40,7 @@ xtrap trap0 trap1 trap2 trap3 trap4 trap5 trap6 trap7 TGND trap_l
 
 * bias
 xbias_ref VDD VSS REF_EN iref idet bias_ref
-xcs_bias VDD VSS BIAS_EN iref vgcs cs_bias
+xcs_bias VDD VDDPA VSS BIAS_EN iref VCG vgcs cs_bias
 xreplica VDDPA VDD VSS vgcs VCG rep replica
 
 * test pin
