@@ -37,16 +37,16 @@ xmrep drain vgate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.7
 xrcf VCG vcg_f VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ 20 kohm
 xccf vcg_f VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, keeps the rail's rf off the follower
 xmf top vcg_f vref VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.95 as=1.95 pd=10.78 ps=10.78 $ one cg finger, 55 ua
-* The follower's drain current comes from a vddpa mirror of IREF at twice the sink, and the bleed
-* takes the rest. With IREF low or BIAS_EN low the mirror starves the follower and the bleed holds
-* vref near VSS, so vref never floats up towards VCG onto the amplifier's thin gates.
+* The follower's drain is fed from a vddpa mirror of IREF at twice its sink. With IREF or BIAS_EN
+* low that mirror starves the follower and the bleed holds vref near VSS, where an unfed follower
+* would float up towards VCG onto the amplifier's thin gates.
 xmnuc top_feed VDD feed VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.95 as=1.95 pd=10.78 ps=10.78 $ keeps vddpa off xmnu
 xmpud top_feed top_feed VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 nf=1 ad=1.95 as=1.95 pd=10.78 ps=10.78 $ diode
 xmput top top_feed VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=4 ad=3.9 as=5.85 pd=21.56 ps=32.34 $ 88 ua, in triode
 xrb vref VSS VSS sky130_fd_pr__res_high_po w=0.69 l=200 $ 100 kohm bleed
 
 * drain amplifier, folded cascode
-* The inputs sit up to 1.45 v with VDD at 1.62 v, so the pair is nfet and folds into pfet cascodes.
+* The inputs sit up to 1.4 v with VDD at 1.62 v, so the pair is nfet and folds into pfet cascodes.
 * The loop drives the replica gate, since the drain sits above the gate at tt and ff_hot and below
 * it at ss_cold.
 xmi1 fold_a drain tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
@@ -57,10 +57,7 @@ xmpc1 amp_a casc fold_a VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.
 xmpc2 vgate casc fold_b VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmn1 amp_a amp_a VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn2 vgate amp_a VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrcomp vgate comp VSS sky130_fd_pr__res_high_po w=1.41 l=3.2 $ 1 kohm, a zero against the replica drain's pole
-xccomp1 comp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ three units, 5.4 pf
-xccomp2 comp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xccomp3 comp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccomp drain vgate sky130_fd_pr__cap_mim_m3_1 w=23.45 l=23.45 $ 1.1 pf miller across the replica
 
 * output filter
 xrfilt vgate VGCS VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm, 0.1 us with the array gates
