@@ -36,7 +36,7 @@ rtester rep 0 10meg
 
 * drain loop step
 * The drain reference follows VCG through a 36 ns filter, which would hide the loop from a step of
-* VCG. An 8 ua step drawn from the reference at 8 us, with a 1 ns edge, moves it by about 20 mv at once.
+* VCG. An 8 ua step drawn from the reference at 8 us, with a 1 ns edge, moves it by about 17 mv at once.
 istep 0 xcs.vref pwl(0 0 8u 0 8.001u -8u)
 
 .control

@@ -57,7 +57,9 @@ xmpc1 amp_a casc fold_a VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.
 xmpc2 vgate casc fold_b VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmn1 amp_a amp_a VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn2 vgate amp_a VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xccomp drain vgate sky130_fd_pr__cap_mim_m3_1 w=23.45 l=23.45 $ 1.1 pf miller across the replica
+* The compensation spans the replica from drain to gate, so that vgate carries no large capacitor
+* to slew after BIAS_EN and VGCS settles sooner.
+xccomp drain vgate sky130_fd_pr__cap_mim_m3_1 w=23.45 l=23.45 $ 1.1 pf
 
 * output filter
 xrfilt vgate VGCS VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm, 0.1 us with the array gates
