@@ -7,6 +7,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "doc" / "results"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+# crossings that split VDD from VDDPA, tabled apart from the others
+SPLIT = ("ss_hot_high_low", "ss_cold_high_low", "tt_high_low", "ff_hot_low_high", "ss_cold_low_high")
 NETLISTS = {"schematic": "schematic", "layout": "extracted", "configured": "extracted"}
 
 # benches whose figures come from the model or the logic rather than from a simulated netlist
@@ -180,7 +183,11 @@ def tables():
         for record in values:
             record["where"] = corner_of(record["where"])
         damped = [record for record in values if record["where"].endswith("_vcg0")]
-        made["crossings"] = grid_table([record for record in values if record not in damped], ("bench", "row"), "where", ("Bench", "Row"))
+        split = [record for record in values if record["where"] in SPLIT]
+        made["crossings"] = grid_table([record for record in values if record not in damped and record not in split],
+                                       ("bench", "row"), "where", ("Bench", "Row"))
+        if split:
+            made["split"] = grid_table(split, ("bench", "row"), "where", ("Bench", "Row"))
         if damped:
             made["damping"] = grid_table(damped, ("bench", "row"), "where", ("Bench", "Row"))
     if (RESULTS / "trap_study.csv").is_file():

@@ -121,3 +121,16 @@ def test_drop_table_one_column_a_figure(tmp_path):
     lines = tables.grid_table(values, ("cell",), "figure", ("Cell",))
     assert lines[0] == "| Cell | Source to VSS | VSS drop at rest (tt) |"
     assert lines[3] == "| 1 | 0.50 ohm | 3.50 mV |"
+
+
+def test_split_supplies_get_their_own_table(tmp_path, monkeypatch):
+    write(tmp_path / "crossings.csv", "# generated\nbench,row,where,value,unit,netlist\n"
+                                      "compression,op1db,ss_hot_low,14.1,dBm,schematic\n"
+                                      "compression,op1db,ff_hot_low_high,15.2,dBm,schematic\n"
+                                      "zcg,zcg_envelope,tt_vcg0,2.2,ohm,schematic\n")
+    monkeypatch.setattr(tables, "RESULTS", tmp_path)
+    made = tables.tables()
+    assert made["crossings"][0] == "| Bench | Row | ss_hot_low |"
+    assert made["split"][0] == "| Bench | Row | ff_hot_low_high |"
+    assert made["split"][2] == "| compression | op1db | 15.20 dBm |"
+    assert made["damping"][0] == "| Bench | Row | tt_vcg0 |"
