@@ -5,7 +5,7 @@
 * a 0.25 mm pitch within a half and 0.26 mm between the inner pair, so every pair couples.
 * self inductance is taken as 1 nH/mm. mutuals follow the parallel-filament formula
 * 0.2 l (asinh(l/d) - sqrt(1 + (d/l)^2) + d/l) nH, with l and d in mm.
-* in the even mode each bond carries about 0.7 nH, and 1.4 ohm gives it a Q of 11 at 3.5 GHz.
+* in the even mode each bond carries about 0.7 nH, and 1.63 ohm gives it a Q of 10 at 3.7 GHz.
 
 * trap routes inside the core
 * each cell's two capacitors reach their TRAP port over 127 and 108 um, about 1 nH/mm,
@@ -21,21 +21,21 @@ Lr7 TRAP7 pad7 58p
 
 * bonds
 L0 pad0 n0 0.45n
-R0 n0 TGND 1.4
+R0 n0 TGND 1.63
 L1 pad1 n1 0.45n
-R1 n1 TGND 1.4
+R1 n1 TGND 1.63
 L2 pad2 n2 0.45n
-R2 n2 TGND 1.4
+R2 n2 TGND 1.63
 L3 pad3 n3 0.45n
-R3 n3 TGND 1.4
+R3 n3 TGND 1.63
 L4 pad4 n4 0.45n
-R4 n4 TGND 1.4
+R4 n4 TGND 1.63
 L5 pad5 n5 0.45n
-R5 n5 TGND 1.4
+R5 n5 TGND 1.63
 L6 pad6 n6 0.45n
-R6 n6 TGND 1.4
+R6 n6 TGND 1.63
 L7 pad7 n7 0.45n
-R7 n7 TGND 1.4
+R7 n7 TGND 1.63
 
 * mutuals within a half, 0.069, 0.038 and 0.026 nH at 1, 2 and 3 pitches
 K01 L0 L1 0.1524
