@@ -43,7 +43,7 @@ CG gate tap against the off-state drains
    A scratch sweep of the compression bench with VCG forced at 0.65, 0.70 and 0.75 of VDDPA gave peaks of 1.90, 2.04 and 2.11 V at tt (extracted), so the tap alone cannot close the row. VCG also sits on the off-chip 220 nF through the divider's 3.47 kohm, so a change there acts only about a millisecond after the edge. Holding VGCS just under threshold in the off state was estimated to leave about 2.1 V at ff_hot, and pulling the drains lower would need milliamps of bleed in every cell. None of these was taken further.
 
 Gate short sized against its loading
-   gate_short closes an nfet_01v8 across INP and INN, driven from an inverter of BIAS_EN, while BIAS_EN is low. Its resistance against the balun's source impedance sets the gate swing that is left, and its capacitance loads the gates in normal operation. A 100 um switch left 0.06 V of swing at tt and peaks of 1.42 V at tt, 1.73 V at ff_hot and 1.74 V at ff 85 C with VDD at 1.62 V and VDDPA at 3.6 V, where the switch's gate drive is lowest (scratch BIAS_EN fall under 4, 5 and 6 dBm, extracted). The switch is 120 um, which gives 1.41 V at tt, 1.72 V at ff_hot, 1.10 V at ss_cold, 1.73 V at that ff split and 1.46 V at ss -40 C with the same supplies (compression bench, extracted, the splits in a scratch copy of the crossings). Open, it adds 61 fF from each gate to AC ground (scratch .ac of the block at tt). The gain rose by 0.04 dB at tt (sparam), and the IMD3 asymmetry rose from 1.27 to 1.31 dB at tt and from 1.16 to 1.26 dB at ff_hot, with no change at ss_cold (twotone, extracted). A 60 um switch gave 1.22 dB at ff_hot. The 120 um switch with the input balun's 0.31 pF tuning capacitor cut to 0.28 pF gave 1.19 dB at ff_hot and 1.28 dB at tt, with the gain and input match of the design before the switch (twotone and sparam on scratch copies, extracted), so most of the cost is the detuned input and not the switch's junctions. That retune is not made.
+   gate_short closes an nfet_01v8 across INP and INN, driven from an inverter of BIAS_EN, while BIAS_EN is low. Its resistance against the balun's source impedance sets the gate swing that is left, and its capacitance loads the gates in normal operation. A 100 um switch left 0.06 V of swing at tt and peaks of 1.42 V at tt, 1.73 V at ff_hot and 1.74 V at ff 85 C with VDD at 1.62 V and VDDPA at 3.6 V, where the switch's gate drive is lowest (scratch BIAS_EN fall under 4, 5 and 6 dBm, extracted). The switch is 120 um, which gives 1.41 V at tt, 1.72 V at ff_hot, 1.10 V at ss_cold, 1.73 V at that ff split and 1.46 V at ss -40 C with the same supplies (compression bench, extracted, the splits in a scratch copy of the crossings). Open, it adds 61 fF from each gate to AC ground (scratch .ac of the block at tt). The gain rose by 0.04 dB at tt (sparam), and the IMD3 asymmetry rose from 1.27 to 1.31 dB at tt and from 1.16 to 1.26 dB at ff_hot, with no change at ss_cold (twotone, extracted). A 60 um switch gave 1.22 dB at ff_hot. The 120 um switch with the input balun's 0.31 pF tuning capacitor cut to 0.28 pF gave 1.19 dB at ff_hot and 1.28 dB at tt, with the gain and input match of the design before the switch (twotone and sparam on scratch copies, extracted), so most of the cost is the detuned input and not the switch's junctions. The tuning capacitor is now 0.28 pF.
 
 Bias
 ----
@@ -157,7 +157,7 @@ Asymmetry added by the wider paths
    The wider CS blocks, the CG source strap widened under the drain pickups and the wide source riser add 15 fF a half from OUT to the CS drains, 10 fF from IN to VSS and 11 fF a cell from the CS drain to VSS (merged netlists compared). With the old trap_l the asymmetry rose from 1.27 to 1.29 dB (twotone at tt, extracted, scratch copy), and the CS drain peak at ff_hot from 1.783 to 1.793 V against 1.8 V (compression, extracted, scratch copy with the old trap_l and rcgp). An earlier form, with the riser's met3 also under the input rail and the mid block at full width under the output rail, had 19 and 15 fF and gave 1.313 dB against 1.309 dB (twotone at tt, extracted, new trap_l). Taking them out gained 0.004 dB for 0.05 ohm more in each source path, and is kept.
 
 Trap bonds coupled across the halves
-   All eight TRAP ports sit in one row, the inner pair 260 um apart, but trap_l counted mutual inductance within each half only. With the cross terms from the same filament formula, each bond carries about 0.70 nH in the even mode in place of 0.60 nH, zcg_2f0 rose from 1.99 to 2.28 ohm, and the asymmetry from 1.29 to 1.31 dB (zcg and twotone at tt, extracted, the second against a scratch copy with the old trap_l).
+   All eight TRAP ports sit in one row, the inner pair 260 um apart, but trap_l counted mutual inductance within each half only. With the cross terms from the same filament formula, each bond carries about 0.70 nH in the even mode in place of 0.60 nH, zcg_2f0 rose from 1.99 to 2.28 ohm, and the asymmetry from 1.29 to 1.31 dB (zcg and twotone at tt, extracted, the second against a scratch copy with the old trap_l). The series resistance of each bond, which set a Q of 10 at 3.7 GHz on 0.60 nH, is now 1.63 ohm, which keeps that Q on 0.70 nH.
 
 Model
 -----
