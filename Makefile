@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim test pytest signoff corners cell-op layout layout-png trap-study imd3-sweep plots sweep crossings tables clean rtl
+.PHONY: all deps sim test pytest signoff corners cell-op layout layout-png trap-study imd3-sweep plots sweep crossings routes tables clean rtl
 
 all: sim
 
@@ -84,6 +84,12 @@ sweep: deps
 # each block's shortest bench at the crossings of the corners, into doc/results/crossings.csv (schematic, outside CI)
 crossings: deps
 	$(PYTHON) studies/crossings.py
+
+# the core's source and drain drops and its current densities, from the route figures of make layout and the
+# cell currents of the compression runs of the last whole signoff run, into doc/results/core_drop.csv and core_density.csv
+routes: deps
+	$(PYTHON) layout/core_routes.py --runs "signoff run signoff/kowda.toml, compression bench at tt, ss_cold and ff_hot, extracted core" \
+	  build/signoff/kowda/spec/compression/tt build/signoff/kowda/spec/compression/ss_cold build/signoff/kowda/spec/compression/ff_hot
 
 # the README's figure tables from the values files in doc/results
 tables: deps

@@ -23,7 +23,7 @@ Block diagram
 
   CLK, RST_N, EN, TSEL[1:0] --> kowda_ctrl --> REF_EN, BIAS_EN, DET_EN, SEL_DET, SEL_REP (on chip), READY
 
-The power stage holds eight unit cells, four on each side of the differential pair. Each cell is an nfet_01v8 common-source (CS) device of 80/0.15 um under an nfet_g5v0d10v5 CG device of 640/0.5 um, with 3 kohm and 0.2 pF of feedback from the CG drain to the CS gate. Each cell's 2.2 pF MIM trap capacitor reaches the package ground through its own 0.45 mm down-bond, which resonates near 2f0 and shorts the second harmonic at the CG gate beside the cell. The CG gates of each half share one rail, biased at 0.70 VDDPA by a res_high_po divider and decoupled off-chip through the VCG pad. A beta-multiplier reference feeds the CS gates through the input balun's centre tap. The baluns and the trap inductors are lumped models outside the drawn core. The core itself (the eight cells and their trap capacitors) is drawn in Magic.
+The power stage holds eight unit cells, four on each side of the differential pair. Each cell is an nfet_01v8 common-source (CS) device of 80/0.15 um under an nfet_g5v0d10v5 CG device of 640/0.5 um, with 3 kohm and 0.2 pF of feedback from the CG drain to the CS gate. Each cell's 2.2 pF MIM trap capacitor reaches the package ground through its own 0.45 mm down-bond, which resonates near 2f0 and shorts the second harmonic at the CG gate beside the cell. The CG gates of each half share one rail, biased at 0.70 VDDPA by a res_high_po divider and decoupled off-chip through the VCG pad. A beta-multiplier reference feeds the CS gates through the input balun's centre tap, and while BIAS_EN is low a switch (gate_short) shorts the CS gates together, so that an input left applied cannot swing them below VSS. The baluns and the trap inductors are lumped models outside the drawn core. The core itself (the eight cells and their trap capacitors) is drawn in Magic.
 
 .. image:: pa_array.png
    :width: 90%
@@ -532,7 +532,6 @@ Known limitations
 
 The following rows are missed and stay open in signoff/pending:
 
-- The CS drain-to-gate voltage reaches 2.04 V at tt and 2.41 V at ff_hot against the 1.8 V rating, with BIAS_EN low while an input 3 dB past compression is still applied (compression bench, extracted core). The transceiver must not leave RF applied with the bias off.
 - PAE at compression is 16.2% at tt against the stretch goal of 25% (compression bench, extracted core).
 - The modelled asymmetry from 10 to 50 MHz spacing across the band reaches 1.34, 1.42 and 1.28 dB at tt, ss_cold and ff_hot against the stretch goal of 1 dB (model bench, parameters from the extracted core).
 - At the crossings of the resistor corner against the transistors, the replica reading is off by up to 26% and the quiescent current reaches 66.5 mA at tt with the resistors low (``make crossings``, extracted core).

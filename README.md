@@ -2,7 +2,7 @@
 
 KOWDA is a differential cascode power-amplifier driver for a sub-2 GHz radio transceiver, designed at transistor level on SKY130. It takes a 50 ohm single-ended input from the upconverter and drives a 50 ohm load from 1.4 to 2.0 GHz. Its headline figure is IMD3 symmetry: with two tones 50 MHz apart at 1.85 GHz, the upper and lower third-order products stay within 1.5 dB of each other. A series-resonant second-harmonic trap at the common-gate (CG) gate of every unit cell, placed beside the cell, delivers that symmetry.
 
-The power stage is eight unit cells, four a side, each an nfet_01v8 common-source (CS) device under an nfet_g5v0d10v5 CG device with RC feedback from the CG drain to the CS gate. A res_high_po divider biases the CG gates, decoupled off-chip at envelope frequencies through a bond wire. A beta-multiplier reference with start-up is mirrored to the CS gates through the input balun's centre tap. A source-follower envelope detector and a replica of the bias current reach one test pin through a mux, so a tester can check gain and bias with a CW tone and a DC meter. The baluns and the trap inductors are lumped models outside the core. The core, the eight cells with their trap capacitors, is drawn in Magic and every row is judged on its extraction. A small block of logic, kowda_ctrl, sequences the enables from the transceiver's reference clock, and a Python model computes both IMD3 sidebands against tone spacing and centre frequency.
+The power stage is eight unit cells, four a side, each an nfet_01v8 common-source (CS) device under an nfet_g5v0d10v5 CG device with RC feedback from the CG drain to the CS gate. A res_high_po divider biases the CG gates, decoupled off-chip at envelope frequencies through a bond wire. A beta-multiplier reference with start-up is mirrored to the CS gates through the input balun's centre tap, and while the bias is off a switch shorts the CS gates together, so that an input left applied cannot swing them below VSS. A source-follower envelope detector and a replica of the bias current reach one test pin through a mux, so a tester can check gain and bias with a CW tone and a DC meter. The baluns and the trap inductors are lumped models outside the core. The core, the eight cells with their trap capacitors, is drawn in Magic and every row is judged on its extraction. A small block of logic, kowda_ctrl, sequences the enables from the transceiver's reference clock, and a Python model computes both IMD3 sidebands against tone spacing and centre frequency.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference for users of the block: pins, operating conditions, power-up, the control sequence, the figures with their curves, and the tester procedure. The model is described in [doc/model.rst](doc/model.rst).
 
@@ -12,11 +12,13 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference for user
                        VDDPA                                   VDDPA (centre tap)
                          |                                          |
  RFIN --[balun_in]--INP/INN--> pa_array: 8 x pa_cell ---OUTP/OUTN--[balun_out]-- RFOUT
-            | centre tap        |  CS nfet_01v8           |   |
+            |             gate_short (INP to INN,      |   |
+            | centre tap   closed with BIAS_EN low)    |   |
+            |                   |  CS nfet_01v8           |   |
             |                   |  CG nfet_g5v0d10v5      |   +--> env_det --DET--+
           VGCS                  |  RC feedback            |                       |
             |                 CGP, CGN rails          TRAP[7:0]                test_mux --> TEST
- bias_ref --> cs_bias           |                         |                       |
+ bias_ref --> cs_bias <--VCG    |                         |                       |
                 +--> replica  cg_bias divider --VCG pad  trap_l (8 down-bonds)  REP --+
                               (off-chip 220 nF)           to TGND
 
@@ -27,15 +29,16 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference for user
 |---|---|---|
 | pa_cell | circuits/pa_cell.spice | CS 80/0.15 um in 40 fingers, CG 640/0.5 um in 128 fingers, 3 kohm and 0.2 pF feedback, 2.2 pF trap capacitor, 20 kohm CS drain bleed, CG gate snubber |
 | pa_array | circuits/pa_array.spice, layout/pa_array.tcl | eight cells as separate instances, each half's CG gates on one rail; the drawn core |
-| trap_l | circuits/trap_l.spice | eight trap routes and down-bonds to TGND with the bonds' mutual inductance |
+| trap_l | circuits/trap_l.spice | eight trap routes and down-bonds to TGND with the bonds' mutual inductance within and across the halves, Q of 10 at 3.7 GHz |
 | cg_bias | circuits/cg_bias.spice | res_high_po divider, tap at 0.70 VDDPA |
 | bias_ref | circuits/bias_ref.spice | beta multiplier with start-up and enable, n+ diffusion resistor |
-| cs_bias | circuits/cs_bias.spice | mirror into a CS replica of 1/10 of a cell whose drain a loop holds at the array's drain voltage, RC filter to VGCS, off with BIAS_EN low |
+| cs_bias | circuits/cs_bias.spice | mirror into a CS replica of 1/10 of a cell whose drain a folded-cascode loop holds at the source of one CG finger on the filtered VCG tap, so that it follows the array's drains with either supply; RC filter to VGCS, off with BIAS_EN low |
+| gate_short | circuits/gate_short.spice | 120 um nfet_01v8 across INP and INN, closed from an inverter of BIAS_EN, so that an input left on with the bias off cannot drive the CS gates below VSS |
 | replica | circuits/replica.spice | one cell at 1/40, mirrored into the sense string (REP) |
 | env_det | circuits/env_det.spice | MIM taps on the drains, two source followers on a hold capacitor (DET) |
 | test_mux | circuits/test_mux.spice | DET or REP onto TEST through thick-oxide pass devices with level-shifted gates |
-| balun_in, balun_out | circuits/balun_in.spice, balun_out.spice | coupled-coil lumped models, coupling 0.8, winding Q of 11, MIM tuning |
-| kowda | circuits/kowda.spice | the analog top with estimated wire loads between the blocks and on the CG rails |
+| balun_in, balun_out | circuits/balun_in.spice, balun_out.spice | coupled-coil lumped models, coupling 0.8, winding Q of 11, MIM tuning (balun_in's gate capacitor allows for gate_short) |
+| kowda | circuits/kowda.spice | the analog top with estimated wire loads between the blocks, on the CG rails and under the core's sources |
 | kowda_ctrl | rtl/kowda_ctrl.sv | enable sequence and break-before-make test select, clocked by the transceiver's reference clock, every output from a flop |
 | kowda_top | circuits/kowda_top.spice | the chip top, kowda with kowda_ctrl driving its enables on chip (kowda_ctrl runs in Icarus through ngspice's d_cosim) |
 
@@ -45,11 +48,13 @@ The package and board (bond wires on every pad, the trap down-bonds, 220 nF with
 
 ![pa_array](doc/pa_array.png)
 
-layout/pa_array.tcl draws pa_array from the kit's own device generators in Magic (`make layout`). The two halves are mirror images about the centre line. Each half holds four cells side by side at a 250 um pitch, and each cell has its CG device between its two trap capacitors, with its TRAP port on the outer edge beside it. The CG rail of each half runs on met5 along its cells to one VCG entry on the centre line. The output rail runs on met5 between the CG and CS rows and the input rail on met5 above the CS row, so the input and output routes never cross. The CG device's source and drain stripes carry metal 1 only at their strap ends, and its drain strap runs on met3, which halves the coupling from each CG drain to its source. A substrate-tie guard ring surrounds each half.
+layout/pa_array.tcl draws pa_array from the kit's own device generators in Magic (`make layout`). The two halves are mirror images about the centre line. Each half holds four cells side by side at a 250 um pitch, and each cell has its CG device between its two trap capacitors, with its TRAP port on the outer edge beside it. The CG rail of each half runs on met5 along its cells to one VCG entry on the centre line. The output rail runs on met5 between the CG and CS rows and the input rail on met5 above the CS row, so the input and output routes never cross. The VSS rail, 70 um of met3, met4 and met5 along the top of each half, is kept 9 um clear of the input rail. Every CS stripe has its own via column, the sources rise across the device's full width on met2 and met3 to that rail, and the drains drop to the CG source strap through a block as wide as the device, so no CS strap carries current sideways. The CG device's source and drain stripes carry metal 1 only at their strap ends, and its drain strap runs on met3, which halves the coupling from each CG drain to its source. The CG gates reach their rail through a 2 um met1 strap and two risers a cell. A substrate-tie guard ring surrounds each half.
 
 The core is signed off on its own extraction. Magic extracts every finger as a device, 1,344 MOSFETs against the schematic's 16, so kowda/merge.py merges each device's fingers back into one device with the schematic's w and nf and keeps every extracted capacitor. `make layout` checks that the merged and per-finger netlists agree at DC on stand-in models whose current scales exactly with width. With the kit's models the two forms differ, because the kit gives the 40-finger CS device about 19% more current than forty separate 2 um devices at the same bias (scratch operating point at tt). The merged form is the schematic's and the drawn shared-diffusion device's.
 
-The extraction holds capacitance only. As `make layout` prints, the CG rail is 37.3 squares of met5 from the VCG entry to the far cell, so rcgp and rcgn in the top are 1.06 ohm and every gate is judged as the far one. Each cell's two trap routes (127 and 108 um) add 58 pH in trap_l. Magic also counts part of each MIM capacitor's area again as met4 over met3 coupling (about 98 fF a cell on the trap, from Magic's extraction of a lone MIM cell), which lowers the trap resonance by about 2% and is kept. Removing it from a scratch copy of the merged netlist left the asymmetry unchanged (twotone at tt, extracted).
+The extraction holds capacitance only, so what it cannot see is designed out or carried in the top as an estimate. As `make layout` prints, the CG rail is 37.3 squares of met5 from the VCG entry to the far cell (1.06 ohm), and each cell's gate straps and risers add 0.79 ohm, 0.20 ohm for the four cells of a half, so rcgp and rcgn in the top are 1.26 ohm and every gate is judged as the far one. Each cell's two trap routes (127 and 108 um) add 58 pH in trap_l, and the eight trap bonds, which stand in one row along the TRAP edge, couple within and across the halves. The source and drain paths are tabled below. The core's mean source drop at rest, 3 to 5 mV, is carried as 72 mohm (rvss_core) between the core's VSS and the chip's, which lowers the cell current by about 2% and leaves out the rail's own differential degeneration. The output rail's drop, up to 88 mV at the far cell, lowers only the CG drains, which have volts of headroom, and is not carried. Magic also counts part of each MIM capacitor's area again as met4 over met3 coupling (about 98 fF a cell on the trap, from Magic's extraction of a lone MIM cell), which lowers the trap resonance by about 2% and is kept. Removing it from a scratch copy of the merged netlist left the asymmetry unchanged (twotone at tt, extracted).
+
+`make routes` tables each cell's resistance from its CS source to the VSS port and from its CG drain to the OUT port, with the drops at the cell currents that the compression bench prints, and the current density of every strap and via array against the kit's limits (layout/core_routes.py, from the route figures that `make layout` writes and the compression runs of the signoff run named in doc/results/core_drop.csv). Resistances use the kit's typical sheet and cut resistances, and the change of cell current uses the CS device's gm/ID at rest at each corner (4.71, 5.41 and 4.38 /V at tt, ss_cold and ff_hot, from a scratch operating point). The density limits are those of the kit's technology LEF at a junction temperature of 90 C. At ff_hot the junction is taken as 94 C, as if 85 C were the ambient and the core's dissipation 3 dB past compression (about 225 mW) heated it through an assumed 40 C/W, which is harsher than the datasheet's junction range of up to 85 C. Above 90 C the limits are derated by Black's law with a current exponent of 2 and an activation energy of 0.9 eV. Each line gives the worst cell at the worst corner against the limit at that corner.
 
 <!-- drop: generated by doc/tables.py from doc/results/core_drop.csv -->
 | Cell | Source to VSS | Drain to OUT | VSS drop at rest (tt) | Current at rest (tt) | VSS drop at rest (ss_cold) | Current at rest (ss_cold) | VSS drop at rest (ff_hot) | Current at rest (ff_hot) | VSS drop driven (ff_hot) | OUT drop driven (ff_hot) |
@@ -276,6 +281,7 @@ While designing, one bench runs at one corner with `signoff sim signoff/kowda.to
 | `make layout-png` | redraws doc/pa_array.png |
 | `make trap-study` | the trap study above, into doc/results/trap_study.csv |
 | `make crossings` | the crossings above, into doc/results/crossings.csv |
+| `make routes` | the core's drop and current-density tables from the last whole signoff run, into doc/results/core_drop.csv and core_density.csv |
 | `make tables` | rewrites the tables of the README and the datasheet from doc/results |
 | `make sweep` | the model over spacing and centre frequency, and against the transistors with and without the trap, into doc/results/sweep.csv (tt) |
 | `make imd3-sweep` | the transistor two-tone from 12 dB back-off into compression at tt, into doc/results/imd3_sweep.csv |
