@@ -60,6 +60,21 @@ CS replica off the array's drain voltage
 Drain loop too slow
    The first drain loop, with a 44 uA tail, settled VGCS to 1% in 1.43 us at ss_cold, and the system bench read 35.7 mA of quiescent current and REP 18% off there. A 176 uA tail settles in 0.95 us.
 
+Drain reference on the wrong supply
+   The drain reference was one lvt pfet below VDD, while the array's CS drains sit one CG gate-source voltage below VCG and follow VDDPA. With VDD at 1.98 V and VDDPA at 3.0 V the replica drain sat at 1.26 V against 0.89 V on the array's, and REP read 9.96% high (system bench at ss_hot_high_low, extracted core). The reference is now the source of one CG finger at the cell's current density on the filtered VCG tap. Its drain current comes from a VDDPA mirror of IREF at twice its sink, so that with IREF or BIAS_EN low the finger is starved and a bleed holds the reference near VSS instead of letting it float up towards VCG. The replica drain is now 0.884 V against the array's 0.877 V there. REP still reads 9.25% high, which is the sense string's own error: with high resistors at 85 C it is 15.4% above 11.2 kohm (scratch deck of the string), and the crossing ss_hot_low, whose drains already agreed, read 9.75%.
+
+Drain amplifier out of headroom
+   With the reference on VCG, the pfet input pair sees a common mode near 1.35 V from a 1.62 V supply. At ff and 85 C with VDDPA at 3.6 V its tail source was 0.15 V into triode and the replica drain sat 14 mV from the reference, and 17 mV at ss and -40 C (scratch deck of bias_ref, cs_bias and one cell on cg_bias, schematic). The amplifier is now an lvt nfet pair folded into pfet cascodes, which holds the drain within 1.2 mV of the reference at every corner (bias_op bench).
+
+Folded drain loop oscillated
+   The folded cascode with the old 176 uA tail and 5.4 pF put the replica drain into a 6.7 MHz oscillation of 0.17 V peak to peak (bias_op bench at tt, schematic). A 44 uA tail left 27.6% overshoot. Three times the compensation brought that to 4.5%, but VGCS then settled to 1% in 1.21 us at ss_cold against 1.28 us of wait (scratch enable step of bias_ref and cs_bias). A 1 kohm resistor in series with the 5.4 pF added a zero against the replica drain's pole, which left 0.3 to 8.9% overshoot (bias_op bench, every corner) and settled in 0.92 us.
+
+REP read low at ss_cold
+   With the 1 kohm zero the loop slewed the 5.4 pF at about 2 V/us after BIAS_EN, and REP, which lags VGCS through the sense string and the tester's load, read 6.09% low at ss_cold (system bench, extracted core). The compensation is now 1.1 pF of Miller capacitance from the replica drain to its gate. VGCS follows the loop at once, settles to 1% in 0.76 us (scratch enable step), and REP reads 3.61% low there.
+
+Loop step hidden by the reference filter
+   The reference no longer follows VDD, so the bench's 20 mV VDD step moved the replica drain by under 0.3 mV, and the overshoot, a ratio to that move, read -2173% at tt. A 20 mV step of VCG reaches the reference through the 36 ns filter, and the drain followed it with 0.2% overshoot at tt while a step of the reference itself gave 26.8% (bias_op bench, schematic, 44 uA tail without the zero). The bench now draws an 8 uA step from the reference, which moves it by about 17 mV at once.
+
 Test pin
 --------
 
