@@ -100,11 +100,11 @@ The extraction holds capacitance only, so what it cannot see is designed out or 
 |---|---|---|---|
 | RFIN | RF input | 50 ohm | from the upconverter |
 | RFOUT | RF output | 50 ohm | to the PA or antenna filter |
-| VDDPA | supply | 3.0 to 3.6 V | output balun centre tap, cg_bias, replica, test_mux gate drive |
+| VDDPA | supply | 3.0 to 3.6 V | output balun centre tap, cg_bias, replica, the drain reference of cs_bias, test_mux gate drive |
 | VDD | supply | 1.62 to 1.98 V | bias_ref, cs_bias, env_det, test_mux logic |
 | VSS | ground | | four down-bonds to the board |
 | TGND | ground | | package ground for the trap down-bonds and the output balun's return |
-| VCG | analog | 0.70 VDDPA | CG gate pad, 220 nF off-chip through a bond wire and 2 ohm |
+| VCG | analog | 0.70 VDDPA | CG gate pad, 220 nF off-chip through a bond wire and 2 ohm, also the reference for the CS replica's drain in cs_bias |
 | TEST | analog output | 0 to VDD | detector or replica reading, or high impedance |
 | CLK | logic input | 10 to 50 MHz | the transceiver's reference clock |
 | RST_N | logic input | VDD levels | asynchronous reset, active low, released on the clock |
