@@ -202,16 +202,16 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - Bench
    * - Gain from 1.4 to 2.0 GHz
      - at least 11 dB
-     - 15.88 dB
-     - 16.24 dB
-     - 15.38 dB
+     - 15.87 dB
+     - 16.16 dB
+     - 15.39 dB
      - extracted pa_array
      - sparam
    * - Rollett K factor from 0.1 to 6 GHz
      - at least 1
      - 1.24
      - 1.22
-     - 1.24
+     - 1.25
      - extracted pa_array
      - sparam
    * - Magnitude of the S-parameter determinant from 0.1 to 6 GHz
@@ -223,86 +223,86 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - sparam
    * - Even-mode kick into both CG rails and the drain centre tap: peak ringing from 30 to 40 ns over the first peak
      - at most 0.1
-     - 6.527e-07
-     - 5.861e-07
-     - 6.284e-07
+     - 1.444e-06
+     - 1.408e-06
+     - 1.348e-06
      - extracted pa_array
      - evenmode
    * - Output 1 dB compression point at 1.85 GHz
      - at least 14 dBm
-     - 15.36 dBm
-     - 14.51 dBm
-     - 16.02 dBm
+     - 15.24 dBm
+     - 14.23 dBm
+     - 16.01 dBm
      - extracted pa_array
      - compression
    * - Peak drain voltage of the common-source devices, up to 3 dB past compression
      - at most 1.8 V
-     - 1.47 V
-     - 1.15 V
-     - 1.78 V
+     - 1.48 V
+     - 1.17 V
+     - 1.80 V
      - extracted pa_array
      - compression
    * - Upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz, 3 dB back-off
      - at most 1.5 dB
-     - 1.27 dB
-     - 1.21 dB
-     - 1.16 dB
+     - 1.31 dB
+     - 1.23 dB
+     - 1.25 dB
      - extracted pa_array
      - twotone
    * - The same asymmetry under fixed-seed mismatch, worst of 10 mismatch samples
      - at most 1.5 dB
-     - 1.29 dB
+     - 1.33 dB
      - not run
      - not run
      - extracted pa_array
      - twotone
    * - IMD3, worse sideband, 50 MHz spacing at 1.85 GHz, 6 dB back-off
      - at most -25 dBc
-     - -38.27 dBc
-     - -37.52 dBc
-     - -38.59 dBc
+     - -38.06 dBc
+     - -37.07 dBc
+     - -38.37 dBc
      - extracted pa_array
      - twotone
    * - CG gate impedance of each half from 1 to 100 MHz
      - at most 8 ohm
-     - 5.62 ohm
-     - 5.63 ohm
-     - 5.62 ohm
+     - 5.82 ohm
+     - 5.82 ohm
+     - 5.81 ohm
      - extracted pa_array
      - zcg
    * - CG gate impedance of each half from 2.8 to 4.0 GHz
      - at most 8 ohm
+     - 2.32 ohm
+     - 2.59 ohm
      - 1.99 ohm
-     - 2.31 ohm
-     - 1.77 ohm
      - extracted pa_array
      - zcg
    * - Output power inferred from TEST against true, 0 to 14 dBm at 1.85 GHz, after a one-point trim at 10 dBm
      - at most 1.5 dB
-     - 0.60 dB
-     - 0.81 dB
-     - 0.46 dB
+     - 0.62 dB
+     - 0.83 dB
+     - 0.50 dB
      - extracted pa_array
      - detector
    * - Quiescent current from both supplies
      - at most 65 mA
-     - 58.58 mA
+     - 57.30 mA
      - no row
      - no row
      - extracted pa_array
      - system
    * - Whole circuit from reset and enable, CW gain at 1.85 GHz, typical
      - at least 11 dB
-     - 16.23 dB
+     - 16.24 dB
      - no row
      - no row
      - extracted pa_array
      - system
    * - Whole circuit from reset and enable, CW gain at 1.85 GHz
      - at least 11 dB
-     - 16.23 dB
-     - 16.68 dB
-     - 15.71 dB
+     - 16.24 dB
+     - 16.63 dB
+     - 15.74 dB
      - extracted pa_array
      - system
    * - Reference settled to 95% after a VDD ramp, within the sequencer's wait
@@ -314,30 +314,30 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - startup
    * - Modelled upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz
      - at most 1.5 dB
-     - 1.33 dB
-     - 1.26 dB
-     - 1.24 dB
+     - 1.37 dB
+     - 1.28 dB
+     - 1.30 dB
      - model, parameters from extracted pa_array
      - model
    * - Modelled against transistor asymmetry, 50 MHz spacing at 1.85 GHz
      - at most 1 dB
-     - 0.06 dB
      - 0.05 dB
-     - 0.08 dB
+     - 0.05 dB
+     - 0.05 dB
      - model against extracted pa_array
      - model_check
    * - PAE at compression (stretch)
      - at least 25 %
-     - 16.22 %
+     - 16.10 %
      - no row
      - no row
      - extracted pa_array
      - compression
    * - Modelled asymmetry, 10 to 50 MHz spacing across 1.4 to 2.0 GHz (stretch)
      - at most 1 dB
-     - 1.34 dB
-     - 1.42 dB
-     - 1.28 dB
+     - 1.39 dB
+     - 1.49 dB
+     - 1.32 dB
      - model, parameters from extracted pa_array
      - model
    * - Self-checking bench of kowda_ctrl against its reference model, failures
@@ -377,37 +377,37 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - flow
    * - Array quiescent current read through REP against the array's own, after the replica law
      - at most 5 %
-     - 0.48 %
-     - 3.08 %
-     - 0.51 %
+     - 2.19 %
+     - 1.92 %
+     - 2.27 %
      - extracted pa_array
      - system
    * - Peak drain-to-source voltage of the CG devices up to 3 dB past compression and with the CS off, against the documented operating range of nfet_g5v0d10v5
      - at most 10.5 V
-     - 5.41 V
-     - 4.87 V
+     - 5.35 V
+     - 4.82 V
      - 5.69 V
      - extracted pa_array
      - compression
    * - Peak gate-to-source voltage of the CG devices up to 3 dB past compression and with the CS off, against the documented operating range of nfet_g5v0d10v5
      - at most 5.5 V
      - 1.84 V
-     - 1.66 V
-     - 1.92 V
+     - 1.65 V
+     - 1.93 V
      - extracted pa_array
      - compression
    * - Peak drain-to-gate voltage of the CS devices up to 3 dB past compression and with the CS off, at rest and with that input applied, against the documented operating range of nfet_01v8
      - at most 1.8 V
-     - 2.04 V
-     - 1.57 V
-     - 2.41 V
+     - 1.41 V
+     - 1.10 V
+     - 1.72 V
      - extracted pa_array
      - compression
-   * - Overshoot of the replica drain loop in cs_bias after a 20 mV VDD step, which shows the loop stable with margin
+   * - Overshoot of the replica drain loop in cs_bias after an 8 uA step drawn from its drain reference, which shows the loop stable with margin
      - at most 20 %
-     - 7.17 %
-     - 9.62 %
-     - 5.07 %
+     - 0.23 %
+     - 0.16 %
+     - 0.32 %
      - extracted pa_array
      - bias_op
 

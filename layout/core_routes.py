@@ -170,7 +170,7 @@ def drop_rows(routes, runs):
         vss_rest = drops(routes, "vss", currents["rest"])
         for cell in range(CELLS):
             rows.append((cell, f"VSS drop at rest ({corner})", vss_rest[cell], "mV"))
-            rows.append((cell, f"Current at rest ({corner})", -GM_OVER_ID[corner] * vss_rest[cell] * 0.1, "%"))
+            rows.append((cell, f"Current change at rest ({corner})", -GM_OVER_ID[corner] * vss_rest[cell] * 0.1, "%"))
     corner, currents, _ = max(runs, key=lambda run: max(run[1]["avg"]))
     for net, name in (("vss", "VSS"), ("out", "OUT")):
         for cell, drop in enumerate(drops(routes, net, currents["avg"])):
