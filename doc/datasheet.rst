@@ -429,9 +429,9 @@ The drawn core's own configuration (``signoff run signoff/kowda_core.toml``) add
      - Bench
    * - CG gate impedance of each half, worse of 1 to 100 MHz and 2.8 to 4.0 GHz, on the extracted core
      - at most 8 ohm
-     - 5.62 ohm
-     - 5.63 ohm
-     - 5.62 ohm
+     - 5.82 ohm
+     - 5.82 ohm
+     - 5.81 ohm
      - extracted
      - zcg
 
