@@ -122,7 +122,7 @@ The first cut and the work that draws the core were reviewed by reading the plan
      - No row held the CG device's drain-to-source and gate-to-source voltages or the CS device's drain-to-gate voltage, and the plan's 5.5 V limit on the CG gate-to-drain voltage is stricter than the kit's documented range. With BIAS_EN low while the input is still driven, the CS gate swings below VSS under a drain at up to 1.67 V.
      - serious
      - The compression bench prints each peak over the eight cells up to 3 dB past the OP1dB input, and again with the CS off, at rest and with that input applied.
-     - Project rows cg_vds_rating (10.5 V), cg_vgs_rating (5.5 V) and cs_vdg_rating (1.8 V). cs_vdg_rating is missed with the CS off and the input applied, and stands in the pending list with its figures.
+     - Project rows cg_vds_rating (10.5 V), cg_vgs_rating (5.5 V) and cs_vdg_rating (1.8 V). cs_vdg_rating was missed with the CS off and the input applied, and is now met with gate_short (review of the drawn core's resistance, density and supplies, finding 4).
    * - 3
      - ``make deps`` called the system pip, which Debian refuses as an externally managed environment, so a fresh machine could not run the benches.
      - serious
@@ -188,3 +188,58 @@ The first cut and the work that draws the core were reviewed by reading the plan
      - minor
      - The chip top kowda_top holds kowda_ctrl, and the board model for the system bench has its bonds on CLK, RST_N, EN, TSEL and READY.
      - system bench at the three corners.
+
+Review of the drawn core's resistance, density and supplies
+------------------------------------------------------------
+
+The drawn core, its layout script, the merged extraction and the bias blocks were read for what a capacitance-only extraction and corners with both supplies moving together cannot show, with scratch runs of the compression and system benches. Figures marked extracted were run on the merged extraction with every other block a schematic. The signoff run named below is ``signoff run signoff/kowda.toml`` at commit c6fc5e0, whose values are in doc/results/kowda.csv.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Each CS source reached the VSS rail through about 97 um of 10 um met2, and the 20 um met5 rail ran up to 880 um to the VSS port, so by hand the sources sat 14 to 29 mV above the VSS that cs_bias's replica sees. By the CS device's gm/ID that is 5 to 10% less cell current than every extracted row assumed, and REP read high by as much.
+     - serious
+     - A via column on every CS stripe, the sources raised across the device's width on met2 and met3 to a 70 um VSS rail of met3, met4 and met5. The drop at rest is 2.9 to 4.8 mV at tt, and the mean (72 mohm) is carried under the core's sources in kowda.spice.
+     - The drop table of the README (``make routes``, from the route figures of ``make layout`` and the compression runs of the signoff run), every row of that run with the 72 mohm in place.
+   * - 2
+     - The CS drain strap (0.7 um of met2) carried about 30% of the cell current sideways, about 3.1 mA/um at tt at rest and 4.0 mA/um at ff_hot 3 dB past compression, against the kit's 2.8 mA/um for met2 at a junction temperature of 90 C. The CS source strap and the 1.4 um CG source strap came close to 3 mA/um too.
+     - serious
+     - No CS strap carries current sideways, and the CG source strap is 2.9 um. With the junction taken at 94 C and the limits derated to 86%, the worst average is the output rail's 6.1 mA/um against 8.7 mA/um, and every other strap and via array is under 70% of its limit.
+     - The density table of the README (``make routes``).
+   * - 3
+     - cs_bias held its replica's drain one lvt pfet below VDD, while the array's CS drains follow VCG and so VDDPA. With VDD at 1.98 V and VDDPA at 3.0 V (ss, 85 C) the replica drain sat at 1.25 V against the array's 0.89 V, REP read 10% high and OP1dB fell to 14.00 dBm. A pfet input pair could not take a common mode near 1.4 V from VDD at 1.62 V.
+     - serious
+     - The drain reference is the source of one CG finger at the cell's current density on the filtered VCG tap, fed from a VDDPA mirror that starves it when the bias is off, with a bleed that then holds it near VSS. The drain amplifier is an lvt nfet pair folded into pfet cascodes, compensated across the replica. The replica drain now lies within 20 mV of the array's at every corner and split supply (bias_op and a probe copy of the system bench).
+     - Project row bias_loop (bias_op); the split-supply crossings of ``make crossings`` with OP1dB, REP, the quiescent current and the CS drain-to-gate peak (README).
+   * - 4
+     - With BIAS_EN low and an input 3 dB past compression still applied, the CS gates swung about 0.7 V below VSS under off-state drains at up to 1.67 V, so the drain-to-gate peak was 2.04 V at tt and 2.41 V at ff_hot against 1.8 V. The compression bench took that case from rest only, which the chip never does first.
+     - serious
+     - gate_short, a 120 um nfet_01v8 across INP and INN closed from an inverter of BIAS_EN, moves no node that the off-chip capacitor holds. The compression bench also runs a BIAS_EN fall with a 1 ns edge under the input 3 dB past compression and takes the peak from the edge on. The peak is 1.41, 1.10 and 1.72 V at tt, ss_cold and ff_hot (signoff run). The open switch adds 61 fF to each gate, and balun_in's gate capacitor is 0.28 pF in place of 0.31 pF for it.
+     - Project row cs_vdg_rating at the three corners in CI, and the same row at every crossing and split supply in ``make crossings``.
+   * - 5
+     - When closed, gate_short's gate-to-channel voltage reaches VDD plus the 0.06 V that the channel swings below VSS, 2.04 V at ff_hot (scratch transient, extracted).
+     - minor
+     - None. Every thin-oxide gate of the VDD domain sees up to VDD, 1.98 V at ff_hot, and the 0.06 V more lasts only while an input is left on with the bias off.
+     - Recorded in doc/failures.rst (Gate short sized against its loading).
+   * - 6
+     - All eight TRAP ports stand in one row, the inner pair 260 um apart, but trap_l counted no mutual inductance between the halves, so the trap resonance was read several percent high.
+     - minor
+     - trap_l has the cross-half terms from the same filament formula (each bond about 0.70 nH in the even mode in place of 0.60 nH), and each bond's series resistance is 1.63 ohm, which keeps its Q at 10 at 3.7 GHz.
+     - zcg_2f0 row, 2.32, 2.59 and 1.99 ohm at tt, ss_cold and ff_hot (signoff run).
+   * - 7
+     - The CG gates reached their rail through 0.23 um of met1 over about 106 um, about 3 ohm a cell and 0.8 ohm a half that the zcg rows did not see.
+     - minor
+     - A 2 um met1 gate strap and 4 um risers, 0.79 ohm a cell and 0.20 ohm a half, carried in rcgp and rcgn (1.26 ohm).
+     - zcg_envelope and zcg_2f0 rows, and the core's own zcg row.
+   * - 8
+     - The datasheet gave the CG divider 3.1 kohm, where its Thevenin resistance is 3.47 kohm, and timed the tester's first step from SEL_DET, which is a net inside the chip.
+     - minor
+     - The datasheet gives 0.76 ms (0.87 ms with the resistors high) and what the 4 ms wait leaves, and times the first step in CLK cycles from the edge that samples TSEL.
+     - Datasheet, Power-up and Tester procedure.
