@@ -117,7 +117,7 @@ The first cut and the work that draws the core were reviewed by reading the plan
      - With both trap capacitors of every cell removed, the IMD3 asymmetry at tt rose from 0.70 to 1.40 dB (twotone, schematic), and nothing in the project showed the trap's part in the headline.
      - serious
      - A design study patches copies of the project without the trap and with it detuned by 20% either way, and runs twotone and zcg at the three corners.
-     - ``make trap-study`` on the schematic, whose table is in the README. Without the trap the asymmetry is 1.41, 1.56 and 1.11 dB at tt, ss_cold and ff_hot, against 0.73, 0.98 and 0.36 dB with it.
+     - ``make trap-study`` on the schematic, whose table is in the README. On the design of that time, without the trap the asymmetry was 1.41, 1.56 and 1.11 dB at tt, ss_cold and ff_hot, against 0.73, 0.98 and 0.36 dB with it. The README gives the study on the present design.
    * - 2
      - No row held the CG device's drain-to-source and gate-to-source voltages or the CS device's drain-to-gate voltage, and the plan's 5.5 V limit on the CG gate-to-drain voltage is stricter than the kit's documented range. With BIAS_EN low while the input is still driven, the CS gate swings below VSS under a drain at up to 1.67 V.
      - serious

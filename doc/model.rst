@@ -131,6 +131,8 @@ The .noise run gives the output noise density at RFOUT at 1.85 GHz. It runs on t
 Figures
 -------
 
+Every figure in this section was made on the design of commit 07733d4, before the gate short, the core's wider source paths, the trap bonds' coupling across the halves and the drain reference of cs_bias on VCG. The model rows of the README's results table come from the later signoff run named there (1.37, 1.28 and 1.30 dB of modelled asymmetry at tt, ss_cold and ff_hot, within 0.06 dB of the transistors). The runs below and ``make sweep`` have not been repeated on the present design.
+
 Bench figures
 ~~~~~~~~~~~~~
 
