@@ -1,7 +1,7 @@
 * kowda analog top
 * Wire loads are estimates for the routes between blocks. The drawn core's own wiring capacitance
-* comes from its extraction, but the extraction gives its cg rails no resistance, so rcgp and rcgn
-* stay here.
+* comes from its extraction, but the extraction gives its cg rails and source paths no resistance,
+* so rcgp, rcgn and rvss_core stay here.
 .subckt kowda RFIN RFOUT VDDPA VDD VSS TGND VCG TEST REF_EN BIAS_EN DET_EN SEL_DET SEL_REP
 
 * rf pads
