@@ -323,7 +323,7 @@ While designing, one bench runs at one corner with `signoff sim signoff/kowda.to
 | `make rtl` | compiles kowda_ctrl for the system bench's d_cosim |
 | `make corners`, `make cell-op` | the short benches at ss_cold and ff_hot, and one cell's operating points |
 
-On the extracted core, one run of each bench took these wall times within `signoff run signoff/kowda.toml` on 8 cores shared with other simulations, read from its run folders: system about 290 s, detector 260 s, compression 130 to 145 s, model 120 to 150 s, twotone 120 s, model_check 135 to 160 s, flow 130 s and logic 3 s. sparam, zcg and evenmode each take under 30 s with `signoff sim` at tt, most of it the kit's load, and startup a few seconds. The whole of `signoff run signoff/kowda.toml` took 10 min 53 s, and `.ci/run` took 13 min 13 s in a fresh clone on 8 cores, with an empty HOME and the system Python.
+On the extracted core, one run of each bench took these wall times within `signoff run signoff/kowda.toml` in the `.ci/run` of commit e175b35 on 8 cores, read from its run folders as the time from the first to the last file written: system about 170 s, detector 165 s, model_check 110 to 130 s, flow 105 s, twotone 80 to 95 s for each corner and mismatch sample, compression and model 85 to 90 s, bias_op 40 s, evenmode under 10 s, startup 4 s and logic 3 s. sparam and zcg write their records within a few seconds, after the kit's load. In that run the spec check of signoff/kowda.toml took 479 s and its faults 21 s, and the whole `.ci/run` took 10 min 32 s in a fresh clone on 8 cores, with an empty HOME and the system Python. The tabled values of doc/results/kowda.csv and kowda_core.csv are equal to that run's.
 
 ## Corners
 
