@@ -81,7 +81,7 @@ plots: deps
 sweep: deps
 	$(PYTHON) studies/sweep/run.py
 
-# each block's shortest bench at the crossings of the corners, into doc/results/crossings.csv (schematic, outside CI)
+# each block's shortest bench at the crossings of the corners, into doc/results/crossings.csv (extracted core, outside CI)
 crossings: deps
 	$(PYTHON) studies/crossings.py
 

@@ -477,7 +477,7 @@ The curves below are drawn by doc/plots.py from the run folders of ``signoff run
 
    IMD3 asymmetry at 3 dB back-off with the trap as built, removed, and detuned by 20% either way (``make trap-study``, schematic core).
 
-On the extracted core the trap is worth less than on the schematic, because the drawn core's coupling from the CG drains to the CS drains adds asymmetry of its own. With the traps left open at 2f0 (every trap bond written 0.45u in a scratch copy), the two-tone gave 1.43 dB at tt and 1.36 dB at ss_cold, against 1.27 and 1.21 dB with them (``signoff sim signoff/kowda.toml twotone``, extracted core).
+On the extracted core the trap is worth less than on the schematic, because the drawn core's coupling from the CG drains to the CS drains adds asymmetry of its own. On the design of commit 07733d4, before the gate short, the core's new source paths and the trap bonds' coupling across the halves, with the traps left open at 2f0 (every trap bond written 0.45u in a scratch copy), the two-tone gave 1.43 dB at tt and 1.36 dB at ss_cold, against 1.27 and 1.21 dB with them (``signoff sim signoff/kowda.toml twotone``, extracted core). That comparison has not been repeated on the present design.
 
 Tester procedure
 ----------------

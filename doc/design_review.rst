@@ -146,7 +146,7 @@ The first cut and the work that draws the core were reviewed by reading the plan
    * - 7
      - A capacitance-only extraction gives the CG rails and the trap routes no resistance or inductance, so the impedance rows could not see them.
      - serious
-     - rcgp and rcgn in the top are set from the drawn rail, 37.3 squares of met5 from the VCG entry to the far cell (1.06 ohm), and trap_l carries 58 pH of trap route for each cell. The TRAP ports are drawn at the 250 um pitch that trap_l assumes.
+     - rcgp and rcgn in the top are set from the drawn rail, 37.3 squares of met5 from the VCG entry to the far cell (1.06 ohm), and trap_l carries 58 pH of trap route for each cell. The TRAP ports are drawn at the 250 um pitch that trap_l assumes. The later review of the drawn core added the CG gate straps to rcgp and rcgn (1.26 ohm) and the bonds' coupling across the halves to trap_l (findings 6 and 7 there).
      - zcg_envelope and zcg_2f0 rows, and the core's zcg row, on the extracted core.
    * - 8
      - A command bench sees only the cells of its own list, and the two-tone deck included the schematic of pa_array itself, so the headline could have been judged on the schematic while marked extracted.
