@@ -63,9 +63,12 @@ layout: deps
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/pa_array_png.py
 
-# the trap's part in the headline, on patched copies under build (schematic, outside CI)
-trap-study: deps
+# the trap's part in the headline, on patched copies under build (schematic and extracted core, outside CI),
+# with the README's and datasheet's tables and figure redrawn from it
+trap-study: deps layout
 	$(PYTHON) studies/trap/run.py
+	$(PYTHON) doc/tables.py write
+	$(PYTHON) doc/plots.py trap-study
 
 # the two-tone from deep back-off into compression at tt, into doc/results/imd3_sweep.csv (extracted, outside CI)
 imd3-sweep: deps layout

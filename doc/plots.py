@@ -10,7 +10,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "doc"))
 
+import tables  # noqa: E402
 from benches import compression, detector as detector_bench, runlog  # noqa: E402
 from kowda import detector, spectrum, stability  # noqa: E402
 
@@ -18,7 +20,9 @@ PLOTS = ROOT / "doc" / "plots"
 RESULTS = ROOT / "doc" / "results"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 STYLE = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
-USAGE = "usage: python3 doc/plots.py RUN_SPEC_FOLDER   (for example build/signoff/kowda/spec)"
+USAGE = """usage:
+    python3 doc/plots.py RUN_SPEC_FOLDER   every figure (for example build/signoff/kowda/spec)
+    python3 doc/plots.py trap-study        the trap study's figure alone"""
 
 
 def figure(title, width=6.0, height=3.6):
@@ -179,17 +183,24 @@ def asymmetry_sweep(source):
     save(fig, "asymmetry", source)
 
 
-def trap_study(source):
-    rows = [row for row in read_table(RESULTS / "trap_study.csv") if row["row"] == "imd3_asym"]
-    variants = list(dict.fromkeys(row["variant"] for row in rows))
-    fig, axis = figure("IMD3 asymmetry with and without the trap")
+def trap_study():
+    path = RESULTS / "trap_study.csv"
+    source = tables.study_run(path)
+    rows = [row for row in read_table(path) if row["row"] == "imd3_asym"]
+    groups = list(dict.fromkeys((row["variant"], row["netlist"]) for row in rows))
+    fig, axis = figure("IMD3 asymmetry with and without the trap", width=7.0)
     width = 0.8 / len(CORNERS)
     for index, corner in enumerate(CORNERS):
-        values = [next(float(row["value"]) for row in rows if row["variant"] == variant and row["where"].startswith(corner))
-                  for variant in variants]
-        axis.bar(np.arange(len(variants)) + (index - 1) * width, values, width, label=corner)
+        values = []
+        for variant, netlist in groups:
+            found = [float(row["value"]) for row in rows
+                     if (row["variant"], row["netlist"]) == (variant, netlist) and tables.corner_of(row["where"]) == corner]
+            if len(found) != 1:
+                raise SystemExit(f"{path}: {len(found)} imd3_asym values for {variant} on the {netlist} netlist at {corner}")
+            values.append(found[0])
+        axis.bar(np.arange(len(groups)) + (index - 1) * width, values, width, label=corner)
     axis.axhline(1.5, color="r", linewidth=0.8)
-    axis.set_xticks(np.arange(len(variants)), variants)
+    axis.set_xticks(np.arange(len(groups)), [f"{variant}\n{netlist}" for variant, netlist in groups], fontsize=8)
     axis.set_ylabel("|upper - lower| (dB)")
     axis.legend(fontsize=8)
     save(fig, "trap_study", source)
@@ -199,6 +210,10 @@ def main(argv):
     if len(argv) != 1:
         print(USAGE, file=sys.stderr)
         return 2
+    if argv == ["trap-study"]:
+        PLOTS.mkdir(parents=True, exist_ok=True)
+        trap_study()
+        return 0
     spec = Path(argv[0])
     if not spec.is_dir():
         raise SystemExit(f"{spec}: no such folder")
@@ -210,7 +225,7 @@ def main(argv):
     detector_reading(spec, run)
     imd3_sweep("signoff sim studies/datasheet.toml imd3_sweep --corner tt, extracted core")
     asymmetry_sweep("make sweep, tt, model and transistors")
-    trap_study("make trap-study, schematic")
+    trap_study()
     return 0
 
 

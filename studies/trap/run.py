@@ -12,7 +12,14 @@ STUDY = ROOT / "studies" / "trap"
 WORK = ROOT / "build" / "trap_study"
 TABLE = ROOT / "doc" / "results" / "trap_study.csv"
 
-VARIANTS = ("baseline", "removed", "detuned_low", "detuned_high")
+# the capacitor patches change pa_cell, which the extracted core replaces, so they run on the schematic alone
+VARIANTS = {
+    "baseline": ("schematic", "extracted"),
+    "removed": ("schematic",),
+    "detuned_low": ("schematic",),
+    "detuned_high": ("schematic",),
+    "open": ("schematic", "extracted"),
+}
 BENCHES = ("twotone", "zcg")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLUMNS = ("variant", "bench", "row", "where", "value", "unit", "netlist")
@@ -24,6 +31,7 @@ SIDEBANDS = {"imd3_lower_3db_dbc": "dBc", "imd3_upper_3db_dbc": "dBc"}
 PARALLEL = 2
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+EXTRACTED = "pa_array, extracted by the project"
 
 
 def copy_project(variant, work=WORK):
@@ -36,10 +44,12 @@ def copy_project(variant, work=WORK):
     (folder / "build").mkdir()
     (folder / "build" / "venv").symlink_to(os.path.relpath(ROOT / "build" / "venv", folder / "build"))
 
-    # a drawn core's own files, in case the configuration names them even for a schematic run
+    # the drawn core and its merged extraction from make layout
     for built in ("layout", "extracted"):
         if (ROOT / "build" / built).is_dir():
             shutil.copytree(ROOT / "build" / built, folder / "build" / built)
+        elif "extracted" in VARIANTS[variant]:
+            raise RuntimeError(f"{variant}: build/{built} is missing, run make layout first")
 
     if variant != "baseline":
         with open(STUDY / f"{variant}.patch") as patch:
@@ -47,68 +57,104 @@ def copy_project(variant, work=WORK):
     return folder
 
 
-def printed_figures(folder, bench, corner):
+def run_folder(netlist, bench, corner):
+    """Each run's own --out folder inside its copy, so no two runs share one."""
+    return Path("build") / "signoff" / f"{netlist}.{bench}.{corner}"
+
+
+def printed_figures(log):
     """The command bench's own name = number lines."""
-    log = folder / "build" / "signoff" / f"kowda.sim.{bench}" / "spec" / bench / corner / "command.log"
     found = {}
-    for line in log.read_text(errors="replace").splitlines():
+    for line in Path(log).read_text(errors="replace").splitlines():
         match = FIGURE.match(line)
         if match:
             found[match.group(1)] = match.group(2)
     return found
 
 
-def simulate(variant, folder, bench, corner):
+def netlist_ran(cells):
+    """schematic or extracted, from the labels of the cells that signoff handed the run."""
+    cells = Path(cells)
+    if not cells.is_file():
+        raise RuntimeError(f"{cells}: no cells file")
+    labels = [line[1:].strip() for line in cells.read_text(errors="replace").splitlines() if line.startswith("*")]
+    if EXTRACTED in labels:
+        return "extracted"
+    if "pa_array" in labels and not any("extracted" in label for label in labels):
+        return "schematic"
+    raise RuntimeError(f"{cells}: names neither the schematic of pa_array nor its extraction by the project")
+
+
+def simulate(variant, folder, netlist, bench, corner):
     """Rows of one signoff sim run, and the sidebands for twotone."""
+    name = f"{variant} {netlist} {bench} {corner}"
+    out = run_folder(netlist, bench, corner)
+    shutil.rmtree(folder / out, ignore_errors=True)
+
     # no mismatch samples: signoff would run all ten of them at once
-    command = ["signoff", "sim", "signoff/kowda.toml", bench, "--corner", corner, "--schematic", "--samples", "0"]
-    log = WORK / f"{variant}.{bench}.{corner}.log"
+    command = ["signoff", "sim", "signoff/kowda.toml", bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    if netlist == "schematic":
+        command.append("--schematic")
+    log = WORK / f"{variant}.{netlist}.{bench}.{corner}.log"
     with open(log, "w") as stream:
         # a missed row exits non-zero too, so success is judged by the values written
         subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
 
-    values = folder / "build" / "signoff" / f"kowda.sim.{bench}" / "spec" / "values.csv"
-    if not values.is_file():
-        raise RuntimeError(f"{variant} {bench} {corner}: no values.csv, see {log}")
-    with open(values) as stream:
+    spec = folder / out / "spec"
+    if not (spec / "values.csv").is_file():
+        raise RuntimeError(f"{name}: no values.csv, see {log}")
+    with open(spec / "values.csv") as stream:
         rows = [{"variant": variant, "bench": bench, **row} for row in csv.DictReader(stream)]
     if not rows or any(row["where"] != corner for row in rows):
-        raise RuntimeError(f"{variant} {bench} {corner}: values.csv does not hold this corner, see {log}")
-    if any(row["netlist"] != "schematic" for row in rows):
-        raise RuntimeError(f"{variant} {bench} {corner}: not simulated on the schematic, see {log}")
+        raise RuntimeError(f"{name}: values.csv does not hold this corner, see {log}")
+
+    # signoff marks every run of a models configuration schematic, so the cells file decides
+    ran = netlist_ran(spec / bench / corner / "cells.spice")
+    if ran != netlist:
+        raise RuntimeError(f"{name}: simulated on the {ran} netlist, see {log}")
+    for row in rows:
+        row["netlist"] = ran
 
     if bench == "twotone":
-        figures = printed_figures(folder, bench, corner)
-        for name, unit in SIDEBANDS.items():
-            if name not in figures:
-                raise RuntimeError(f"{variant} {bench} {corner}: the bench printed no {name}, see {log}")
-            rows.append({"variant": variant, "bench": bench, "row": name, "where": corner,
-                         "value": figures[name], "unit": unit, "netlist": rows[0]["netlist"]})
-    print(f"{variant} {bench} {corner}: " + ", ".join(f"{row['row']} {row['value']}" for row in rows), flush=True)
+        figures = printed_figures(spec / bench / corner / "command.log")
+        for figure, unit in SIDEBANDS.items():
+            if figure not in figures:
+                raise RuntimeError(f"{name}: the bench printed no {figure}, see {log}")
+            rows.append({"variant": variant, "bench": bench, "row": figure, "where": corner,
+                         "value": figures[figure], "unit": unit, "netlist": ran})
+    print(f"{name}: " + ", ".join(f"{row['row']} {row['value']}" for row in rows), flush=True)
     return rows
 
 
-def study(variant):
-    folder = copy_project(variant)
-    rows = []
-    for bench in BENCHES:
-        for corner in CORNERS:
-            rows += simulate(variant, folder, bench, corner)
-
-    # the tone records are large and no longer needed
-    for record in (folder / "build" / "signoff").rglob("tone_*_rfout.txt"):
-        record.unlink()
-    return rows
+def commit():
+    """The commit that the copies were taken from, and whether the work tree differed from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
+    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True, check=True)
+    return head.stdout.strip(), bool(status.stdout.strip())
 
 
 def main():
+    head, changed = commit()
     WORK.mkdir(parents=True, exist_ok=True)
+    folders = {variant: copy_project(variant) for variant in VARIANTS}
+    jobs = [(variant, folders[variant], netlist, bench, corner)
+            for variant, netlists in VARIANTS.items() for netlist in netlists for bench in BENCHES for corner in CORNERS]
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        results = list(pool.map(study, VARIANTS))
+        futures = [pool.submit(simulate, *job) for job in jobs]
+        try:
+            results = [future.result() for future in futures]
+        except Exception:
+            pool.shutdown(cancel_futures=True)
+            raise
+
+    # the tone records are large and no longer needed
+    for record in WORK.rglob("tone_*_rfout.txt"):
+        record.unlink()
 
     TABLE.parent.mkdir(parents=True, exist_ok=True)
     with open(TABLE, "w", newline="") as stream:
-        stream.write("# generated by studies/trap/run.py (make trap-study), schematic netlists\n")
+        stream.write(f"# generated by studies/trap/run.py (make trap-study) at commit {head}"
+                     + (" with local changes" if changed else "") + "\n")
         writer = csv.DictWriter(stream, fieldnames=COLUMNS, lineterminator="\n")
         writer.writeheader()
         for rows in results:
