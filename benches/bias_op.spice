@@ -18,10 +18,10 @@ vam_vddpa vddpa_p vddpa 0
 rref_en vdd_b ref_en 10k
 rbias_en vdd_b bias_en 10k
 
-* cg gate at 0.7 vddpa as from cg_bias, kept off the measured vddpa source
+* cg gate at 0.65 vddpa as from cg_bias, kept off the measured vddpa source
 vsupcg supcg 0 pwl(0 0 0.5u 0 1.5u {vddpa})
-rcg_top supcg vcg 3k
-rcg_bot vcg 0 7k
+rcg_top supcg vcg 3.5k
+rcg_bot vcg 0 6.5k
 
 xref vdd 0 ref_en iref_o idet_o bias_ref
 vam_iref iref_o iref 0

@@ -21,7 +21,10 @@ XRct1 centre CT VSS sky130_fd_pr__res_high_po w=5.73 l=1 $ two in parallel, 65 o
 XRct2 centre CT VSS sky130_fd_pr__res_high_po w=5.73 l=1
 
 * tuning
-XCp1 RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=23.89 l=23.89 $ 2.31 pF with XCp2, with the pad and the 0.5 nH bond
-XCp2 RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=23.89 l=23.89
-XCs INP INN sky130_fd_pr__cap_mim_m3_1 w=11.64 l=11.64 $ 0.28 pF across the cs gates, 0.31 pF less what gate_short adds when open
+* the shunt feedback's loop gain peaks where this network resonates, and its slope there tilts the drains'
+* transimpedance across the band, which lifts one IMD3 sideband. the two capacitors centre the tilt at 1.85 GHz
+* on the drawn core, and keep the input match better than -10 dB at every corner.
+XCp1 RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 1.47 pF with XCp2, with the pad and the 0.5 nH bond
+XCp2 RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XCs INP INN sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF across the cs gates
 .ends balun_in

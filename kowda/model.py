@@ -15,6 +15,7 @@ SAMPLES = 32
 ITERATIONS = 40
 TOLERANCE = 1e-4
 HALVINGS = 6
+RAMP_STEPS = 8
 
 # node voltages of one half against the chip's own ground, and the output
 NODES = ("cs_gate", "cs_drain", "cg_gate", "cg_drain", "rfout")
@@ -402,22 +403,42 @@ def solve_large(network, devices, f_low, f_high, amplitude, order=ORDER, samples
     output = NODES.index("rfout")
     sidebands = [np.flatnonzero((first == a) & (second == b))[0] for a, b in ((2, -1), (-1, 2))]
     floor = 1e-9 * np.abs(linear[output]).max()
-    values = linear.copy()
-    error, matrix = residual(values, True)
-    for _ in range(iterations):
-        scale = max(min(abs(values[output, index]) for index in sidebands), floor)
-        if np.abs(error[output]).max() <= tolerance * scale:
-            return spread(values + error)
-        step = np.linalg.solve(matrix, -error.ravel()).reshape(values.shape)
-        size_now = np.abs(error).max()
-        for _ in range(HALVINGS):
-            trial = values + step
-            trial_error, _ = residual(trial, False)
-            if np.abs(trial_error).max() < size_now:
-                break
-            step = step / 2
-        values = trial
+
+    def newton(start):
+        values = start
         error, matrix = residual(values, True)
+        for _ in range(iterations):
+            scale = max(min(abs(values[output, index]) for index in sidebands), floor)
+            if np.abs(error[output]).max() <= tolerance * scale:
+                return values + error
+            step = np.linalg.solve(matrix, -error.ravel()).reshape(values.shape)
+            size_now = np.abs(error).max()
+            for _ in range(HALVINGS):
+                trial = values + step
+                trial_error, _ = residual(trial, False)
+                if np.abs(trial_error).max() < size_now:
+                    break
+                step = step / 2
+            values = trial
+            error, matrix = residual(values, True)
+        return None
+
+    solved = newton(linear.copy())
+    if solved is not None:
+        return spread(solved)
+
+    # near compression the drive is raised in steps, each solve starting from the one below
+    full = linear
+    reached, values = 0.0, None
+    for fraction in np.linspace(0, 1, RAMP_STEPS + 1)[1:]:
+        linear = full * fraction
+        start = linear.copy() if values is None else values + full * (fraction - reached)
+        values = newton(start)
+        if values is None:
+            break
+        reached = fraction
+    if values is not None:
+        return spread(values)
     raise RuntimeError(f"the large-signal solve did not settle in {iterations} iterations")
 
 

@@ -188,6 +188,22 @@ def test_large_signal_solve_that_does_not_settle_fails():
         model.solve_large(network, devices, F_LOW, F_HIGH, 0.05, iterations=2)
 
 
+def test_large_signal_solve_raises_the_drive_in_steps_where_one_newton_run_fails(monkeypatch):
+    network, devices = feedback_case()
+    settled = model.solve_large(network, devices, F_LOW, F_HIGH, 0.5)[model.NODES.index("rfout")]
+
+    # three steps are too few from the linear guess at this drive
+    monkeypatch.setattr(model, "RAMP_STEPS", 0)
+    with pytest.raises(RuntimeError, match="did not settle"):
+        model.solve_large(network, devices, F_LOW, F_HIGH, 0.5, iterations=3)
+    monkeypatch.setattr(model, "RAMP_STEPS", 8)
+    ramped = model.solve_large(network, devices, F_LOW, F_HIGH, 0.5, iterations=3)[model.NODES.index("rfout")]
+
+    order = model.ORDER
+    for bin_ in ((order + 2, order - 1), (order - 1, order + 2), (order + 1, order)):
+        assert abs(ramped[bin_]) == pytest.approx(abs(settled[bin_]), rel=1e-3)
+
+
 def test_sweep_table_follows_a_sheared_sweep_and_carries_on_past_its_edge():
     truth = model.Polynomial({(0, 0): 0.2, (1, 0): 0.5, (0, 1): 0.02, (2, 0): 0.3, (1, 1): 0.04, (3, 0): -0.2})
     source = np.linspace(0.5, 1.5, 41)
