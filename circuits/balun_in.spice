@@ -22,9 +22,8 @@ XRct2 centre CT VSS sky130_fd_pr__res_high_po w=5.73 l=1
 
 * tuning
 * the shunt feedback's loop gain peaks where this network resonates, and its slope there tilts the drains'
-* transimpedance across the band, which lifts one IMD3 sideband. the two capacitors centre the tilt at 1.85 GHz
-* on the drawn core, and keep the input match better than -10 dB at every corner.
-XCp1 RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 1.47 pF with XCp2, with the pad and the 0.5 nH bond
-XCp2 RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XCs INP INN sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF across the cs gates
+* transimpedance across the band, which lifts one IMD3 sideband. the primary capacitors set the tilt on the
+* drawn core, and the gates carry no capacitor of their own: the input rail and gate_short load them.
+XCp1 RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ 1.71 pF with XCp2, with the pad and the 0.5 nH bond
+XCp2 RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 .ends balun_in

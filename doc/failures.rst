@@ -52,7 +52,7 @@ Output balun tuned for the schematic
    The output balun's 4.458 nH primary halves and 0.14 pF across the drains were tuned on the schematic. The drawn core adds about 0.5 pF to each drain (184 fF to VSS, 138 fF to the CG rail and 180 fF to the CS drains a half, merged extraction), which left the drains' impedance capacitive, 100.8-26.9j ohm across the drains at tt against 96.5-17.8j ohm on the schematic (scratch .ac with a current across the drains in a copy of the sparam deck). OP1dB was 15.24 dBm and PAE 16.1% at tt (compression, extracted). A 0.09 pF drain capacitor, which restores the schematic's susceptance, gave 15.61 dBm and 17.6%. With the capacitor taken out and the primary halves at 4.0, 3.6 and 3.3 nH it gave 16.96, 17.64 and 18.09 dBm and 24.1, 28.0 and 30.8%, because the smaller primary also lowers the load while the drain swing limits (compression at tt, extracted, scratch copies). The asymmetry rose with it, to 1.53, 1.59 and 1.67 dB (twotone at tt, extracted), which the next entry explains and mends. The primary is 3.6 nH a half with no drain capacitor.
 
 Sideband tilt from the feedback loop
-   Part of the asymmetry is linear. The transimpedance from a current across the drains to RFOUT rose 0.28 dB from 1.825 to 1.875 GHz at tt, and its curvature over the four two-tone frequencies, (Z(2f2-f1) - Z(f2)) - (Z(2f1-f2) - Z(f1)) in dB, lifts the upper sideband by 0.55 dB whatever the devices do (scratch .ac as above). The tilt comes from the RC shunt feedback, whose loop gain peaks at the input network's resonance, which left a transimpedance dip near 1.6 GHz. The output balun moved it by less than 0.1 dB, and the input balun's tuning moves it directly. With balun_in's shunt capacitors at 1.47 pF in place of 2.31 pF and its gate capacitor at 0.13 pF in place of 0.28 pF, the linear term is -0.21, -0.02 and -0.38 dB at tt, ss_cold and ff_hot, and the asymmetry 0.64, 0.98 and 0.33 dB (twotone, extracted, scratch copy with the 3.6 nH balun and the 0.65 tap). The linear term moves about 0.4 dB between ss_cold and ff_hot with the MIM corner, so no one tuning nulls it everywhere, and ss_cold, where the devices' own asymmetry is largest, sets the tuning. With 1.62 pF the figures were 0.78, 1.14 and 0.46 dB. The input match is -12.6 dB at tt and -10.4 dB at ff_hot (sparam on the scratch deck).
+   Part of the asymmetry is linear. The transimpedance from a current across the drains to RFOUT rose 0.28 dB from 1.825 to 1.875 GHz at tt, and its curvature over the four two-tone frequencies, (Z(2f2-f1) - Z(f2)) - (Z(2f1-f2) - Z(f1)) in dB, lifts the upper sideband by 0.55 dB whatever the devices do (scratch .ac as above). The tilt comes from the RC shunt feedback, whose loop gain peaks at the input network's resonance, which left a transimpedance dip near 1.6 GHz. The output balun moved it by less than 0.1 dB, and the input balun's tuning moves it directly. With the 3.6 nH output balun and the 0.65 tap, balun_in's shunt capacitors at 1.62 pF in place of 2.31 pF and its gate capacitor at 0.13 pF in place of 0.28 pF gave 0.78, 1.14 and 0.46 dB at tt, ss_cold and ff_hot, and 1.47 pF with the same gate capacitor 0.64, 0.98 and 0.33 dB (twotone, extracted, scratch copies). The linear term moves about 0.4 dB between ss_cold and ff_hot with the MIM corner (-0.02 and -0.38 dB with 1.47 pF), so no one tuning nulls it everywhere, and ss_cold, where the devices' own asymmetry is largest, sets the tuning. The gates now carry no capacitor and the shunt capacitors are 1.71 pF, which gives 0.47 dB at tt and 0.78 dB at ss_cold (twotone, extracted, scratch copy) and a worst input return loss across 1.4 to 2.0 GHz of 9.0, 9.4 and 9.4 dB at tt, ss_cold and ff_hot (sparam, extracted, scratch copy).
 
 CG tap against the CS drain rating
    With the retuned output the CS drain peak at ff_hot rose with the drive, to 1.73 V with the tap at 0.667 of VDDPA (compression at ff_hot, extracted, scratch copy). At 0.65 it is 1.68 V at ff_hot and 1.67 V at ff_rc_high, and OP1dB is 17.19 dBm at ss_cold and 16.83 dBm at ss_hot_low, where VDDPA is 3.0 V (compression, extracted, scratch copies of the bench and of the crossings). The divider is now twenty units of 760 ohm with the tap seven units down, which keeps its Thevenin resistance at 3.47 kohm.
