@@ -23,7 +23,7 @@ Block diagram
 
   CLK, RST_N, EN, TSEL[1:0] --> kowda_ctrl --> REF_EN, BIAS_EN, DET_EN, SEL_DET, SEL_REP (on chip), READY
 
-The power stage holds eight unit cells, four on each side of the differential pair. Each cell is an nfet_01v8 common-source (CS) device of 80/0.15 um under an nfet_g5v0d10v5 CG device of 640/0.5 um, with 3 kohm and 0.2 pF of feedback from the CG drain to the CS gate. Each cell's 2.2 pF MIM trap capacitor reaches the package ground through its own 0.45 mm down-bond, which resonates near 2f0 and shorts the second harmonic at the CG gate beside the cell. The CG gates of each half share one rail, biased at 0.70 VDDPA by a res_high_po divider and decoupled off-chip through the VCG pad. A beta-multiplier reference feeds the CS gates through the input balun's centre tap, and while BIAS_EN is low a switch (gate_short) shorts the CS gates together, so that an input left applied cannot swing them below VSS. The baluns and the trap inductors are lumped models outside the drawn core. The core itself (the eight cells and their trap capacitors) is drawn in Magic.
+The power stage holds eight unit cells, four on each side of the differential pair. Each cell is an nfet_01v8 common-source (CS) device of 80/0.15 um under an nfet_g5v0d10v5 CG device of 640/0.5 um, with 3 kohm and 0.2 pF of feedback from the CG drain to the CS gate. Each cell's 2.2 pF MIM trap capacitor reaches the package ground through its own 0.45 mm down-bond, which resonates near 2f0 and shorts the second harmonic at the CG gate beside the cell. The CG gates of each half share one rail, biased at 0.65 VDDPA by a res_high_po divider and decoupled off-chip through the VCG pad. A beta-multiplier reference feeds the CS gates through the input balun's centre tap, and while BIAS_EN is low a switch (gate_short) shorts the CS gates together, so that an input left applied cannot swing them below VSS. The baluns and the trap inductors are lumped models outside the drawn core. The core itself (the eight cells and their trap capacitors) is drawn in Magic.
 
 .. image:: pa_array.png
    :width: 90%
@@ -64,7 +64,7 @@ Pins
      - package ground for the eight trap down-bonds and the output balun's return
    * - VCG
      - analog
-     - 0.70 VDDPA
+     - 0.65 VDDPA
      - CG gate rail, 220 nF to ground off-chip with 2 ohm in series
    * - TEST
      - analog output
@@ -131,7 +131,7 @@ The three signed-off corners are tt (1.8 V, 3.3 V, 27 C), ss_cold (ss transistor
 Power-up
 --------
 
-RST_N must be held low until VDD is valid. VDDPA must be present for at least 4 ms before EN is asserted. The order in which the two supplies rise has not been simulated. VCG settles through the divider's Thevenin resistance of 3.47 kohm (4.95 kohm above the tap in parallel with 11.55 kohm below it) into the 220 nF off-chip capacitor, a time constant of 0.76 ms, or about 0.87 ms with the resistors high (by hand). After 4 ms VCG is therefore within 0.5% of its final value with nominal resistors (12 mV at 3.3 V) and within 1.0% with the resistors high (21 mV at 3.0 V). kowda_ctrl cannot see VDDPA, so READY only means that the bias is up.
+RST_N must be held low until VDD is valid. VDDPA must be present for at least 4 ms before EN is asserted. The order in which the two supplies rise has not been simulated. VCG settles through the divider's Thevenin resistance of 3.47 kohm (5.33 kohm above the tap in parallel with 9.90 kohm below it) into the 220 nF off-chip capacitor, a time constant of 0.76 ms, or about 0.87 ms with the resistors high (by hand). After 4 ms VCG is therefore within 0.5% of its final value with nominal resistors (11 mV at 3.3 V) and within 1.0% with the resistors high (20 mV at 3.0 V). kowda_ctrl cannot see VDDPA, so READY only means that the bias is up.
 
 Control sequence
 ----------------

@@ -134,3 +134,32 @@ def test_split_supplies_get_their_own_table(tmp_path, monkeypatch):
     assert made["split"][0] == "| Bench | Row | ff_hot_low_high |"
     assert made["split"][2] == "| compression | op1db | 15.20 dBm |"
     assert made["damping"][0] == "| Bench | Row | tt_vcg0 |"
+
+
+def margin_cases():
+    results = [{"row": "op1db", "where": corner, "value": value, "unit": "dBm", "netlist": "schematic"}
+               for corner, value in (("tt", 17.2), ("ss_cold", 14.8), ("ff_hot", 18.0))]
+    results += [{"row": "imd3_asym_mismatch", "where": f"tt, sample {k}", "value": value, "unit": "dB", "netlist": "schematic"}
+                for k, value in enumerate((0.9, 1.1, 0.95))]
+    crossings = [{"bench": "compression", "row": "cs_rating", "where": "ff_rc_high", "value": 1.69, "unit": "V"},
+                 {"bench": "cell_op", "row": "cs_rating", "where": "ff_rc_high", "value": 1.75, "unit": "V"},
+                 {"bench": "compression", "row": "cs_rating", "where": "ff_rc_high", "value": 1.72, "unit": "V"},
+                 {"bench": "zcg", "row": "zcg_2f0", "where": "tt_vcg0", "value": 2.3, "unit": "ohm"}]
+    return results, crossings
+
+
+def test_margins_mark_each_missed_aim_and_take_the_worst():
+    results, crossings = margin_cases()
+    lines = tables.margins_table(results, crossings)
+    assert lines[0] == "| Where | OP1dB (at least 15 dBm) | CS drain peak (at most 1.7 V) | IMD3 asymmetry (at most 1 dB) |"
+    assert lines[2] == "| tt | 17.20 dBm | not run | not run |"
+    assert lines[3] == "| ss_cold | 14.80 dBm, missed | not run | not run |"
+    assert lines[5] == "| tt, worst mismatch sample | no row | no row | 1.10 dB, missed |"
+    # the compression bench's worst, never cell_op's row of the same name
+    assert lines[6] == "| ff_rc_high | not run | 1.72 V, missed | not run |"
+    assert len(lines) == 7
+
+
+def test_margins_in_either_order_give_the_same_worst():
+    results, crossings = margin_cases()
+    assert tables.margins_table(results[::-1], crossings[::-1])[6] == tables.margins_table(results, crossings)[6]
