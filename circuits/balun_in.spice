@@ -21,7 +21,8 @@ XRct1 centre CT VSS sky130_fd_pr__res_high_po w=5.73 l=1 $ two in parallel, 65 o
 XRct2 centre CT VSS sky130_fd_pr__res_high_po w=5.73 l=1
 
 * tuning
-XCp1 RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=23.89 l=23.89 $ 2.31 pF with XCp2, with the pad and the 0.5 nH bond
-XCp2 RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=23.89 l=23.89
-XCs INP INN sky130_fd_pr__cap_mim_m3_1 w=11.64 l=11.64 $ 0.28 pF across the cs gates, 0.31 pF less what gate_short adds when open
+* The gates carry no tuning capacitor of their own. The drawn input rail and gate_short load them, and an
+* inductive node at the gates lowers the IMD3 asymmetry, at the cost of input match.
+XCp1 RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=21.32 l=21.32 $ 1.84 pF with XCp2, tuned below the match for a more inductive gate node
+XCp2 RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=21.32 l=21.32
 .ends balun_in
