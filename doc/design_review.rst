@@ -221,7 +221,7 @@ The drawn core, its layout script, the merged extraction and the bias blocks wer
    * - 4
      - With BIAS_EN low and an input 3 dB past compression still applied, the CS gates swung about 0.7 V below VSS under off-state drains at up to 1.67 V, so the drain-to-gate peak was 2.04 V at tt and 2.41 V at ff_hot against 1.8 V. The compression bench took that case from rest only, which the chip never does first.
      - serious
-     - gate_short, a 120 um nfet_01v8 across INP and INN closed from an inverter of BIAS_EN, moves no node that the off-chip capacitor holds. The compression bench also runs a BIAS_EN fall with a 1 ns edge under the input 3 dB past compression and takes the peak from the edge on. The peak is 1.41, 1.10 and 1.72 V at tt, ss_cold and ff_hot (signoff run). The open switch adds 61 fF to each gate, and balun_in's gate capacitor is 0.28 pF in place of 0.31 pF for it.
+     - gate_short, a 120 um nfet_01v8 across INP and INN closed from an inverter of BIAS_EN, moves no node that the off-chip capacitor holds. The compression bench also runs a BIAS_EN fall with a 1 ns edge under the input 3 dB past compression and takes the peak from the edge on. The peak is 1.41, 1.10 and 1.72 V at tt, ss_cold and ff_hot (signoff run). The open switch adds 61 fF to each gate, which the tuning of balun_in allows for.
      - Project row cs_vdg_rating at the three corners in CI, and the same row at every crossing and split supply in ``make crossings``.
    * - 5
      - When closed, gate_short's gate-to-channel voltage reaches VDD plus the 0.06 V that the channel swings below VSS, 2.04 V at ff_hot (scratch transient, extracted).

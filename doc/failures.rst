@@ -174,6 +174,29 @@ Asymmetry added by the wider paths
 Trap bonds coupled across the halves
    All eight TRAP ports sit in one row, the inner pair 260 um apart, but trap_l counted mutual inductance within each half only. With the cross terms from the same filament formula, each bond carries about 0.70 nH in the even mode in place of 0.60 nH, zcg_2f0 rose from 1.99 to 2.28 ohm, and the asymmetry from 1.29 to 1.31 dB (zcg and twotone at tt, extracted, the second against a scratch copy with the old trap_l). The series resistance of each bond, which set a Q of 10 at 3.7 GHz on 0.60 nH, is now 1.63 ohm, which keeps that Q on 0.70 nH.
 
+Asymmetry on the input side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The scratch two-tone runs in this subsection repeat the twotone bench's two-tone run on copies of its deck, with the input searched to the design's own 3 dB back-off output (12.39 dBm at tt, 11.37 dBm at ss_cold and 12.99 dBm at ff_hot), and the bench itself confirmed the design that was kept.
+
+Input detuned by the drawn core
+   The drawn core loads each CS gate node with 213 fF to VSS, which the input balun was not tuned for. At tt the differential impedance at the CS gates was 82.0+15.7j ohm at 1.85 GHz against 68.9+15.3j ohm on the schematic, and the even-mode impedance at 3.7 GHz was 42.7-51.1j ohm against 100.3+2.7j ohm (scratch .ac with currents injected at the gates in a copy of the sparam deck). Removing the 213 fF from a scratch copy of the merged netlist gave 1.12 dB at tt against 1.31 dB, but putting the same capacitance across the gates as 107 fF, which restores the even mode alone, gave 1.28 dB (scratch two-tone runs, extracted). Most of the cost is therefore the differential detuning.
+
+Gate tuning capacitor
+   Cutting balun_in's 0.28 pF across the gates to 0.16 and 0.12 pF gave 1.15 and 1.07 dB at tt, and removing it gave 0.81 dB at tt, 1.02 dB at ss_cold and 0.58 dB at ff_hot (scratch two-tone runs, extracted). Returning the gates to the schematic's impedance was not the best aim, because the asymmetry kept falling as the gate node turned more inductive. The input return loss at 1.85 GHz fell with it, from 15.4 dB to 12.6 dB at 0.12 pF and 10.7 dB without the capacitor (scratch sparam at tt).
+
+Primary tuning capacitor
+   With no capacitor across the gates, the primary's 2.31 pF was swept. 2.9, 2.6, 2.0, 1.84 and 1.7 pF gave 1.04, 0.97, 0.58, 0.44 and 0.32 dB at tt, and the last three gave 0.85, 0.73 and 0.60 dB at ss_cold, 0.33, 0.20 and 0.10 dB at ff_hot and input return loss of 8.8, 7.9 and 7.2 dB at tt (scratch two-tone and sparam runs, extracted). Keeping part of the gate capacitor bought less asymmetry for the same return loss, for example 0.69 dB at 8.6 dB with 0.12 pF across the gates and 1.7 pF on the primary. About 0.4 dB of what the retune gains is the slope of the linear transfer from the CS drains to RFOUT across the IMD3 band, which now falls with frequency where it rose (scratch .ac of odd-mode currents injected at the CS drains, tt). The primary is now 1.84 pF and the gates carry no capacitor. The gate node is 66.5+40.4j ohm at 1.85 GHz. The asymmetry is 0.443, 0.730 and 0.212 dB at tt, ss_cold and ff_hot (twotone, extracted), against 1.312, 1.233 and 1.253 dB before. IMD3 at 6 dB back-off improved from -38.06 to -40.05 dBc at tt, the twotone OP1dB moved from 15.31 to 15.39 dBm at tt, from 14.37 to 14.66 dBm at ss_cold and from 15.99 to 15.87 dBm at ff_hot, and the small-signal gain fell by about 1.1 dB at every corner. The worst input return loss across 1.4 to 2.0 GHz is 7.3, 7.7 and 6.9 dB at tt, ss_cold and ff_hot (sparam, extracted), against 10.4, 7.2 and 10.0 dB before (scratch sparam).
+
+Envelope and centre tap at the CS gates
+   The gates' even-mode impedance at 50 MHz is 46.6-238.1j ohm, set by the 9 pF on VGCS. A further 100 pF there brought it to 61.7-31.7j ohm and left the asymmetry at 1.31 dB at tt. Halving the centre tap's 65 ohm gave 1.26 dB and doubling it 1.34 dB (scratch two-tone runs, extracted, before the retune). None was kept, because the 65 ohm holds K above 1 near 7.6 GHz and the gain was small.
+
+Narrower input rail
+   With the rail cut short in a scratch extraction, each CS gate's own wiring held 18 fF to VSS and each feedback capacitor's bottom plate 6 fF, so the 6 um met5 input rail holds about 115 fF of the 213 fF a half. A 3 um rail took 23 fF a half off and moved the retuned design from 0.44 to 0.40 dB at tt (scratch extraction and two-tone run), the same as a slightly smaller primary capacitor. It was not kept, because it doubles the rail's 4.6 ohm from the port to the far cell and the retune already absorbs the capacitance.
+
+Extracted capacitance against the asymmetry
+   Removing one group of extracted capacitors at a time from a scratch copy of the merged netlist, before the retune, gave 1.22 dB without OUT to the CS drains, 1.39 dB without OUT to the CG rails and 1.52 dB without OUT to VSS, and every other group moved the asymmetry by 0.01 dB or less from 1.31 dB (scratch two-tone runs at tt). The output's capacitance to AC ground lowers the asymmetry, and the OUT-to-mid coupling is the only layout term worth about 0.1 dB. Most of it lies between the CG device's own local-interconnect stripes (see "IMD3 asymmetry added by the drawn core"), so the CG device's drawing was left as it is.
+
 Model
 -----
 
