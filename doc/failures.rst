@@ -189,13 +189,13 @@ Primary tuning capacitor
    With no capacitor across the gates, the primary's 2.31 pF was swept. 2.9, 2.6, 2.0, 1.84 and 1.7 pF gave 1.04, 0.97, 0.58, 0.44 and 0.32 dB at tt, and the last three gave 0.85, 0.73 and 0.60 dB at ss_cold, 0.33, 0.20 and 0.10 dB at ff_hot and input return loss of 8.8, 7.9 and 7.2 dB at tt (scratch two-tone and sparam runs, extracted). Keeping part of the gate capacitor bought less asymmetry for the same return loss, for example 0.69 dB at 8.6 dB with 0.12 pF across the gates and 1.7 pF on the primary. About 0.4 dB of what the retune gains is the slope of the linear transfer from the CS drains to RFOUT across the IMD3 band, which now falls with frequency where it rose (scratch .ac of odd-mode currents injected at the CS drains, tt). The primary is now 1.84 pF and the gates carry no capacitor. The gate node is 66.5+40.4j ohm at 1.85 GHz. The asymmetry is 0.443, 0.730 and 0.212 dB at tt, ss_cold and ff_hot, and at most 0.464 dB over the ten mismatch samples at tt (twotone, extracted), against 1.312, 1.233, 1.253 and 1.327 dB before. IMD3 at 6 dB back-off improved from -38.06 to -40.05 dBc at tt. OP1dB is 15.27, 14.51 and 15.92 dBm at tt, ss_cold and ff_hot against 15.24, 14.23 and 16.01 dBm, PAE is 16.1, 17.5 and 15.0% against 16.1, 16.6 and 15.4%, and the CS drain peak at ff_hot stays at 1.796 V (compression, extracted). The small-signal gain fell by about 1.1 dB at every corner. The worst input return loss across 1.4 to 2.0 GHz is 7.3, 7.7 and 6.9 dB at tt, ss_cold and ff_hot (sparam, extracted), against 10.4, 7.2 and 10.0 dB before (scratch sparam).
 
 Envelope and centre tap at the CS gates
-   The gates' even-mode impedance at 50 MHz is 46.6-238.1j ohm, set by the 9 pF on VGCS. A further 100 pF there brought it to 61.7-31.7j ohm and left the asymmetry at 1.31 dB at tt. Halving the centre tap's 65 ohm gave 1.26 dB and doubling it 1.34 dB (scratch two-tone runs, extracted, before the retune). None was kept, because the 65 ohm holds K above 1 near 7.6 GHz and the gain was small.
+   The gates' even-mode impedance at 50 MHz is 46.6-238.1j ohm, set by the 9 pF on VGCS. A further 100 pF there brought it to 61.7-31.7j ohm and left the asymmetry at 1.31 dB at tt. Halving the centre tap's 65 ohm gave 1.26 dB and doubling it 1.34 dB (scratch two-tone runs, extracted, before the retune). None was kept, because the 65 ohm holds K above 1 near 7.6 GHz and the improvement was small.
 
 Narrower input rail
-   With the rail cut short in a scratch extraction, each CS gate's own wiring held 18 fF to VSS and each feedback capacitor's bottom plate 6 fF, so the 6 um met5 input rail holds about 115 fF of the 213 fF a half. A 3 um rail took 23 fF a half off and moved the retuned design from 0.44 to 0.40 dB at tt (scratch extraction and two-tone run), the same as a slightly smaller primary capacitor. It was not kept, because it doubles the rail's 4.6 ohm from the port to the far cell and the retune already absorbs the capacitance.
+   With the rail cut short in a scratch extraction, each CS device's gate and its wiring held 18 fF to VSS and each feedback capacitor's bottom plate 6 fF, so the 6 um met5 input rail holds about 115 fF of the 213 fF a half. A 3 um rail took 23 fF a half off and moved the retuned design from 0.44 to 0.40 dB at tt (scratch extraction and two-tone run), the same as a slightly smaller primary capacitor. It was not kept, because it doubles the rail's 4.6 ohm from end to end and the retune already absorbs the capacitance.
 
 Modelled asymmetry across the band
-   The stretch row model_asym_sweep was 1.39 dB at tt before the retune (model bench, extracted). Removing the gate capacitor alone gave 0.87 dB, the kept retune with 1.84 pF on the primary 0.69 dB, and 1.7 pF on the primary 0.60 dB (model bench at tt, the first and last on scratch copies of balun_in). The model's asymmetry at the nominal point moved from 1.37 dB to 0.77, 0.39 and 0.28 dB. At ss_cold and ff_hot the kept retune gives 0.81 dB each, against 1.49 dB at ss_cold before (model bench, the last on a scratch copy of the earlier balun_in), so the row is met at the three corners on this core and output network.
+   The stretch row model_asym_sweep was 1.39 dB at tt before the retune (model bench, extracted). Removing the gate capacitor alone gave 0.87 dB, the kept retune with 1.84 pF on the primary 0.69 dB, and 1.7 pF on the primary 0.60 dB (model bench at tt, the first and last on scratch copies of balun_in). The model's asymmetry at the nominal point moved from 1.37 dB to 0.77, 0.39 and 0.28 dB. At ss_cold and ff_hot the kept retune gives 0.81 dB each (model bench), where a scratch copy with the earlier balun_in gave 1.49 dB at ss_cold, so the row is met at the three corners on this core and output network.
 
 Extracted capacitance against the asymmetry
    Removing one group of extracted capacitors at a time from a scratch copy of the merged netlist, before the retune, gave 1.22 dB without OUT to the CS drains, 1.39 dB without OUT to the CG rails and 1.52 dB without OUT to VSS, and every other group moved the asymmetry by 0.01 dB or less from 1.31 dB (scratch two-tone runs at tt). The output's capacitance to AC ground lowers the asymmetry, and the OUT-to-mid coupling is the only layout term worth about 0.1 dB. Most of it lies between the CG device's own local-interconnect stripes (see "IMD3 asymmetry added by the drawn core"), so the CG device's drawing was left as it is.
