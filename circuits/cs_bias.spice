@@ -21,15 +21,15 @@ xmnus source_u BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 a
 
 * pfet mirror
 xmpa pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ diode
-xmpb drain pgate VDD VDD sky130_fd_pr__pfet_01v8 w=640 l=1 nf=128 ad=92.8 as=94.25 pd=677.2 ps=687.8 $ 16 times, 700 ua into the replica
+xmpb drain pgate VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=1 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14 $ 8 times, 350 ua into the replica
 xmpf1 fold_a pgate VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 66 ua
 xmpf2 fold_b pgate VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 xmpu pgate BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off switch
 
-* CS replica, 1/10 of a cell
-* a single 2 um finger carried 10% less current per micron than the 80 um cs device at the same bias
-* in the kit's model, while four 2 um fingers follow it, so the replica is drawn that way.
-xmrep drain vgate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 8/80 of the cs device
+* CS replica, 1/20 of a cell
+* A single 2 um finger carried 10% less current per micron than the 80 um cs device at the same bias
+* in the kit's model. Two 2 um fingers follow it at tt and are within about 2% at ss and ff.
+xmrep drain vgate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 4/80 of the cs device
 
 * drain reference
 * The array's CS drains sit one CG gate-source voltage below VCG. A CG finger at the cell's current

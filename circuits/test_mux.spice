@@ -21,5 +21,7 @@ XMR4 rep_h rep_hb VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.39 
 
 * pass devices, gate at VDDPA when selected
 XMPD DET det_h TEST VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=3.9 as=5.85 pd=21.56 ps=32.34
-XMPR REP rep_h TEST VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=3.9 as=5.85 pd=21.56 ps=32.34
+* The replica trim forces 90 uA through XMPR into the sense string, so XMPR is four times XMPD to keep its
+* drop under 0.6% of the reading.
+XMPR REP rep_h TEST VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=16 ad=15.6 as=17.55 pd=86.24 ps=97.02
 .ends test_mux

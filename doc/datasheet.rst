@@ -482,20 +482,26 @@ On the extracted core the trap is worth less than on the schematic, because the 
 Tester procedure
 ----------------
 
-The tester drives RFIN with a CW tone at 1.85 GHz, loads TEST with at most 10 pF and at least 10 Mohm, and reads TEST with a DC meter. The sequence below assumes the part has been enabled and READY is high.
+The tester drives RFIN with a CW tone at 1.85 GHz, loads TEST with at most 10 pF and at least 10 Mohm, and reads TEST with a DC meter. The replica is trimmed while the reference counts, before BIAS_EN rises:
 
-1. Select the detector (TSEL = 01) and wait at least 4 CLK cycles plus 200 ns from the rising edge of CLK that first samples it (14 cycles at 50 MHz, 6 cycles at 10 MHz). SEL_DET rises on the fourth edge after it.
-2. With the RF off, read TEST. This is the zero, V_zero.
-3. Set the output to 10 dBm, measured at RFOUT, and read TEST. This is the trim, V_trim.
-4. Any later reading V converts to output power by one fixed law, the same at every corner:
+1. Set TSEL = 10 with EN, so that SEL_REP rises 4 CLK cycles after REF_EN. VGCS is held at VSS until BIAS_EN, so the replica carries no current and TEST sees the sense string alone.
+2. Force I_trim = 90 uA into TEST and read TEST as V_trim once it has settled (1.2 us is enough), then release TEST before BIAS_EN. The count is 256 cycles from REF_EN (5.12 us at 50 MHz). CLK can be held low during the count to give the meter more time, because kowda_ctrl's flops are static.
+3. After BIAS_EN, with the RF off, keep the replica selected and read TEST as REP at least 1 us later. The array's quiescent current is
 
-   P = 10 dBm + 10 n log10((V - V_zero) / (V_trim - V_zero)), with n = 1.3
+   I_array = 640 REP I_trim / V_trim
 
-5. Select the replica (TSEL = 10) with the RF off and read TEST as REP. The array's quiescent current is
+   which is 57.1 mA per volt of REP for the nominal 11.2 kohm string.
 
-   I_array = 640 REP / 11.2 kohm, that is 57.1 mA per volt.
+The detector is read once the part has been enabled and READY is high:
 
-The detector law holds the inferred power within 1.5 dB of the true power from 0 to 14 dBm at the three corners. The replica law holds within 5% at the three corners, but not at every crossing of resistor and transistor corners (see Known limitations).
+4. Select the detector (TSEL = 01) and wait at least 4 CLK cycles plus 200 ns from the rising edge of CLK that first samples it (14 cycles at 50 MHz, 6 cycles at 10 MHz). SEL_DET rises on the fourth edge after it.
+5. With the RF off, read TEST. This is the zero, V_zero.
+6. Set the output to 10 dBm, measured at RFOUT, and read TEST. This is the detector trim, V_det.
+7. Any later reading V converts to output power by one fixed law, the same at every corner:
+
+   P = 10 dBm + 10 n log10((V - V_zero) / (V_det - V_zero)), with n = 1.3
+
+The detector law holds the inferred power within 1.5 dB of the true power from 0 to 14 dBm at the three corners. The trim takes the sense string's absolute value out of the replica law, which leaves the replica's own ratio to the array and the drop across the mux's pass device during the trim. The system bench applies steps 1 to 3 as written, and the post script prints the string that it trimmed to (rep_trim_kohm).
 
 Model
 -----

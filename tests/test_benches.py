@@ -607,7 +607,7 @@ def test_detector_command(tmp_path, monkeypatch, capsys):
 # system
 
 T_READY = 6420e-9
-SYSTEM_DECK = {"tone_start_ns": 6420.0, "pin_dbm": -20.0, "rep_v": 1.0, "array_ma": 60.0}
+SYSTEM_DECK = {"tone_start_ns": 6420.0, "pin_dbm": -20.0, "rep_v": 1.0, "rep_trim_v": 1.0, "rep_trim_ua": 90.0, "array_ma": 60.0}
 
 
 def system_record(stop=T_READY + 260e-9):
@@ -639,12 +639,23 @@ def test_system_command(tmp_path, monkeypatch, capsys):
     assert system.main() == 0
     figures = printed(capsys.readouterr().out)
     assert figures["gain_db"] == pytest.approx(13.5, abs=0.01)
-    assert figures["rep_error_pct"] == pytest.approx(100 * (1 - 57.142857 / 60.0), abs=0.01)
+    # 90 uA gave 1 V, so the string is 11.11 kohm and 1 V of REP reads 57.6 mA
+    assert figures["rep_trim_kohm"] == pytest.approx(11.111, abs=0.001)
+    assert figures["rep_error_pct"] == pytest.approx(100 * (1 - 57.6 / 60.0), abs=0.01)
+
+
+def test_system_command_without_trim_fails(tmp_path, monkeypatch):
+    write_log(tmp_path, {name: value for name, value in SYSTEM_DECK.items() if name != "rep_trim_v"})
+    write_wrdata(tmp_path / "system_rfout.txt", *system_record())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    with pytest.raises(SystemExit, match="rep_trim_v"):
+        system.main()
 
 
 def test_system_bias_reading_both_ways():
-    low = system.bias_figures({"rep_v": 1.0, "array_ma": 60.0})
-    high = system.bias_figures({"rep_v": 1.1, "array_ma": 60.0})
+    low = system.bias_figures({"rep_v": 1.0, "rep_trim_v": 1.0, "rep_trim_ua": 90.0, "array_ma": 60.0})
+    high = system.bias_figures({"rep_v": 1.1, "rep_trim_v": 1.0, "rep_trim_ua": 90.0, "array_ma": 60.0})
     assert low["rep_error_signed_pct"] < 0 < high["rep_error_signed_pct"]
     assert low["rep_error_pct"] == pytest.approx(-low["rep_error_signed_pct"])
     assert high["rep_error_pct"] == pytest.approx(high["rep_error_signed_pct"])
