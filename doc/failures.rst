@@ -87,8 +87,17 @@ REP read low at ss_cold
 Loop step hidden by the reference filter
    The reference no longer follows VDD, so the bench's 20 mV VDD step moved the replica drain by under 0.3 mV, and the overshoot, a ratio to that move, read -2173% at tt. A 20 mV step of VCG reaches the reference through the 36 ns filter, and the drain followed it with 0.2% overshoot at tt while a step of the reference itself gave 26.8% (bias_op bench, schematic, 44 uA tail without the zero). The bench now draws an 8 uA step from the reference, which moves it by about 17 mV at once.
 
-Test pin
---------
+Crossing rows
+~~~~~~~~~~~~~
+
+Replica ratio off the array
+   Taken apart from the sense string, the replica's own ratio to the array ran from -2.3% at ss 85 C with VDD at 1.98 V and VDDPA at 3.0 V to +8.2% at ff_cold_high (scratch deck of the whole circuit at rest, extracted core). The 2:1 mirror of 1 um thick pfets, whose output sits about 1 V below VDDPA and its diode one source-gate voltage below it, read 0.7 to 4.8% high and grew with VDDPA. The single 2 um CS finger ran 4.6% low at ss_cold and 3.6% high at ff_cold_high against the 40-finger CS device at the same bias, two fingers half as much, and four a quarter (scratch operating point of the devices alone). The replica is now 1/20 of a cell in two fingers under a 4:1 mirror of 4 um long devices, and its ratio lies within -2.0 and +2.3% at the three corners and every crossing (the same scratch deck). It cost 0.17 mA of VDDPA current at tt (0.44 mA in place of 0.26 mA) and about 800 um2 of thick pfet. Without a trim the reading was still 13.3% low at ff_cold_high, 21.0% low at ss_rc_low and 13.1% high at ss 85 C with VDD high and VDDPA low, because the sense string itself spans 9.49 to 13.67 kohm over the crossings against 11.21 kohm at tt. That first step alone was not enough.
+
+Quiescent current at tt with the resistors low
+   The array current follows the n+ diffusion reference resistor, which is 10% low at tt_rc_low, and the array drew 13.5% more there than at tt. The whole circuit took 65.06 mA against 65 mA, and the replica above added 0.17 mA. The CS replica in cs_bias carried 704 uA from VDD, which was 71% of the VDD current. It is now two 2 um fingers fed 352 uA from a pfet half as wide. The VDD current fell from 0.99 to 0.63 mA at tt, and the quiescent current is 57.18 mA at tt and 64.87 mA at tt_rc_low (system bench, extracted core). The array current at tt stays within 0.1% (55.97 mA from the bond before, 56.00 mA after, each less the divider and that run's replica mirror). Since two fingers follow the 40-finger device less closely than four away from tt, the array current rose 0.9% at ss_cold and fell 0.7% at ff_hot (scratch deck of the whole circuit at rest). A wider n+ diffusion resistor was looked at first and dropped, because the kit's resistor corners move its sheet resistance by 10% at every width.
+
+Sense string trimmed before BIAS_EN
+   The law now takes the sense string from the tester. With TSEL at 10 from EN, SEL_REP rises before BIAS_EN while VGCS is still held at VSS, so 90 uA forced into TEST reads the string alone, and I_array = 640 REP I_trim / V_trim (datasheet, tester procedure). Through the 20 um pass device of test_mux, the forced current read the string 0.9 to 2.3% high, with 118 to 317 ohm across the device (scratch deck of the whole circuit with BIAS_EN low). The pass device is now 80 um. REP then reads within CROSSING_SUMMARY (system bench, extracted core, work tree of branch bias). The cost is one more tester step during the reference count, and the replica is selected from EN onwards.
 
 Detector read 3.2 dB off at ss_cold
    The detector bias stacked two gate-source voltages, so its gate bias sat at 1.51 V against 1.62 V of VDD at ss_cold, and DET rested near 0.7 V. There, at 1.62 V, neither device of a 1.8 V transmission gate conducts well, so TEST lagged DET by up to 60 mV after 200 ns and the reading compressed (detector bench, and a scratch deck of env_det and test_mux). Each mux path is now one thick-oxide nfet whose gate is level-shifted to VDDPA, and the detector's bias devices are wider, which lowers DET's rest to between 0.63 and 0.69 V. The error at ss_cold is 0.80 dB (detector bench).
@@ -98,6 +107,9 @@ Benches
 
 Detector law
    The first tester law assumed a linear detector (power as the square of the reading) and missed by 4.2 dB at tt (detector bench). The followers sit between square law and linear over 0 to 14 dBm. An exponent of 1.3, fitted with a scratch deck of the detector alone at the three corners, is now fixed in the law.
+
+Trim reading outside the record
+   The system bench first measured the trim reading from v(test) before BIAS_EN, but its transient keeps no record before t_ready - 300 ns, and the measure returned 0 V in place of failing. The post script refused the reading, so no figure came from it. The bench now samples TEST with a meter switch until 150 ns before BIAS_EN and holds it on 1 nF, which is read after the record starts.
 
 CS-off operating point after the transient
    An operating point taken after the compression staircase read -0.45 V on a CS drain at ff_hot, against 1.63 V from a plain operating point (compression bench against cell_op). The bench now takes the CS-off state first, then restores BIAS_EN and runs the staircase.
