@@ -485,7 +485,7 @@ Tester procedure
 The tester drives RFIN with a CW tone at 1.85 GHz, loads TEST with at most 10 pF and at least 10 Mohm, and reads TEST with a DC meter. The replica is trimmed while the reference counts, before BIAS_EN rises:
 
 1. Set TSEL = 10 with EN, so that SEL_REP rises 4 CLK cycles after REF_EN. VGCS is held at VSS until BIAS_EN, so the replica carries no current and TEST sees the sense string alone.
-2. Force I_trim = 90 uA into TEST and read TEST as V_trim once it has settled (1.2 us is enough), then release TEST before BIAS_EN. The count is 256 cycles from REF_EN (5.12 us at 50 MHz). CLK can be held low during the count to give the meter more time, because kowda_ctrl's flops are static.
+2. Force I_trim = 90 uA into TEST and read TEST as V_trim once it has settled, which takes about 1.2 us with 10 pF on the pin, then release TEST before BIAS_EN. The count is 256 cycles from REF_EN (5.12 us at 50 MHz). CLK can be held low during the count to give the meter more time, because kowda_ctrl's flops are static.
 3. After BIAS_EN, with the RF off, keep the replica selected and read TEST as REP at least 1 us later. The array's quiescent current is
 
    I_array = 640 REP I_trim / V_trim
@@ -540,4 +540,3 @@ The following rows are missed and stay open in signoff/pending:
 
 - PAE at compression is 16.1% at tt against the stretch goal of 25% (compression bench, extracted core).
 - The modelled asymmetry from 10 to 50 MHz spacing across the band reaches 1.39, 1.49 and 1.32 dB at tt, ss_cold and ff_hot against the stretch goal of 1 dB (model bench, parameters from the extracted core).
-- At the crossings of the resistor corner against the transistors, and at ss 85 C, the replica reading is off by up to 29%, and the quiescent current reaches 65.1 mA at tt with the resistors low (``make crossings``, extracted core).

@@ -96,7 +96,7 @@ Second review
    * - 4
      - No row judges the replica reading, and with every resistor 14% low REP reads 1.16 times nominal while the array draws 1.35 times.
      - serious
-     - Held. The law I = 640 REP / 11.2 kohm is kept in kowda/replica.py and given in the README. The sense string mixes n+ diffusion and res_high_po so that its spread offsets the replica's own drift. The system bench compares the reading with the array's own current at every corner, against a 5% tolerance. The reading is within 2.9% at the three corners (system bench, schematic). At the crossings where the resistors move alone or against the transistors the reading is off by 10 to 27% (``make crossings``, schematic core), which stays on the pending list as replica_crossings.
+     - Held. The law I = 640 REP / 11.2 kohm is kept in kowda/replica.py and given in the README. The sense string mixes n+ diffusion and res_high_po so that its spread offsets the replica's own drift. The system bench compares the reading with the array's own current at every corner, against a 5% tolerance. The reading is within 2.9% at the three corners (system bench, schematic). At the crossings where the resistors move alone or against the transistors the reading is off by 10 to 27% (``make crossings``, schematic core), which stays on the pending list as replica_crossings. The law was later trimmed against the sense string with a current forced into TEST before BIAS_EN (datasheet, tester procedure), and the reading is within 4.3% at the three corners and the twelve crossings (system bench, extracted core).
      - system bench, the project's own row replica.
 
 Review of the first cut and of the drawn core

@@ -97,7 +97,7 @@ Quiescent current at tt with the resistors low
    The array current follows the n+ diffusion reference resistor, which is 10% low at tt_rc_low, and the array drew 13.5% more there than at tt. The whole circuit took 65.06 mA against 65 mA, and the replica above added 0.17 mA. The CS replica in cs_bias carried 704 uA from VDD, which was 71% of the VDD current. It is now two 2 um fingers fed 352 uA from a pfet half as wide. The VDD current fell from 0.99 to 0.63 mA at tt, and the quiescent current is 57.18 mA at tt and 64.87 mA at tt_rc_low (system bench, extracted core). The array current at tt stays within 0.1% (55.97 mA from the bond before, 56.00 mA after, each less the divider and that run's replica mirror). Since two fingers follow the 40-finger device less closely than four away from tt, the array current rose 0.9% at ss_cold and fell 0.7% at ff_hot (scratch deck of the whole circuit at rest). A wider n+ diffusion resistor was looked at first and dropped, because the kit's resistor corners move its sheet resistance by 10% at every width.
 
 Sense string trimmed before BIAS_EN
-   The law now takes the sense string from the tester. With TSEL at 10 from EN, SEL_REP rises before BIAS_EN while VGCS is still held at VSS, so 90 uA forced into TEST reads the string alone, and I_array = 640 REP I_trim / V_trim (datasheet, tester procedure). Through the 20 um pass device of test_mux, the forced current read the string 0.9 to 2.3% high, with 118 to 317 ohm across the device (scratch deck of the whole circuit with BIAS_EN low). The pass device is now 80 um. REP then reads within CROSSING_SUMMARY (system bench, extracted core, work tree of branch bias). The cost is one more tester step during the reference count, and the replica is selected from EN onwards.
+   The law now takes the sense string from the tester. With TSEL at 10 from EN, SEL_REP rises before BIAS_EN while VGCS is still held at VSS, so 90 uA forced into TEST reads the string alone, and I_array = 640 REP I_trim / V_trim (datasheet, tester procedure). Through the 20 um pass device of test_mux, the forced current read the string 0.9 to 2.3% high, with 118 to 317 ohm across the device (scratch deck of the whole circuit with BIAS_EN low). The pass device is now 80 um. REP then reads -0.90%, -3.90% and +0.81% off at tt, ss_cold and ff_hot, and from -4.29% at ss_hot_low to +1.96% at ff_cold_high over the twelve crossings (system bench, extracted core, commit 65f9afc). At ss the bench reads about 2% below the replica's ratio at rest, because REP is taken 1.1 us after BIAS_EN while the slow corner is still settling, so ss_hot_low keeps only 0.7% of margin. The cost is one more tester step during the reference count, and the replica is selected from EN onwards.
 
 Detector read 3.2 dB off at ss_cold
    The detector bias stacked two gate-source voltages, so its gate bias sat at 1.51 V against 1.62 V of VDD at ss_cold, and DET rested near 0.7 V. There, at 1.62 V, neither device of a 1.8 V transmission gate conducts well, so TEST lagged DET by up to 60 mV after 200 ns and the reading compressed (detector bench, and a scratch deck of env_det and test_mux). Each mux path is now one thick-oxide nfet whose gate is level-shifted to VDDPA, and the detector's bias devices are wider, which lowers DET's rest to between 0.63 and 0.69 V. The error at ss_cold is 0.80 dB (detector bench).
