@@ -32,9 +32,9 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference for user
 | trap_l | circuits/trap_l.spice | eight trap routes and down-bonds to TGND with the bonds' mutual inductance within and across the halves, Q of 10 at 3.7 GHz |
 | cg_bias | circuits/cg_bias.spice | res_high_po divider, tap at 0.65 VDDPA |
 | bias_ref | circuits/bias_ref.spice | beta multiplier with start-up and enable, n+ diffusion resistor |
-| cs_bias | circuits/cs_bias.spice | mirror into a CS replica of 1/10 of a cell whose drain a folded-cascode loop holds at the source of one CG finger on the filtered VCG tap, so that it follows the array's drains with either supply; RC filter to VGCS, off with BIAS_EN low |
+| cs_bias | circuits/cs_bias.spice | mirror into a CS replica of 1/20 of a cell whose drain a folded-cascode loop holds at the source of one CG finger on the filtered VCG tap, so that it follows the array's drains with either supply; RC filter to VGCS, off with BIAS_EN low |
 | gate_short | circuits/gate_short.spice | 120 um nfet_01v8 across INP and INN, closed from an inverter of BIAS_EN, so that an input left on with the bias off cannot drive the CS gates below VSS |
-| replica | circuits/replica.spice | one cell at 1/40, mirrored into the sense string (REP) |
+| replica | circuits/replica.spice | one cell at 1/20, mirrored 4:1 into the sense string (REP) |
 | env_det | circuits/env_det.spice | MIM taps on the drains, two source followers on a hold capacitor (DET) |
 | test_mux | circuits/test_mux.spice | DET or REP onto TEST through thick-oxide pass devices with level-shifted gates |
 | balun_in, balun_out | circuits/balun_in.spice, balun_out.spice | coupled-coil lumped models, coupling 0.8, winding Q of 11, MIM tuning for the drawn core's capacitance |
@@ -348,13 +348,13 @@ trap_bond_unit is the circuit fault that moves the model. On the design of commi
 
 ## Tester reading
 
-The tester reads TEST with the RF off (the zero), then at 10 dBm output (the one-point trim), and converts every later reading with one fixed law, the same at every corner:
+The tester reads TEST with the RF off (the zero, V_zero), then at 10 dBm output (the one-point trim, V_det), and converts every later reading with one fixed law, the same at every corner:
 
-P = 10 dBm + 10 n log10((V - V_zero) / (V_trim - V_zero)), with n = 1.3.
+P = 10 dBm + 10 n log10((V - V_zero) / (V_det - V_zero)), with n = 1.3.
 
-The law is kept in kowda/detector.py. The array quiescent current is read from REP with SEL_REP high:
+The law is kept in kowda/detector.py. The array quiescent current is read from REP with SEL_REP high. The sense string's absolute value moves with the resistor corner, so the tester first forces I_trim = 90 uA into TEST with TSEL at 10 before BIAS_EN, while the replica is still off, and reads V_trim (doc/datasheet.rst, tester procedure). Then:
 
-I_array = 640 REP / 11.2 kohm (57.1 mA per volt). The law is kept in kowda/replica.py, and the system bench holds the reading to 5% at every corner (the project's own row `replica`).
+I_array = 640 REP I_trim / V_trim. The law is kept in kowda/replica.py, and the system bench holds the reading to 5% at every corner (the project's own row `replica`) and at every crossing.
 
 ## Running it
 
