@@ -16,6 +16,7 @@ ITERATIONS = 40
 TOLERANCE = 1e-4
 HALVINGS = 6
 RAMP_STEPS = 8
+RAMP_HALVINGS = 6
 
 # node voltages of one half against the chip's own ground, and the output
 NODES = ("cs_gate", "cs_drain", "cg_gate", "cg_drain", "rfout")
@@ -337,12 +338,15 @@ def _embed(spectrum, samples):
 
 
 def solve_large(network, devices, f_low, f_high, amplitude, order=ORDER, samples=SAMPLES,
-                iterations=ITERATIONS, tolerance=TOLERANCE):
+                iterations=ITERATIONS, tolerance=TOLERANCE, state=None):
     """Harmonic-balance solution of a two-tone drive by Newton's method, in the form that solve returns.
 
     Each device's current and charges less their linear parts are evaluated over a grid of the two
     tones' phases, so every order of mixing is kept up to the 2-D FFT's own aliasing, and the spectrum
     is truncated to |k1| + |k2| <= order.
+
+    A state dict carries the last solution of the same tones from one call to the next, so that a
+    search over drive starts each solve from the drive before it.
     """
     size = 2 * order + 1
     k1, k2 = np.meshgrid(np.arange(-order, order + 1), np.arange(-order, order + 1), indexing="ij")
@@ -423,22 +427,40 @@ def solve_large(network, devices, f_low, f_high, amplitude, order=ORDER, samples
             error, matrix = residual(values, True)
         return None
 
-    solved = newton(linear.copy())
-    if solved is not None:
-        return spread(solved)
+    def settled(values):
+        if state is not None:
+            state.update(amplitude=amplitude, values=values, tones=(f_low, f_high))
+        return spread(values)
 
-    # near compression the drive is raised in steps, each solve starting from the one below
-    full = linear
+    # from the last solution of the same tones, or else from the linear response
     reached, values = 0.0, None
-    for fraction in np.linspace(0, 1, RAMP_STEPS + 1)[1:]:
+    if state and state.get("tones") == (f_low, f_high) and state["amplitude"] > 0:
+        reached, values = state["amplitude"] / amplitude, state["values"]
+    solved = newton(linear.copy() if values is None else values + linear * (1 - reached))
+    if solved is not None:
+        return settled(solved)
+
+    # near compression the drive is raised in steps, each solve starting from the one below, and a step
+    # that fails is halved up to RAMP_HALVINGS times
+    full = linear
+    if reached >= 1.0:
+        reached, values = 0.0, None
+    step = 1.0 / max(RAMP_STEPS, 1)
+    halvings = 0
+    while RAMP_STEPS and reached < 1.0:
+        fraction = min(1.0, reached + step)
         linear = full * fraction
         start = linear.copy() if values is None else values + full * (fraction - reached)
-        values = newton(start)
-        if values is None:
-            break
-        reached = fraction
-    if values is not None:
-        return spread(values)
+        solved = newton(start)
+        if solved is None:
+            halvings += 1
+            if halvings > RAMP_HALVINGS:
+                break
+            step /= 2
+            continue
+        values, reached = solved, fraction
+    if values is not None and reached >= 1.0:
+        return settled(values)
     raise RuntimeError(f"the large-signal solve did not settle in {iterations} iterations")
 
 
@@ -448,9 +470,10 @@ def dbm(phasor, r_load=R_LOAD):
         return float(10 * np.log10((2 * abs(phasor)) ** 2 / (2 * r_load) / 1e-3))
 
 
-def two_tone(network, devices, f_low, f_high, p_tone_dbm, order=ORDER, node="rfout", solver=solve):
+def two_tone(network, devices, f_low, f_high, p_tone_dbm, order=ORDER, node="rfout", solver=solve, state=None):
     """Tones and IMD3 at one node, in the form of the transistor two-tone's reading."""
-    spectra = solver(network, devices, f_low, f_high, generator_amplitude(p_tone_dbm), order)
+    extra = {} if state is None else {"state": state}
+    spectra = solver(network, devices, f_low, f_high, generator_amplitude(p_tone_dbm), order, **extra)
     output = spectra[NODES.index(node)]
     tone_lower = dbm(output[order + 1, order])
     tone_upper = dbm(output[order, order + 1])
@@ -475,8 +498,9 @@ def at_output(network, devices, f_low, f_high, target_dbm, p_start_dbm, order=OR
               solver=solve):
     """Tone power whose total two-tone output is target_dbm, and the two-tone reading there."""
     p_tone = p_start_dbm
+    state = {} if solver is solve_large else None
     for _ in range(steps):
-        result = two_tone(network, devices, f_low, f_high, p_tone, order, solver=solver)
+        result = two_tone(network, devices, f_low, f_high, p_tone, order, solver=solver, state=state)
         miss = target_dbm - result.total_dbm
         if not math.isfinite(miss):
             break

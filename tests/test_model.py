@@ -185,7 +185,7 @@ def test_large_signal_matches_the_order_by_order_solve_at_small_drive():
 def test_large_signal_solve_that_does_not_settle_fails():
     network, devices = feedback_case()
     with pytest.raises(RuntimeError, match="did not settle"):
-        model.solve_large(network, devices, F_LOW, F_HIGH, 0.05, iterations=2)
+        model.solve_large(network, devices, F_LOW, F_HIGH, 0.05, iterations=1)
 
 
 def test_large_signal_solve_raises_the_drive_in_steps_where_one_newton_run_fails(monkeypatch):
@@ -202,6 +202,30 @@ def test_large_signal_solve_raises_the_drive_in_steps_where_one_newton_run_fails
     order = model.ORDER
     for bin_ in ((order + 2, order - 1), (order - 1, order + 2), (order + 1, order)):
         assert abs(ramped[bin_]) == pytest.approx(abs(settled[bin_]), rel=1e-3)
+
+
+def test_large_signal_solve_from_the_last_drive_gives_the_fresh_answer():
+    network, devices = feedback_case()
+    fresh = model.solve_large(network, devices, F_LOW, F_HIGH, 0.3)[model.NODES.index("rfout")]
+    state = {}
+    model.solve_large(network, devices, F_LOW, F_HIGH, 0.2, state=state)
+    assert state["amplitude"] == 0.2
+    warm = model.solve_large(network, devices, F_LOW, F_HIGH, 0.3, state=state)[model.NODES.index("rfout")]
+    assert state["amplitude"] == 0.3
+
+    order = model.ORDER
+    for bin_ in ((order + 2, order - 1), (order - 1, order + 2), (order + 1, order)):
+        assert abs(warm[bin_]) == pytest.approx(abs(fresh[bin_]), rel=1e-3)
+
+
+def test_state_of_other_tones_is_not_used():
+    network, devices = feedback_case()
+    state = {}
+    model.solve_large(network, devices, F_LOW, F_HIGH, 0.2, state=state)
+    shifted = model.solve_large(network, devices, F_LOW + 5e6, F_HIGH + 5e6, 0.2, state=state)
+    fresh = model.solve_large(network, devices, F_LOW + 5e6, F_HIGH + 5e6, 0.2)
+    assert np.allclose(shifted, fresh, rtol=1e-3, atol=1e-9)
+    assert state["tones"] == (F_LOW + 5e6, F_HIGH + 5e6)
 
 
 def test_sweep_table_follows_a_sheared_sweep_and_carries_on_past_its_edge():
