@@ -117,7 +117,7 @@ The first cut and the work that draws the core were reviewed by reading the plan
      - With both trap capacitors of every cell removed, the IMD3 asymmetry at tt rose from 0.70 to 1.40 dB (twotone, schematic), and nothing in the project showed the trap's part in the headline.
      - serious
      - A design study patches copies of the project without the trap and with it detuned by 20% either way, and runs twotone and zcg at the three corners.
-     - ``make trap-study``, whose tables are in the README. On the design of that time, without the trap the asymmetry was 1.41, 1.56 and 1.11 dB at tt, ss_cold and ff_hot, against 0.73, 0.98 and 0.36 dB with it (schematic). At commit 64eebb3 the trap was worth 0.61, 0.51 and 0.71 dB on the schematic (0.82, 1.07 and 0.43 dB with it, 1.43, 1.58 and 1.14 dB removed), and 0.15, 0.13 and 0.12 dB on the extracted core (1.31, 1.23 and 1.25 dB with it, 1.46, 1.37 and 1.37 dB with every trap bond written 0.45 uH). On the drawn core the asymmetry stays within 1.5 dB at every corner even with the traps open.
+     - ``make trap-study``, whose tables are in the README. On the design of that time, without the trap the asymmetry was 1.41, 1.56 and 1.11 dB at tt, ss_cold and ff_hot, against 0.73, 0.98 and 0.36 dB with it (schematic). At commit 64eebb3 the trap was worth 0.61, 0.51 and 0.71 dB on the schematic (0.82, 1.07 and 0.43 dB with it, 1.43, 1.58 and 1.14 dB removed), and 0.15, 0.13 and 0.12 dB on the extracted core (1.31, 1.23 and 1.25 dB with it, 1.46, 1.37 and 1.37 dB with every trap bond written 0.45 uH). On the drawn core the asymmetry stays within 1.5 dB at every corner even with the traps open. At commit 174e03b, with both baluns retuned for the drawn core, the trap was worth 0.35, 0.08 and -0.08 dB on the schematic and 0.22, 0.11 and 0.26 dB on the extracted core, because the input balun's tilt of the feedback loop now offsets much of the devices' own asymmetry (README, trap study).
    * - 2
      - No row held the CG device's drain-to-source and gate-to-source voltages or the CS device's drain-to-gate voltage, and the plan's 5.5 V limit on the CG gate-to-drain voltage is stricter than the kit's documented range. With BIAS_EN low while the input is still driven, the CS gate swings below VSS under a drain at up to 1.67 V.
      - serious
@@ -162,7 +162,7 @@ The first cut and the work that draws the core were reviewed by reading the plan
      - Once the core is drawn, a patch to pa_cell changes nothing that is simulated, so the trap study would show no effect.
      - serious
      - The capacitor variants run with ``signoff sim --schematic``. The variant open writes every trap bond in trap_l as 0.45 uH, which leaves the traps open at 2f0 and applies to both netlists, and each run's netlist is read from the cells file of its run folder.
-     - ``make trap-study``; tests/test_trap_study.py. At commit 64eebb3, with the traps open, zcg_2f0 was 18.7, 21.6 and 16.0 ohm at tt, ss_cold and ff_hot on the schematic (18.6, 21.5 and 15.9 ohm with the capacitors removed), but 7.7, 8.2 and 7.4 ohm on the extracted core, where the drawn CG rail's wiring capacitance holds it down. On the extracted core the zcg_2f0 row therefore misses open traps at tt and ff_hot.
+     - ``make trap-study``; tests/test_trap_study.py. At commit 64eebb3, with the traps open, zcg_2f0 was 18.7, 21.6 and 16.0 ohm at tt, ss_cold and ff_hot on the schematic (18.6, 21.5 and 15.9 ohm with the capacitors removed), but 7.7, 8.2 and 7.4 ohm on the extracted core, where the drawn CG rail's wiring capacitance holds it down. On the extracted core the zcg_2f0 row therefore missed open traps at tt and ff_hot. At commit 174e03b, with the CG tap at 0.65 of VDDPA, the open traps gave 9.4, 10.3 and 8.8 ohm there, so the row catches them at every corner, by 0.8 ohm at ff_hot.
    * - 11
      - Probes inside the core change their names once it is extracted.
      - minor

@@ -251,6 +251,9 @@ Charge fits through the zero-drain step
 Threaded Newton steps
    Each Newton step took 0.84 s with threaded OpenBLAS on the shared cores against 0.02 s on one thread, which would have made the bench's grid take about 20 minutes. The bench sets OPENBLAS_NUM_THREADS to 1 before NumPy loads.
 
+Solve lost at the retuned drive
+   With the retuned output balun the two-tone drive at 3 dB back-off rose by about 2.5 dB, and Newton's method from the linear response no longer settled in 40 steps at some points of the band grid, where the gain is lower and the drive higher (model bench at tt and ss_cold, extracted). The bench exited without a figure. A failed solve now raises the drive in eight steps from zero, each starting from the solution below and halved up to six times if it fails, and the drive search of each grid point starts every solve from the drive before it. The ss_cold grid took 77 Newton steps at its hardest point (1.4 GHz, 10 MHz spacing) and about 100 s in all on one thread (scratch run of the grid from the bench's own fitted devices).
+
 Control logic
 -------------
 
