@@ -163,3 +163,21 @@ def test_margins_mark_each_missed_aim_and_take_the_worst():
 def test_margins_in_either_order_give_the_same_worst():
     results, crossings = margin_cases()
     assert tables.margins_table(results[::-1], crossings[::-1])[6] == tables.margins_table(results, crossings)[6]
+
+
+def test_sweep_table_takes_the_centre_and_marks_a_missing_run(tmp_path):
+    path = write(tmp_path / "sweep.csv", "# generated\nsource,variant,netlist,centre_hz,spacing_hz,imd3_lower_dbc,imd3_upper_dbc,asym_signed_db\n"
+                                         "model,baseline,extracted,1.85e+09,5e+07,-27,-26.5,0.5\n"
+                                         "model,baseline,extracted,1.4e+09,5e+07,-27,-25,2.0\n"
+                                         "twotone,removed,schematic,1.85e+09,5e+07,-29,-28.6,0.4\n"
+                                         "model,baseline,extracted,1.85e+09,1e+07,-27,-26.9,0.1\n")
+    lines = tables.sweep_table(path)
+    assert lines[2] == "| 10 MHz | 0.10 dB | not run | not run | not run | not run |"
+    assert lines[3] == "| 50 MHz | 0.50 dB | not run | not run | not run | 0.40 dB |"
+
+
+@pytest.mark.parametrize("text", ["", "source,variant\nmodel,baseline\n",
+                                  "source,variant,netlist,centre_hz,spacing_hz,asym_signed_db\nmodel,baseline,extracted,1.85e9,x,0.5\n"])
+def test_garbled_sweep_fails(tmp_path, text):
+    with pytest.raises(SystemExit):
+        tables.sweep_table(write(tmp_path / "sweep.csv", text))
