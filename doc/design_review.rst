@@ -243,3 +243,53 @@ The drawn core, its layout script, the merged extraction and the bias blocks wer
      - minor
      - The datasheet gives 0.76 ms (0.87 ms with the resistors high) and what the 4 ms wait leaves, and times the first step in CLK cycles from the edge that samples TSEL.
      - Datasheet, Power-up and Tester procedure.
+
+Review of the margins on the drawn core
+---------------------------------------
+
+The output and input networks, the CG tap and the model were read against the extracted core's own impedances, with scratch .ac runs of copies of the sparam deck and scratch runs of the compression, two-tone and model benches. The signoff run named below is ``signoff run signoff/kowda.toml`` at commit 0f72be6, on the merged extraction with every other block a schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The output balun was tuned on the schematic, and the drawn core's 0.5 pF more on each drain left its load capacitive. OP1dB was 14.23 dBm at ss_cold and 14.05 dBm at ss_hot_low, within 0.05 dB of the row there, and PAE 16.1% at tt.
+     - serious
+     - Primary halves of 3.6 nH with no capacitor across the drains. OP1dB is 17.71, 17.10 and 18.13 dBm at tt, ss_cold and ff_hot, and PAE 28.4% at tt (signoff run).
+     - op1db and pae rows, and the margins table of the README with OP1dB at every crossing (``make crossings``).
+   * - 2
+     - About 0.55 dB of the 1.31 dB asymmetry at tt was linear: the RC feedback's loop gain peaks where the input network resonates, and its slope tilted the transimpedance from the drains to RFOUT across the four two-tone frequencies.
+     - serious
+     - The input balun's shunt capacitors (1.71 pF) set the tilt so that it offsets the devices' own asymmetry at ss_cold, and the gates carry no capacitor. The asymmetry is 0.46, 0.76 and 0.22 dB at tt, ss_cold and ff_hot, and 0.50 dB at worst under mismatch (signoff run).
+     - imd3_asym and imd3_asym_mismatch rows, and the margins table.
+   * - 3
+     - With the higher drive the CS drain peak rose to 1.73 V at ff_hot with the tap at 0.667 of VDDPA, against the design's aim of 0.1 V inside the 1.8 V rating.
+     - serious
+     - The tap is 0.65 of VDDPA, twenty units of 760 ohm, which keeps the divider's Thevenin resistance and so its settling. The peak is 1.68 V at ff_hot (signoff run) and at most 1.67 V at the crossings.
+     - cs_rating row, and the margins table.
+   * - 4
+     - At the retuned drive the model's harmonic-balance solve no longer settled at some points of its band grid, and the model bench exited without a figure, which fails every model row.
+     - serious
+     - A failed solve raises the drive in steps from zero, halving a step that fails, and each drive search starts every solve from the drive before it.
+     - model_asym, model_asym_sweep and model_agreement rows; tests/test_model.py.
+   * - 5
+     - The input network is tuned off its match for the tilt, so the worst input return loss from 1.4 to 2.0 GHz is about 9 dB at every corner (scratch sparam, extracted). No row holds the input match.
+     - minor
+     - None. At 1.85 GHz the return loss is 12.2, 14.3 and 10.5 dB at tt, ss_cold and ff_hot, and no gate tuning recovers the match without giving up the offset (doc/failures.rst, "Asymmetry on the input side").
+     - Recorded in doc/failures.rst ("Sideband tilt from the feedback loop").
+   * - 6
+     - The tilt follows the MIM corner, about 0.4 dB between ss_cold and ff_hot, so no one tuning nulls the linear part at every corner, and the modelled asymmetry reaches 1.32 dB at 1.5 GHz and 50 MHz spacing at ss_cold.
+     - minor
+     - None. The tuning is set for ss_cold, where the devices' own asymmetry is largest. model_asym_sweep (a stretch row) stays in signoff/pending.
+     - imd3_asym at the three corners; model_asym_sweep.
+   * - 7
+     - With the tilt offsetting most of the devices' asymmetry, the trap is worth 0.35, 0.08 and -0.08 dB on the schematic and 0.22, 0.11 and 0.26 dB on the extracted core at tt, ss_cold and ff_hot (``make trap-study`` at commit 174e03b), against 0.6 to 0.7 dB on the schematic before.
+     - minor
+     - None. The trap still holds the CG gate's 2f0 impedance to about 2 ohm, which the zcg_2f0 row requires, and the README's trap study says what limits its worth.
+     - zcg_2f0 row; ``make trap-study``.
