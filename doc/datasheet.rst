@@ -202,16 +202,16 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - Bench
    * - Gain from 1.4 to 2.0 GHz
      - at least 11 dB
-     - 15.87 dB
-     - 16.16 dB
-     - 15.39 dB
+     - 15.58 dB
+     - 16.07 dB
+     - 15.47 dB
      - extracted pa_array
      - sparam
    * - Rollett K factor from 0.1 to 6 GHz
      - at least 1
-     - 1.24
-     - 1.22
-     - 1.25
+     - 1.18
+     - 1.18
+     - 1.18
      - extracted pa_array
      - sparam
    * - Magnitude of the S-parameter determinant from 0.1 to 6 GHz
@@ -223,44 +223,44 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - sparam
    * - Even-mode kick into both CG rails and the drain centre tap: peak ringing from 30 to 40 ns over the first peak
      - at most 0.1
-     - 1.444e-06
-     - 1.408e-06
-     - 1.348e-06
+     - 1.396e-06
+     - 1.58e-06
+     - 1.133e-06
      - extracted pa_array
      - evenmode
    * - Output 1 dB compression point at 1.85 GHz
      - at least 14 dBm
-     - 15.24 dBm
-     - 14.23 dBm
-     - 16.01 dBm
+     - 17.71 dBm
+     - 17.10 dBm
+     - 18.13 dBm
      - extracted pa_array
      - compression
    * - Peak drain voltage of the common-source devices, up to 3 dB past compression
      - at most 1.8 V
-     - 1.48 V
-     - 1.17 V
-     - 1.80 V
+     - 1.37 V
+     - 1.08 V
+     - 1.68 V
      - extracted pa_array
      - compression
    * - Upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz, 3 dB back-off
      - at most 1.5 dB
-     - 1.31 dB
-     - 1.23 dB
-     - 1.25 dB
+     - 0.46 dB
+     - 0.76 dB
+     - 0.22 dB
      - extracted pa_array
      - twotone
    * - The same asymmetry under fixed-seed mismatch, worst of 10 mismatch samples
      - at most 1.5 dB
-     - 1.33 dB
+     - 0.50 dB
      - not run
      - not run
      - extracted pa_array
      - twotone
    * - IMD3, worse sideband, 50 MHz spacing at 1.85 GHz, 6 dB back-off
      - at most -25 dBc
-     - -38.06 dBc
-     - -37.07 dBc
-     - -38.37 dBc
+     - -40.21 dBc
+     - -39.74 dBc
+     - -40.42 dBc
      - extracted pa_array
      - twotone
    * - CG gate impedance of each half from 1 to 100 MHz
@@ -272,72 +272,72 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - zcg
    * - CG gate impedance of each half from 2.8 to 4.0 GHz
      - at most 8 ohm
-     - 2.32 ohm
-     - 2.59 ohm
-     - 1.99 ohm
+     - 2.24 ohm
+     - 2.47 ohm
+     - 1.95 ohm
      - extracted pa_array
      - zcg
    * - Output power inferred from TEST against true, 0 to 14 dBm at 1.85 GHz, after a one-point trim at 10 dBm
      - at most 1.5 dB
-     - 0.62 dB
-     - 0.83 dB
-     - 0.50 dB
+     - 0.67 dB
+     - 0.68 dB
+     - 0.48 dB
      - extracted pa_array
      - detector
    * - Quiescent current from both supplies
      - at most 65 mA
-     - 57.30 mA
+     - 57.35 mA
      - no row
      - no row
      - extracted pa_array
      - system
    * - Whole circuit from reset and enable, CW gain at 1.85 GHz, typical
      - at least 11 dB
-     - 16.24 dB
+     - 16.23 dB
      - no row
      - no row
      - extracted pa_array
      - system
    * - Whole circuit from reset and enable, CW gain at 1.85 GHz
      - at least 11 dB
-     - 16.24 dB
-     - 16.63 dB
-     - 15.74 dB
+     - 16.23 dB
+     - 16.92 dB
+     - 15.67 dB
      - extracted pa_array
      - system
    * - Reference settled to 95% after a VDD ramp, within the sequencer's wait
      - at most 5 us
-     - 0.10 us
+     - 0.09 us
      - 0.15 us
      - 0.07 us
      - extracted pa_array
      - startup
    * - Modelled upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz
      - at most 1.5 dB
-     - 1.37 dB
-     - 1.28 dB
-     - 1.30 dB
+     - 0.47 dB
+     - 0.64 dB
+     - 0.31 dB
      - model, parameters from extracted pa_array
      - model
    * - Modelled against transistor asymmetry, 50 MHz spacing at 1.85 GHz
      - at most 1 dB
-     - 0.05 dB
-     - 0.05 dB
-     - 0.05 dB
+     - 0.00 dB
+     - 0.11 dB
+     - 0.09 dB
      - model against extracted pa_array
      - model_check
    * - PAE at compression (stretch)
      - at least 25 %
-     - 16.10 %
+     - 28.43 %
      - no row
      - no row
      - extracted pa_array
      - compression
    * - Modelled asymmetry, 10 to 50 MHz spacing across 1.4 to 2.0 GHz (stretch)
      - at most 1 dB
-     - 1.39 dB
-     - 1.49 dB
-     - 1.32 dB
+     - 0.77 dB
+     - 1.31 dB
+     - 0.59 dB
      - model, parameters from extracted pa_array
      - model
    * - Self-checking bench of kowda_ctrl against its reference model, failures
@@ -377,37 +377,37 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - flow
    * - Array quiescent current read through REP against the array's own, after the replica law
      - at most 5 %
-     - 2.19 %
-     - 1.92 %
-     - 2.27 %
+     - 0.77 %
+     - 3.77 %
+     - 0.92 %
      - extracted pa_array
      - system
    * - Peak drain-to-source voltage of the CG devices up to 3 dB past compression and with the CS off, against the documented operating range of nfet_g5v0d10v5
      - at most 10.5 V
-     - 5.35 V
-     - 4.82 V
-     - 5.69 V
+     - 5.47 V
+     - 5.12 V
+     - 5.81 V
      - extracted pa_array
      - compression
    * - Peak gate-to-source voltage of the CG devices up to 3 dB past compression and with the CS off, against the documented operating range of nfet_g5v0d10v5
      - at most 5.5 V
-     - 1.84 V
-     - 1.65 V
-     - 1.93 V
+     - 1.85 V
+     - 1.74 V
+     - 1.95 V
      - extracted pa_array
      - compression
    * - Peak drain-to-gate voltage of the CS devices up to 3 dB past compression and with the CS off, at rest and with that input applied, against the documented operating range of nfet_01v8
      - at most 1.8 V
-     - 1.41 V
-     - 1.10 V
-     - 1.72 V
+     - 1.29 V
+     - 1.34 V
+     - 1.58 V
      - extracted pa_array
      - compression
    * - Overshoot of the replica drain loop in cs_bias after an 8 uA step drawn from its drain reference, which shows the loop stable with margin
      - at most 20 %
-     - 0.23 %
-     - 0.16 %
-     - 0.32 %
+     - 0.21 %
+     - 0.15 %
+     - 0.30 %
      - extracted pa_array
      - bias_op
 
@@ -574,5 +574,7 @@ Known limitations
 
 The following rows are missed and stay open in signoff/pending:
 
-- PAE at compression is 16.1% at tt against the stretch goal of 25% (compression bench, extracted core).
-- The modelled asymmetry from 10 to 50 MHz spacing across the band reaches 1.39, 1.49 and 1.32 dB at tt, ss_cold and ff_hot against the stretch goal of 1 dB (model bench, parameters from the extracted core).
+- The modelled asymmetry from 10 to 50 MHz spacing across the band reaches 1.32 dB at ss_cold against the stretch goal of 1 dB, at 1.5 GHz and 50 MHz spacing (0.77 and 0.59 dB at tt and ff_hot; model bench, parameters from the extracted core).
+- The quiescent current is 65.03 mA at tt with the resistors and capacitors low against 65 mA (``make crossings``, extracted core). The limit applies at typical, where it is 57.35 mA.
+
+The input is tuned off its match so that the feedback loop's tilt offsets the devices' own IMD3 asymmetry. The input return loss is 12.2, 14.3 and 10.5 dB at 1.85 GHz at tt, ss_cold and ff_hot, and 9.0, 9.4 and 9.3 dB at worst from 1.4 to 2.0 GHz (S-parameters of the sparam bench in the signoff run at commit 0f72be6, extracted core).

@@ -279,7 +279,7 @@ The output and input networks, the CG tap and the model were read against the ex
      - A failed solve raises the drive in steps from zero, halving a step that fails, and each drive search starts every solve from the drive before it.
      - model_asym, model_asym_sweep and model_agreement rows; tests/test_model.py.
    * - 5
-     - The input network is tuned off its match for the tilt, so the worst input return loss from 1.4 to 2.0 GHz is about 9 dB at every corner (scratch sparam, extracted). No row holds the input match.
+     - The input network is tuned off its match for the tilt, so the worst input return loss from 1.4 to 2.0 GHz is 9.0, 9.4 and 9.3 dB at tt, ss_cold and ff_hot (sparam S-parameters of the signoff run). No row holds the input match.
      - minor
      - None. At 1.85 GHz the return loss is 12.2, 14.3 and 10.5 dB at tt, ss_cold and ff_hot, and no gate tuning recovers the match without giving up the offset (doc/failures.rst, "Asymmetry on the input side").
      - Recorded in doc/failures.rst ("Sideband tilt from the feedback loop").

@@ -52,7 +52,7 @@ Output balun tuned for the schematic
    The output balun's 4.458 nH primary halves and 0.14 pF across the drains were tuned on the schematic. The drawn core adds about 0.5 pF to each drain (184 fF to VSS, 138 fF to the CG rail and 180 fF to the CS drains a half, merged extraction), which left the drains' impedance capacitive, 100.8-26.9j ohm across the drains at tt against 96.5-17.8j ohm on the schematic (scratch .ac with a current across the drains in a copy of the sparam deck). OP1dB was 15.24 dBm and PAE 16.1% at tt (compression, extracted). A 0.09 pF drain capacitor, which restores the schematic's susceptance, gave 15.61 dBm and 17.6%. With the capacitor taken out and the primary halves at 4.0, 3.6 and 3.3 nH it gave 16.96, 17.64 and 18.09 dBm and 24.1, 28.0 and 30.8%, because the smaller primary also lowers the load while the drain swing limits (compression at tt, extracted, scratch copies). The asymmetry rose with it, to 1.53, 1.59 and 1.67 dB (twotone at tt, extracted), which the next entry explains and mends. The primary is 3.6 nH a half with no drain capacitor.
 
 Sideband tilt from the feedback loop
-   Part of the asymmetry is linear. The transimpedance from a current across the drains to RFOUT rose 0.28 dB from 1.825 to 1.875 GHz at tt, and its curvature over the four two-tone frequencies, (Z(2f2-f1) - Z(f2)) - (Z(2f1-f2) - Z(f1)) in dB, lifts the upper sideband by 0.55 dB whatever the devices do (scratch .ac as above). The tilt comes from the RC shunt feedback, whose loop gain peaks at the input network's resonance, which left a transimpedance dip near 1.6 GHz. The output balun moved it by less than 0.1 dB, and the input balun's tuning moves it directly. With the 3.6 nH output balun and the 0.65 tap, balun_in's shunt capacitors at 1.62 pF in place of 2.31 pF and its gate capacitor at 0.13 pF in place of 0.28 pF gave 0.78, 1.14 and 0.46 dB at tt, ss_cold and ff_hot, and 1.47 pF with the same gate capacitor 0.64, 0.98 and 0.33 dB (twotone, extracted, scratch copies). The linear term moves about 0.4 dB between ss_cold and ff_hot with the MIM corner (-0.02 and -0.38 dB with 1.47 pF), so no one tuning nulls it everywhere, and ss_cold, where the devices' own asymmetry is largest, sets the tuning. The gates now carry no capacitor and the shunt capacitors are 1.71 pF, which gives 0.47 dB at tt and 0.78 dB at ss_cold (twotone, extracted, scratch copy) and a worst input return loss across 1.4 to 2.0 GHz of 9.0, 9.4 and 9.4 dB at tt, ss_cold and ff_hot (sparam, extracted, scratch copy).
+   Part of the asymmetry is linear. The transimpedance from a current across the drains to RFOUT rose 0.28 dB from 1.825 to 1.875 GHz at tt, and its curvature over the four two-tone frequencies, (Z(2f2-f1) - Z(f2)) - (Z(2f1-f2) - Z(f1)) in dB, lifts the upper sideband by 0.55 dB whatever the devices do (scratch .ac as above). The tilt comes from the RC shunt feedback, whose loop gain peaks at the input network's resonance, which left a transimpedance dip near 1.6 GHz. The output balun moved it by less than 0.1 dB, and the input balun's tuning moves it directly. With the 3.6 nH output balun and the 0.65 tap, balun_in's shunt capacitors at 1.62 pF in place of 2.31 pF and its gate capacitor at 0.13 pF in place of 0.28 pF gave 0.78, 1.14 and 0.46 dB at tt, ss_cold and ff_hot, and 1.47 pF with the same gate capacitor 0.64, 0.98 and 0.33 dB (twotone, extracted, scratch copies). The linear term moves about 0.4 dB between ss_cold and ff_hot with the MIM corner (-0.02 and -0.38 dB with 1.47 pF), so no one tuning nulls it everywhere, and ss_cold, where the devices' own asymmetry is largest, sets the tuning. The gates now carry no capacitor and the shunt capacitors are 1.71 pF, which gives 0.47 dB at tt and 0.78 dB at ss_cold (twotone, extracted, scratch copy) and a worst input return loss across 1.4 to 2.0 GHz of 9.0, 9.4 and 9.3 dB at tt, ss_cold and ff_hot (sparam S-parameters of the signoff run at commit 0f72be6).
 
 Modelled asymmetry across the band after the output retune
    The stretch row model_asym_sweep (at most 1 dB from 10 to 50 MHz spacing across 1.4 to 2.0 GHz) had three attempts on the retuned core. With the earlier output balun and 0.70 tap, 1.84 pF on the input primary and no gate capacitor met it at 0.69, 0.81 and 0.81 dB at tt, ss_cold and ff_hot ("Modelled asymmetry across the band", above), but that design left OP1dB at 14.51 dBm at ss_cold and PAE at 16.1%. With the 3.6 nH output balun and the 0.65 tap, 1.47 pF and a 0.13 pF gate capacitor gave 0.95, 1.30 and 0.74 dB (model bench, extracted), and the kept 1.71 pF with no gate capacitor gives 0.77, 1.32 and 0.59 dB (signoff run at commit 0f72be6). At ss_cold the largest value lies at 1.5 GHz and 50 MHz spacing (1.32 dB), near the input network's resonance, where the loop's tilt is steepest, and at 1.85 GHz it is 0.64 dB (model grid at ss_cold, scratch run from the bench's fitted devices). Moving the input resonance away from 1.5 GHz also moves the tilt at 1.85 GHz, on which the headline row's offset rests. That was not tried, and the row stays open at ss_cold.
@@ -113,6 +113,9 @@ Quiescent current at tt with the resistors low
 
 Sense string trimmed before BIAS_EN
    The law now takes the sense string from the tester. With TSEL at 10 from EN, SEL_REP rises before BIAS_EN while VGCS is still held at VSS, so 90 uA forced into TEST reads the string alone, and I_array = 640 REP I_trim / V_trim (datasheet, tester procedure). Through the 20 um pass device of test_mux, the forced current read the string 0.9 to 2.3% high, with 118 to 317 ohm across the device (scratch deck of the whole circuit with BIAS_EN low). The pass device is now 80 um. REP then reads -0.90%, -3.90% and +0.81% off at tt, ss_cold and ff_hot, and from -4.29% at ss_hot_low to +1.96% at ff_cold_high over the twelve crossings (system bench, extracted core, commit 65f9afc). At ss the bench reads about 2% below the replica's ratio at rest, because REP is taken 1.1 us after BIAS_EN while the slow corner is still settling, so ss_hot_low keeps only 0.7% of margin. The cost is one more tester step during the reference count, and the replica is selected from EN onwards.
+
+Quiescent current after the retune
+   With both baluns retuned and the CG tap at 0.65 of VDDPA, the quiescent current at tt_rc_low rose from 64.87 to 65.03 mA against 65 mA (``make crossings`` at commit 923a80b, extracted core). The array drew 63.69 mA there in place of about 63.5 mA, and the divider, now 15.2 kohm in place of 16.5 kohm to keep its settling time, draws about 20 uA more. The row is missed by 0.04 mA. Lowering the reference current by about 0.5% would meet it, at the cost of every corner's bias and a new run of every row, and was not made. The quiescent current at tt is 57.3 mA (signoff run at commit 0f72be6).
 
 Detector read 3.2 dB off at ss_cold
    The detector bias stacked two gate-source voltages, so its gate bias sat at 1.51 V against 1.62 V of VDD at ss_cold, and DET rested near 0.7 V. There, at 1.62 V, neither device of a 1.8 V transmission gate conducts well, so TEST lagged DET by up to 60 mV after 200 ns and the reading compressed (detector bench, and a scratch deck of env_det and test_mux). Each mux path is now one thick-oxide nfet whose gate is level-shifted to VDDPA, and the detector's bias devices are wider, which lowers DET's rest to between 0.63 and 0.69 V. The error at ss_cold is 0.80 dB (detector bench).

@@ -1,6 +1,6 @@
 # KOWDA
 
-KOWDA is a differential cascode power-amplifier driver for a sub-2 GHz radio transceiver, designed at transistor level on SKY130. It takes a 50 ohm single-ended input from the upconverter and drives a 50 ohm load from 1.4 to 2.0 GHz. Its headline figure is IMD3 symmetry: with two tones 50 MHz apart at 1.85 GHz, the upper and lower third-order products stay within 1.5 dB of each other. A series-resonant second-harmonic trap at the common-gate (CG) gate of every unit cell, placed beside the cell, delivers that symmetry.
+KOWDA is a differential cascode power-amplifier driver for a sub-2 GHz radio transceiver, designed at transistor level on SKY130. It takes a 50 ohm single-ended input from the upconverter and drives a 50 ohm load from 1.4 to 2.0 GHz. Its headline figure is IMD3 symmetry: with two tones 50 MHz apart at 1.85 GHz, the upper and lower third-order products stay within 1.5 dB of each other. A series-resonant second-harmonic trap at the common-gate (CG) gate of every unit cell, placed beside the cell, keeps the gate's 2f0 impedance low, and the input network is tuned so that the RC feedback's tilt across the band offsets most of the devices' remaining asymmetry. Together they hold it to 0.46 dB at typical on the drawn core (results table).
 
 The power stage is eight unit cells, four a side, each an nfet_01v8 common-source (CS) device under an nfet_g5v0d10v5 CG device with RC feedback from the CG drain to the CS gate. A res_high_po divider biases the CG gates, decoupled off-chip at envelope frequencies through a bond wire. A beta-multiplier reference with start-up is mirrored to the CS gates through the input balun's centre tap, and while the bias is off a switch shorts the CS gates together, so that an input left applied cannot swing them below VSS. A source-follower envelope detector and a replica of the bias current reach one test pin through a mux, so a tester can check gain and bias with a CW tone and a DC meter. The baluns and the trap inductors are lumped models outside the core. The core, the eight cells with their trap capacitors, is drawn in Magic and every row is judged on its extraction. A small block of logic, kowda_ctrl, sequences the enables from the transceiver's reference clock, and a Python model computes both IMD3 sidebands against tone spacing and centre frequency.
 
@@ -52,46 +52,46 @@ layout/pa_array.tcl draws pa_array from the kit's own device generators in Magic
 
 The core is signed off on its own extraction. Magic extracts every finger as a device, 1,344 MOSFETs against the schematic's 16, so kowda/merge.py merges each device's fingers back into one device with the schematic's w and nf and keeps every extracted capacitor. `make layout` checks that the merged and per-finger netlists agree at DC on stand-in models whose current scales exactly with width. With the kit's models the two forms differ, because the kit gives the 40-finger CS device about 19% more current than forty separate 2 um devices at the same bias (scratch operating point at tt). The merged form is the schematic's and the drawn shared-diffusion device's.
 
-The extraction holds capacitance only, so what it cannot see is designed out or carried in the top as an estimate. As `make layout` prints, the CG rail is 37.3 squares of met5 from the VCG entry to the far cell (1.06 ohm), and each cell's gate straps and risers add 0.79 ohm, 0.20 ohm for the four cells of a half, so rcgp and rcgn in the top are 1.26 ohm and every gate is judged as the far one. Each cell's two trap routes (127 and 108 um) add 58 pH in trap_l, and the eight trap bonds, which stand in one row along the TRAP edge, couple within and across the halves. The source and drain paths are tabled below. The core's mean source drop at rest, 3 to 5 mV, is carried as 72 mohm (rvss_core) between the core's VSS and the chip's, which lowers the cell current by about 2% and leaves out the rail's own differential degeneration. The output rail's drop, up to 88 mV at the far cell, lowers only the CG drains, which have volts of headroom, and is not carried. Magic also counts part of each MIM capacitor's area again as met4 over met3 coupling (about 98 fF a cell on the trap, from Magic's extraction of a lone MIM cell), which lowers the trap resonance by about 2% and is kept. Removing it from a scratch copy of the merged netlist left the asymmetry unchanged (twotone at tt, extracted).
+The extraction holds capacitance only, so what it cannot see is designed out or carried in the top as an estimate. As `make layout` prints, the CG rail is 37.3 squares of met5 from the VCG entry to the far cell (1.06 ohm), and each cell's gate straps and risers add 0.79 ohm, 0.20 ohm for the four cells of a half, so rcgp and rcgn in the top are 1.26 ohm and every gate is judged as the far one. Each cell's two trap routes (127 and 108 um) add 58 pH in trap_l, and the eight trap bonds, which stand in one row along the TRAP edge, couple within and across the halves. The source and drain paths are tabled below. The core's mean source drop at rest, 3 to 5 mV, is carried as 72 mohm (rvss_core) between the core's VSS and the chip's, which lowers the cell current by about 2% and leaves out the rail's own differential degeneration. The output rail's drop, up to 84 mV at the far cell at ff_hot 3 dB past compression, lowers only the CG drains, which have volts of headroom, and is not carried. Magic also counts part of each MIM capacitor's area again as met4 over met3 coupling (about 98 fF a cell on the trap, from Magic's extraction of a lone MIM cell), which lowers the trap resonance by about 2% and is kept. Removing it from a scratch copy of the merged netlist left the asymmetry unchanged (twotone at tt, extracted).
 
-`make routes` tables each cell's resistance from its CS source to the VSS port and from its CG drain to the OUT port, with the drops at the cell currents that the compression bench prints, and the current density of every strap and via array against the kit's limits (layout/core_routes.py, from the route figures that `make layout` writes and the compression runs of the signoff run named in doc/results/core_drop.csv). Resistances use the kit's typical sheet and cut resistances. The change of cell current uses the CS device's gm/ID at rest at each corner (4.71, 5.41 and 4.38 /V at tt, ss_cold and ff_hot, from a scratch operating point). The signed-off rows already include its mean through rvss_core, so the table shows how it spreads over the cells. The density limits are those of the kit's technology LEF at a junction temperature of 90 C. At ff_hot the junction is taken as 94 C, as if 85 C were the ambient and the core's dissipation 3 dB past compression (about 225 mW) heated it through an assumed 40 C/W, which is harsher than the datasheet's junction range of up to 85 C. Above 90 C the limits are derated by Black's law with a current exponent of 2 and an activation energy of 0.9 eV. Each line gives the worst cell at the worst corner against the limit at that corner.
+`make routes` tables each cell's resistance from its CS source to the VSS port and from its CG drain to the OUT port, with the drops at the cell currents that the compression bench prints, and the current density of every strap and via array against the kit's limits (layout/core_routes.py, from the route figures that `make layout` writes and the compression runs of the signoff run named in doc/results/core_drop.csv). Resistances use the kit's typical sheet and cut resistances. The change of cell current uses the CS device's gm/ID at rest at each corner (4.71, 5.41 and 4.38 /V at tt, ss_cold and ff_hot, from a scratch operating point). The signed-off rows already include its mean through rvss_core, so the table shows how it spreads over the cells. The density limits are those of the kit's technology LEF at a junction temperature of 90 C. At ff_hot the junction is taken as 92 C, as if 85 C were the ambient and the core's dissipation 3 dB past compression (about 180 mW) heated it through an assumed 40 C/W, which is harsher than the datasheet's junction range of up to 85 C. Above 90 C the limits are derated by Black's law with a current exponent of 2 and an activation energy of 0.9 eV. Each line gives the worst cell at the worst corner against the limit at that corner.
 
 <!-- drop: generated by doc/tables.py from doc/results/core_drop.csv -->
 | Cell | Source to VSS | Drain to OUT | VSS drop at rest (tt) | Current change at rest (tt) | VSS drop at rest (ss_cold) | Current change at rest (ss_cold) | VSS drop at rest (ff_hot) | Current change at rest (ff_hot) | VSS drop driven (ff_hot) | OUT drop driven (ff_hot) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0.42 ohm | 2.14 ohm | 2.90 mV | -1.36 % | 2.41 mV | -1.30 % | 3.35 mV | -1.47 % | 4.39 mV | 22.59 mV |
-| 1 | 0.55 ohm | 5.19 ohm | 3.86 mV | -1.82 % | 3.21 mV | -1.74 % | 4.46 mV | -1.96 % | 5.85 mV | 54.82 mV |
-| 2 | 0.65 ohm | 7.23 ohm | 4.50 mV | -2.12 % | 3.74 mV | -2.02 % | 5.21 mV | -2.28 % | 6.82 mV | 76.31 mV |
-| 3 | 0.69 ohm | 8.25 ohm | 4.82 mV | -2.27 % | 4.01 mV | -2.17 % | 5.58 mV | -2.44 % | 7.31 mV | 87.06 mV |
-| 4 | 0.42 ohm | 2.14 ohm | 2.90 mV | -1.36 % | 2.41 mV | -1.30 % | 3.35 mV | -1.47 % | 4.41 mV | 22.68 mV |
-| 5 | 0.55 ohm | 5.19 ohm | 3.86 mV | -1.82 % | 3.21 mV | -1.74 % | 4.46 mV | -1.96 % | 5.87 mV | 55.05 mV |
-| 6 | 0.65 ohm | 7.23 ohm | 4.50 mV | -2.12 % | 3.74 mV | -2.02 % | 5.21 mV | -2.28 % | 6.85 mV | 76.63 mV |
-| 7 | 0.69 ohm | 8.25 ohm | 4.82 mV | -2.27 % | 4.01 mV | -2.17 % | 5.58 mV | -2.44 % | 7.34 mV | 87.42 mV |
+| 0 | 0.42 ohm | 2.14 ohm | 2.90 mV | -1.37 % | 2.44 mV | -1.32 % | 3.34 mV | -1.47 % | 4.26 mV | 21.89 mV |
+| 1 | 0.55 ohm | 5.19 ohm | 3.87 mV | -1.82 % | 3.25 mV | -1.76 % | 4.45 mV | -1.95 % | 5.67 mV | 53.12 mV |
+| 2 | 0.65 ohm | 7.23 ohm | 4.51 mV | -2.12 % | 3.79 mV | -2.05 % | 5.19 mV | -2.27 % | 6.61 mV | 73.94 mV |
+| 3 | 0.69 ohm | 8.25 ohm | 4.83 mV | -2.28 % | 4.05 mV | -2.19 % | 5.56 mV | -2.44 % | 7.08 mV | 84.35 mV |
+| 4 | 0.42 ohm | 2.14 ohm | 2.90 mV | -1.37 % | 2.44 mV | -1.32 % | 3.34 mV | -1.47 % | 4.18 mV | 21.51 mV |
+| 5 | 0.55 ohm | 5.19 ohm | 3.87 mV | -1.82 % | 3.25 mV | -1.76 % | 4.45 mV | -1.95 % | 5.57 mV | 52.21 mV |
+| 6 | 0.65 ohm | 7.23 ohm | 4.51 mV | -2.12 % | 3.79 mV | -2.05 % | 5.19 mV | -2.27 % | 6.50 mV | 72.68 mV |
+| 7 | 0.69 ohm | 8.25 ohm | 4.83 mV | -2.28 % | 4.05 mV | -2.19 % | 5.56 mV | -2.44 % | 6.96 mV | 82.91 mV |
 <!-- end drop -->
 
 <!-- density: generated by doc/tables.py from doc/results/core_density.csv -->
 | Route | Layer | Width or cuts | Share of the cell current | Average | Limit | RMS | Limit |
 |---|---|---|---|---|---|---|---|
-| cs_stripe | mcon | 5 cuts | 0.05 | 0.11 mA/cut (ff_hot) | 0.31 mA/cut |  | none given |
-| cs_stripe | via1 | 5 cuts | 0.05 | 0.11 mA/cut (ff_hot) | 0.25 mA/cut |  | none given |
-| cs_finger | met2 | 0.32 um | 0.05 | 1.66 mA/um (ff_hot) | 2.40 mA/um | 2.23 mA/um (ff_hot) | 5.22 mA/um |
-| cs_source_riser | met2 | 19.8 um | 1 | 0.54 mA/um (ff_hot) | 2.40 mA/um | 0.72 mA/um (ff_hot) | 5.22 mA/um |
-| cs_source_riser | via2 | 490 cuts | 1 | 0.02 mA/cut (ff_hot) | 0.41 mA/cut |  | none given |
-| vss_stack | via2 | 1470 cuts | 1 | 0.01 mA/cut (ff_hot) | 0.41 mA/cut |  | none given |
-| vss_stack | via3 | 1470 cuts | 1 | 0.01 mA/cut (ff_hot) | 0.41 mA/cut |  | none given |
-| vss_stack | via4 | 84 cuts | 1 | 0.13 mA/cut (ff_hot) | 2.13 mA/cut |  | none given |
-| cs_drain_block | met2 | 8 um | 1 | 1.32 mA/um (ff_hot) | 2.40 mA/um | 1.79 mA/um (ff_hot) | 5.22 mA/um |
-| cg_source_strap | met2 | 2.9 um | 0.3984 | 1.46 mA/um (ff_hot) | 2.40 mA/um | 1.97 mA/um (ff_hot) | 5.22 mA/um |
-| cg_stripe | mcon | 5 cuts | 0.0156 | 0.03 mA/cut (ff_hot) | 0.31 mA/cut |  | none given |
-| cg_source_stripe | via1 | 4 cuts | 0.0156 | 0.04 mA/cut (ff_hot) | 0.25 mA/cut |  | none given |
-| cg_drain_stripe | via1 | 4 cuts | 0.0156 | 0.04 mA/cut (ff_hot) | 0.25 mA/cut |  | none given |
-| cg_drain_stripe | via2 | 3 cuts | 0.0156 | 0.06 mA/cut (ff_hot) | 0.41 mA/cut |  | none given |
-| cg_drain_strap | met3 | 1.4 um | 0.2344 | 1.77 mA/um (ff_hot) | 5.82 mA/um | 2.40 mA/um (ff_hot) | 12.76 mA/um |
-| cg_drain_pickup | met3 | 4 um | 0.3362 | 0.89 mA/um (ff_hot) | 5.82 mA/um | 1.20 mA/um (ff_hot) | 12.76 mA/um |
-| cg_drain_pickup | via3 | 108 cuts | 0.3362 | 0.03 mA/cut (ff_hot) | 0.41 mA/cut |  | none given |
-| cg_drain_pickup | via4 | 6 cuts | 0.3362 | 0.59 mA/cut (ff_hot) | 2.13 mA/cut |  | none given |
-| vss_rail | met5 | 70 um | 4 | 0.61 mA/um (ff_hot) | 8.71 mA/um | 0.82 mA/um (ff_hot) | 19.13 mA/um |
-| out_rail | met5 | 7 um | 4 | 6.06 mA/um (ff_hot) | 8.71 mA/um | 8.18 mA/um (ff_hot) | 19.13 mA/um |
+| cs_stripe | mcon | 5 cuts | 0.05 | 0.10 mA/cut (ff_hot) | 0.33 mA/cut |  | none given |
+| cs_stripe | via1 | 5 cuts | 0.05 | 0.10 mA/cut (ff_hot) | 0.27 mA/cut |  | none given |
+| cs_finger | met2 | 0.32 um | 0.05 | 1.60 mA/um (ff_hot) | 2.56 mA/um | 2.13 mA/um (ff_hot) | 5.57 mA/um |
+| cs_source_riser | met2 | 19.8 um | 1 | 0.52 mA/um (ff_hot) | 2.56 mA/um | 0.69 mA/um (ff_hot) | 5.57 mA/um |
+| cs_source_riser | via2 | 490 cuts | 1 | 0.02 mA/cut (ff_hot) | 0.44 mA/cut |  | none given |
+| vss_stack | via2 | 1470 cuts | 1 | 0.01 mA/cut (ff_hot) | 0.44 mA/cut |  | none given |
+| vss_stack | via3 | 1470 cuts | 1 | 0.01 mA/cut (ff_hot) | 0.44 mA/cut |  | none given |
+| vss_stack | via4 | 84 cuts | 1 | 0.12 mA/cut (ff_hot) | 2.27 mA/cut |  | none given |
+| cs_drain_block | met2 | 8 um | 1 | 1.28 mA/um (ff_hot) | 2.56 mA/um | 1.70 mA/um (ff_hot) | 5.57 mA/um |
+| cg_source_strap | met2 | 2.9 um | 0.3984 | 1.41 mA/um (ff_hot) | 2.56 mA/um | 1.87 mA/um (ff_hot) | 5.57 mA/um |
+| cg_stripe | mcon | 5 cuts | 0.0156 | 0.03 mA/cut (ff_hot) | 0.33 mA/cut |  | none given |
+| cg_source_stripe | via1 | 4 cuts | 0.0156 | 0.04 mA/cut (ff_hot) | 0.27 mA/cut |  | none given |
+| cg_drain_stripe | via1 | 4 cuts | 0.0156 | 0.04 mA/cut (ff_hot) | 0.27 mA/cut |  | none given |
+| cg_drain_stripe | via2 | 3 cuts | 0.0156 | 0.05 mA/cut (ff_hot) | 0.44 mA/cut |  | none given |
+| cg_drain_strap | met3 | 1.4 um | 0.2344 | 1.71 mA/um (ff_hot) | 6.21 mA/um | 2.28 mA/um (ff_hot) | 13.62 mA/um |
+| cg_drain_pickup | met3 | 4 um | 0.3362 | 0.86 mA/um (ff_hot) | 6.21 mA/um | 1.14 mA/um (ff_hot) | 13.62 mA/um |
+| cg_drain_pickup | via3 | 108 cuts | 0.3362 | 0.03 mA/cut (ff_hot) | 0.44 mA/cut |  | none given |
+| cg_drain_pickup | via4 | 6 cuts | 0.3362 | 0.57 mA/cut (ff_hot) | 2.27 mA/cut |  | none given |
+| vss_rail | met5 | 70 um | 4 | 0.58 mA/um (ff_hot) | 9.29 mA/um | 0.78 mA/um (ff_hot) | 20.42 mA/um |
+| out_rail | met5 | 7 um | 4 | 5.84 mA/um (ff_hot) | 9.29 mA/um | 7.78 mA/um (ff_hot) | 20.42 mA/um |
 <!-- end density -->
 
 ## Ports
@@ -121,36 +121,36 @@ Every locked row is judged by `signoff run signoff/kowda.toml`, on the extracted
 <!-- results: generated by doc/tables.py from doc/results/kowda.csv -->
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Gain from 1.4 to 2.0 GHz | at least 11 dB | 15.87 dB | 16.16 dB | 15.39 dB | extracted pa_array | sparam |
-| Rollett K factor from 0.1 to 6 GHz | at least 1 | 1.24 | 1.22 | 1.25 | extracted pa_array | sparam |
+| Gain from 1.4 to 2.0 GHz | at least 11 dB | 15.58 dB | 16.07 dB | 15.47 dB | extracted pa_array | sparam |
+| Rollett K factor from 0.1 to 6 GHz | at least 1 | 1.18 | 1.18 | 1.18 | extracted pa_array | sparam |
 | Magnitude of the S-parameter determinant from 0.1 to 6 GHz | at most 1 | 0.73 | 0.73 | 0.73 | extracted pa_array | sparam |
-| Even-mode kick into both CG rails and the drain centre tap: peak ringing from 30 to 40 ns over the first peak | at most 0.1 | 1.444e-06 | 1.408e-06 | 1.348e-06 | extracted pa_array | evenmode |
-| Output 1 dB compression point at 1.85 GHz | at least 14 dBm | 15.24 dBm | 14.23 dBm | 16.01 dBm | extracted pa_array | compression |
-| Peak drain voltage of the common-source devices, up to 3 dB past compression | at most 1.8 V | 1.48 V | 1.17 V | 1.80 V | extracted pa_array | compression |
-| Upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz, 3 dB back-off | at most 1.5 dB | 1.31 dB | 1.23 dB | 1.25 dB | extracted pa_array | twotone |
-| The same asymmetry under fixed-seed mismatch, worst of 10 mismatch samples | at most 1.5 dB | 1.33 dB | not run | not run | extracted pa_array | twotone |
-| IMD3, worse sideband, 50 MHz spacing at 1.85 GHz, 6 dB back-off | at most -25 dBc | -38.06 dBc | -37.07 dBc | -38.37 dBc | extracted pa_array | twotone |
+| Even-mode kick into both CG rails and the drain centre tap: peak ringing from 30 to 40 ns over the first peak | at most 0.1 | 1.396e-06 | 1.58e-06 | 1.133e-06 | extracted pa_array | evenmode |
+| Output 1 dB compression point at 1.85 GHz | at least 14 dBm | 17.71 dBm | 17.10 dBm | 18.13 dBm | extracted pa_array | compression |
+| Peak drain voltage of the common-source devices, up to 3 dB past compression | at most 1.8 V | 1.37 V | 1.08 V | 1.68 V | extracted pa_array | compression |
+| Upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz, 3 dB back-off | at most 1.5 dB | 0.46 dB | 0.76 dB | 0.22 dB | extracted pa_array | twotone |
+| The same asymmetry under fixed-seed mismatch, worst of 10 mismatch samples | at most 1.5 dB | 0.50 dB | not run | not run | extracted pa_array | twotone |
+| IMD3, worse sideband, 50 MHz spacing at 1.85 GHz, 6 dB back-off | at most -25 dBc | -40.21 dBc | -39.74 dBc | -40.42 dBc | extracted pa_array | twotone |
 | CG gate impedance of each half from 1 to 100 MHz | at most 8 ohm | 5.82 ohm | 5.82 ohm | 5.81 ohm | extracted pa_array | zcg |
-| CG gate impedance of each half from 2.8 to 4.0 GHz | at most 8 ohm | 2.32 ohm | 2.59 ohm | 1.99 ohm | extracted pa_array | zcg |
-| Output power inferred from TEST against true, 0 to 14 dBm at 1.85 GHz, after a one-point trim at 10 dBm | at most 1.5 dB | 0.62 dB | 0.83 dB | 0.50 dB | extracted pa_array | detector |
-| Quiescent current from both supplies | at most 65 mA | 57.30 mA | no row | no row | extracted pa_array | system |
-| Whole circuit from reset and enable, CW gain at 1.85 GHz, typical | at least 11 dB | 16.24 dB | no row | no row | extracted pa_array | system |
-| Whole circuit from reset and enable, CW gain at 1.85 GHz | at least 11 dB | 16.24 dB | 16.63 dB | 15.74 dB | extracted pa_array | system |
-| Reference settled to 95% after a VDD ramp, within the sequencer's wait | at most 5 us | 0.10 us | 0.15 us | 0.07 us | extracted pa_array | startup |
-| Modelled upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz | at most 1.5 dB | 1.37 dB | 1.28 dB | 1.30 dB | model, parameters from extracted pa_array | model |
-| Modelled against transistor asymmetry, 50 MHz spacing at 1.85 GHz | at most 1 dB | 0.05 dB | 0.05 dB | 0.05 dB | model against extracted pa_array | model_check |
-| PAE at compression (stretch) | at least 25 % | 16.10 % | no row | no row | extracted pa_array | compression |
-| Modelled asymmetry, 10 to 50 MHz spacing across 1.4 to 2.0 GHz (stretch) | at most 1 dB | 1.39 dB | 1.49 dB | 1.32 dB | model, parameters from extracted pa_array | model |
+| CG gate impedance of each half from 2.8 to 4.0 GHz | at most 8 ohm | 2.24 ohm | 2.47 ohm | 1.95 ohm | extracted pa_array | zcg |
+| Output power inferred from TEST against true, 0 to 14 dBm at 1.85 GHz, after a one-point trim at 10 dBm | at most 1.5 dB | 0.67 dB | 0.68 dB | 0.48 dB | extracted pa_array | detector |
+| Quiescent current from both supplies | at most 65 mA | 57.35 mA | no row | no row | extracted pa_array | system |
+| Whole circuit from reset and enable, CW gain at 1.85 GHz, typical | at least 11 dB | 16.23 dB | no row | no row | extracted pa_array | system |
+| Whole circuit from reset and enable, CW gain at 1.85 GHz | at least 11 dB | 16.23 dB | 16.92 dB | 15.67 dB | extracted pa_array | system |
+| Reference settled to 95% after a VDD ramp, within the sequencer's wait | at most 5 us | 0.09 us | 0.15 us | 0.07 us | extracted pa_array | startup |
+| Modelled upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz | at most 1.5 dB | 0.47 dB | 0.64 dB | 0.31 dB | model, parameters from extracted pa_array | model |
+| Modelled against transistor asymmetry, 50 MHz spacing at 1.85 GHz | at most 1 dB | 0.00 dB | 0.11 dB | 0.09 dB | model against extracted pa_array | model_check |
+| PAE at compression (stretch) | at least 25 % | 28.43 % | no row | no row | extracted pa_array | compression |
+| Modelled asymmetry, 10 to 50 MHz spacing across 1.4 to 2.0 GHz (stretch) | at most 1 dB | 0.77 dB | 1.31 dB | 0.59 dB | model, parameters from extracted pa_array | model |
 | Self-checking bench of kowda_ctrl against its reference model, failures | at most 0 | 0.00 | no row | no row | RTL in Icarus | logic |
 | Outputs unknown after reset in Icarus | at most 0 | 0.00 | no row | no row | RTL in Icarus | logic |
 | Worst setup slack of kowda_ctrl at the slow and fast corners | at least 0 ns | 13.99 ns | no row | no row | routed sky130hd netlist | flow |
 | Worst hold slack of kowda_ctrl at the slow and fast corners | at least 0 ns | 0.14 ns | no row | no row | routed sky130hd netlist | flow |
 | Routing and antenna violations of kowda_ctrl | at most 0 | 0.00 | no row | no row | routed sky130hd netlist | flow |
-| Array quiescent current read through REP against the array's own, after the replica law | at most 5 % | 2.19 % | 1.92 % | 2.27 % | extracted pa_array | system |
-| Peak drain-to-source voltage of the CG devices up to 3 dB past compression and with the CS off, against the documented operating range of nfet_g5v0d10v5 | at most 10.5 V | 5.35 V | 4.82 V | 5.69 V | extracted pa_array | compression |
-| Peak gate-to-source voltage of the CG devices up to 3 dB past compression and with the CS off, against the documented operating range of nfet_g5v0d10v5 | at most 5.5 V | 1.84 V | 1.65 V | 1.93 V | extracted pa_array | compression |
-| Peak drain-to-gate voltage of the CS devices up to 3 dB past compression and with the CS off, at rest and with that input applied, against the documented operating range of nfet_01v8 | at most 1.8 V | 1.41 V | 1.10 V | 1.72 V | extracted pa_array | compression |
-| Overshoot of the replica drain loop in cs_bias after an 8 uA step drawn from its drain reference, which shows the loop stable with margin | at most 20 % | 0.23 % | 0.16 % | 0.32 % | extracted pa_array | bias_op |
+| Array quiescent current read through REP against the array's own, after the replica law | at most 5 % | 0.77 % | 3.77 % | 0.92 % | extracted pa_array | system |
+| Peak drain-to-source voltage of the CG devices up to 3 dB past compression and with the CS off, against the documented operating range of nfet_g5v0d10v5 | at most 10.5 V | 5.47 V | 5.12 V | 5.81 V | extracted pa_array | compression |
+| Peak gate-to-source voltage of the CG devices up to 3 dB past compression and with the CS off, against the documented operating range of nfet_g5v0d10v5 | at most 5.5 V | 1.85 V | 1.74 V | 1.95 V | extracted pa_array | compression |
+| Peak drain-to-gate voltage of the CS devices up to 3 dB past compression and with the CS off, at rest and with that input applied, against the documented operating range of nfet_01v8 | at most 1.8 V | 1.29 V | 1.34 V | 1.58 V | extracted pa_array | compression |
+| Overshoot of the replica drain loop in cs_bias after an 8 uA step drawn from its drain reference, which shows the loop stable with margin | at most 20 % | 0.21 % | 0.15 % | 0.30 % | extracted pa_array | bias_op |
 <!-- end results -->
 
 The drawn core's own configuration (kind analog) adds zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match with netgen, and this row:
@@ -168,22 +168,22 @@ The design holds its own aims on the extracted core, inside the specification's 
 <!-- margins: generated by doc/tables.py from doc/results/kowda.csv and doc/results/crossings.csv -->
 | Where | OP1dB (at least 15 dBm) | CS drain peak (at most 1.7 V) | IMD3 asymmetry (at most 1 dB) |
 |---|---|---|---|
-| tt | 15.24 dBm | 1.48 V | 1.31 dB, missed |
-| ss_cold | 14.23 dBm, missed | 1.17 V | 1.23 dB, missed |
-| ff_hot | 16.01 dBm | 1.80 V, missed | 1.25 dB, missed |
-| tt, worst mismatch sample | no row | no row | 1.33 dB, missed |
-| ss_hot_low | 14.05 dBm, missed | 1.26 V | not run |
-| ff_hot_low | 14.98 dBm, missed | 1.39 V | not run |
-| ff_cold_high | 16.30 dBm | 1.70 V | not run |
-| tt_rc_high | 14.39 dBm, missed | 1.46 V | not run |
-| tt_rc_low | 16.05 dBm | 1.50 V | not run |
-| ss_rc_low | 15.88 dBm | 1.20 V | not run |
-| ff_rc_high | 14.22 dBm, missed | 1.76 V, missed | not run |
-| ss_hot_high_low | 14.31 dBm, missed | 1.25 V | not run |
-| ss_cold_high_low | 14.67 dBm, missed | 1.18 V | not run |
-| tt_high_low | 15.06 dBm | 1.29 V | not run |
-| ff_hot_low_high | 15.68 dBm | 1.79 V, missed | not run |
-| ss_cold_low_high | 14.87 dBm, missed | 1.56 V | not run |
+| tt | 17.71 dBm | 1.37 V | 0.46 dB |
+| ss_cold | 17.10 dBm | 1.08 V | 0.76 dB |
+| ff_hot | 18.13 dBm | 1.68 V | 0.22 dB |
+| tt, worst mismatch sample | no row | no row | 0.50 dB |
+| ss_hot_low | 16.78 dBm | 1.16 V | not run |
+| ff_hot_low | 17.03 dBm | 1.28 V | not run |
+| ff_cold_high | 18.30 dBm | 1.60 V | not run |
+| tt_rc_high | 17.33 dBm | 1.37 V | not run |
+| tt_rc_low | 18.08 dBm | 1.38 V | not run |
+| ss_rc_low | 17.72 dBm | 1.08 V | not run |
+| ff_rc_high | 17.32 dBm | 1.66 V | not run |
+| ss_hot_high_low | 16.98 dBm | 1.15 V | not run |
+| ss_cold_high_low | 17.39 dBm | 1.07 V | not run |
+| tt_high_low | 17.34 dBm | 1.18 V | not run |
+| ff_hot_low_high | 17.87 dBm | 1.67 V | not run |
+| ss_cold_low_high | 17.91 dBm | 1.47 V | not run |
 <!-- end margins -->
 
 Three changes won these margins back after the core was drawn, each recorded in doc/failures.rst under "Margins on the drawn core". The output balun had been tuned for the schematic, and the core's extra 0.5 pF on each drain left its load capacitive, so its primary halves are now 3.6 nH with no capacitor across the drains. About half of the asymmetry was linear: the RC feedback's loop gain peaks where the input network resonates, and its slope tilted the transimpedance from the drains to RFOUT across the four two-tone frequencies. The input balun's shunt capacitors now set that tilt for ss_cold, and the CS gates carry no tuning capacitor of their own. The higher drive raised the CS drain peak, so the CG tap moved from 0.70 to 0.65 of VDDPA.
@@ -262,31 +262,31 @@ On the schematic, opening the bonds and removing the capacitors give the same zc
 <!-- crossings: generated by doc/tables.py from doc/results/crossings.csv -->
 | Bench | Row | ss_hot_low | ff_hot_low | ff_cold_high | tt_rc_high | tt_rc_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| bias_op | iref | 22.10 uA | 25.03 uA | 22.97 uA | 20.19 uA | 25.51 uA | 24.28 uA | 20.71 uA |
-| bias_op | bias_vdd_current | 962.5 uA | 1079.9 uA | 1015.7 uA | 884.6 uA | 1113.7 uA | 1027.1 uA | 919.4 uA |
-| bias_op | vgcs | 1.07 V | 1.00 V | 0.97 V | 0.99 V | 1.05 V | 1.09 V | 0.94 V |
-| bias_op | drain_loop_overshoot | 0.13 % | 0.23 % | 0.38 % | 0.18 % | 0.28 % | 0.24 % | 0.21 % |
-| bias_op | replica_drain | 0.89 V | 0.98 V | 1.30 V | 1.10 V | 1.08 V | 0.82 V | 1.37 V |
-| cell_op | cs_rating_off | 1.22 V | 1.31 V | 1.51 V | 1.37 V | 1.36 V | 1.05 V | 1.68 V |
-| cell_op | cs_drain | 0.89 V | 1.00 V | 1.32 V | 1.10 V | 1.10 V | 0.84 V | 1.37 V |
-| cell_op | cs_saturation_margin | 0.39 V | 0.55 V | 1.02 V | 0.70 V | 0.70 V | 0.49 V | 0.93 V |
-| compression | op1db | 14.05 dBm | 14.98 dBm | 16.30 dBm | 14.39 dBm | 16.05 dBm | 15.88 dBm | 14.22 dBm |
-| compression | cs_rating | 1.26 V | 1.39 V | 1.70 V | 1.46 V | 1.50 V | 1.20 V | 1.76 V |
-| compression | cs_vdg_rating | 1.27 V | 1.36 V | 1.55 V | 1.41 V | 1.41 V | 1.29 V | 1.72 V |
-| compression | pae | 13.92 % | 15.59 % | 18.08 % | 14.71 % | 17.19 % | 19.32 % | 12.70 % |
-| detector | detector | 0.39 dB | 0.36 dB | 0.94 dB | 0.63 dB | 0.51 dB | 0.72 dB | 0.58 dB |
-| sparam | gain | 14.87 dB | 15.13 dB | 15.66 dB | 16.04 dB | 15.07 dB | 15.06 dB | 16.43 dB |
-| sparam | stability_k | 1.23 | 1.26 | 1.25 | 1.22 | 1.26 | 1.27 | 1.21 |
+| bias_op | iref | 22.11 uA | 25.03 uA | 22.97 uA | 20.19 uA | 25.51 uA | 24.28 uA | 20.71 uA |
+| bias_op | bias_vdd_current | 617.2 uA | 693.9 uA | 653.9 uA | 568.6 uA | 715.4 uA | 658.2 uA | 591.8 uA |
+| bias_op | vgcs | 1.08 V | 1.01 V | 0.97 V | 1.00 V | 1.06 V | 1.10 V | 0.95 V |
+| bias_op | drain_loop_overshoot | 0.12 % | 0.22 % | 0.35 % | 0.17 % | 0.79 % | 0.22 % | 0.19 % |
+| bias_op | replica_drain | 0.77 V | 0.86 V | 1.15 V | 0.97 V | 0.94 V | 0.70 V | 1.22 V |
+| cell_op | cs_rating_off | 1.10 V | 1.18 V | 1.36 V | 1.24 V | 1.23 V | 0.93 V | 1.53 V |
+| cell_op | cs_drain | 0.76 V | 0.87 V | 1.16 V | 0.96 V | 0.96 V | 0.71 V | 1.22 V |
+| cell_op | cs_saturation_margin | 0.26 V | 0.42 V | 0.86 V | 0.56 V | 0.56 V | 0.36 V | 0.78 V |
+| compression | op1db | 16.78 dBm | 17.03 dBm | 18.30 dBm | 17.33 dBm | 18.08 dBm | 17.72 dBm | 17.32 dBm |
+| compression | cs_rating | 1.16 V | 1.28 V | 1.60 V | 1.37 V | 1.38 V | 1.08 V | 1.66 V |
+| compression | cs_vdg_rating | 1.33 V | 1.25 V | 1.41 V | 1.29 V | 1.32 V | 1.48 V | 1.58 V |
+| compression | pae | 26.16 % | 25.32 % | 29.08 % | 28.73 % | 27.65 % | 29.81 % | 25.83 % |
+| detector | detector | 0.54 dB | 0.43 dB | 0.80 dB | 0.47 dB | 0.49 dB | 0.59 dB | 0.44 dB |
+| sparam | gain | 14.81 dB | 15.09 dB | 16.03 dB | 15.90 dB | 15.21 dB | 15.40 dB | 16.21 dB |
+| sparam | stability_k | 1.18 | 1.19 | 1.18 | 1.17 | 1.20 | 1.21 | 1.16 |
 | sparam | stability_delta | 0.73 | 0.73 | 0.73 | 0.73 | 0.73 | 0.73 | 0.73 |
 | startup | startup | 0.13 us | 0.10 us | 0.07 us | 0.10 us | 0.09 us | 0.14 us | 0.07 us |
-| system | function | 15.66 dB | 15.47 dB | 15.95 dB | 16.58 dB | 15.37 dB | 15.33 dB | 16.97 dB |
-| system | replica | 11.04 % | 0.15 % | 8.48 % | 12.82 % | 9.96 % | 21.08 % | 28.68 % |
-| system | iq | 55.49 mA | 62.56 mA | 58.79 mA | 50.50 mA | 65.06 mA | 60.45 mA | 52.18 mA |
-| system | iq_all | 55.49 mA | 62.56 mA | 58.79 mA | 50.50 mA | 65.06 mA | 60.45 mA | 52.18 mA |
-| system | array_current | 54.39 mA | 61.04 mA | 57.31 mA | 49.47 mA | 63.49 mA | 58.98 mA | 51.07 mA |
-| system | replica_signed | 11.04 % | -0.15 % | -8.48 % | 12.82 % | -9.96 % | -21.08 % | 28.68 % |
+| system | function | 16.18 dB | 15.40 dB | 15.98 dB | 16.90 dB | 15.36 dB | 15.35 dB | 17.24 dB |
+| system | replica | 4.16 % | 0.05 % | 2.04 % | 2.01 % | 0.45 % | 1.77 % | 0.48 % |
+| system | iq | 56.01 mA | 62.12 mA | 58.29 mA | 50.70 mA | 65.03 mA | 60.84 mA | 52.00 mA |
+| system | iq_all | 56.01 mA | 62.12 mA | 58.29 mA | 50.70 mA | 65.03 mA | 60.84 mA | 52.00 mA |
+| system | array_current | 55.04 mA | 60.82 mA | 57.00 mA | 49.77 mA | 63.69 mA | 59.58 mA | 51.01 mA |
+| system | replica_signed | -4.16 % | -0.05 % | 2.04 % | -2.01 % | -0.45 % | -1.77 % | -0.48 % |
 | zcg | zcg_envelope | 5.82 ohm | 5.81 ohm | 5.81 ohm | 5.82 ohm | 5.81 ohm | 5.81 ohm | 5.82 ohm |
-| zcg | zcg_2f0 | 2.67 ohm | 1.99 ohm | 1.92 ohm | 2.63 ohm | 1.98 ohm | 1.96 ohm | 2.66 ohm |
+| zcg | zcg_2f0 | 2.56 ohm | 1.95 ohm | 1.87 ohm | 2.52 ohm | 1.93 ohm | 1.90 ohm | 2.54 ohm |
 <!-- end crossings -->
 
 VDD and VDDPA move independently, so five more crossings split them. Each is named by its process and temperature, then by the levels of VDD and VDDPA in that order: ss_hot_high_low is ss at 85 C with VDD at 1.98 V and VDDPA at 3.0 V, ss_cold_high_low the same at -40 C, tt_high_low is tt at 27 C with 1.98 V and 3.0 V, ff_hot_low_high is ff at 85 C with 1.62 V and 3.6 V, and ss_cold_low_high is ss at -40 C with 1.62 V and 3.6 V. Each process keeps its own resistors and capacitors, as at the other crossings.
@@ -294,31 +294,31 @@ VDD and VDDPA move independently, so five more crossings split them. Each is nam
 <!-- split: generated by doc/tables.py from doc/results/crossings.csv -->
 | Bench | Row | ss_hot_high_low | ss_cold_high_low | tt_high_low | ff_hot_low_high | ss_cold_low_high |
 |---|---|---|---|---|---|---|
-| bias_op | iref | 22.97 uA | 20.18 uA | 23.02 uA | 25.03 uA | 19.15 uA |
-| bias_op | bias_vdd_current | 1033.4 uA | 896.8 uA | 1027.0 uA | 1055.5 uA | 803.4 uA |
-| bias_op | vgcs | 1.09 V | 1.06 V | 1.04 V | 0.97 V | 1.02 V |
-| bias_op | drain_loop_overshoot | 0.14 % | 0.17 % | 0.20 % | 0.29 % | 0.21 % |
-| bias_op | replica_drain | 0.88 V | 0.84 V | 0.91 V | 1.34 V | 1.20 V |
-| cell_op | cs_rating_off | 1.22 V | 1.06 V | 1.19 V | 1.67 V | 1.42 V |
-| cell_op | cs_drain | 0.89 V | 0.84 V | 0.92 V | 1.37 V | 1.20 V |
-| cell_op | cs_saturation_margin | 0.39 V | 0.49 V | 0.51 V | 0.93 V | 0.87 V |
-| compression | op1db | 14.31 dBm | 14.67 dBm | 15.06 dBm | 15.68 dBm | 14.87 dBm |
-| compression | cs_rating | 1.25 V | 1.18 V | 1.29 V | 1.79 V | 1.56 V |
-| compression | cs_vdg_rating | 1.26 V | 1.11 V | 1.23 V | 1.73 V | 1.46 V |
-| compression | pae | 13.86 % | 16.90 % | 16.49 % | 15.42 % | 15.98 % |
-| detector | detector | 0.38 dB | 0.81 dB | 0.54 dB | 0.51 dB | 0.86 dB |
-| sparam | gain | 14.95 dB | 16.29 dB | 15.80 dB | 15.34 dB | 16.43 dB |
-| sparam | stability_k | 1.24 | 1.23 | 1.24 | 1.24 | 1.22 |
+| bias_op | iref | 22.97 uA | 20.19 uA | 23.02 uA | 25.03 uA | 19.15 uA |
+| bias_op | bias_vdd_current | 661.6 uA | 575.2 uA | 658.4 uA | 687.6 uA | 518.2 uA |
+| bias_op | vgcs | 1.10 V | 1.07 V | 1.05 V | 0.98 V | 1.03 V |
+| bias_op | drain_loop_overshoot | 0.12 % | 0.15 % | 0.18 % | 0.28 % | 0.20 % |
+| bias_op | replica_drain | 0.76 V | 0.72 V | 0.79 V | 1.19 V | 1.05 V |
+| cell_op | cs_rating_off | 1.10 V | 0.94 V | 1.07 V | 1.52 V | 1.27 V |
+| cell_op | cs_drain | 0.76 V | 0.71 V | 0.79 V | 1.22 V | 1.05 V |
+| cell_op | cs_saturation_margin | 0.26 V | 0.36 V | 0.38 V | 0.78 V | 0.71 V |
+| compression | op1db | 16.98 dBm | 17.39 dBm | 17.34 dBm | 17.87 dBm | 17.91 dBm |
+| compression | cs_rating | 1.15 V | 1.07 V | 1.18 V | 1.67 V | 1.47 V |
+| compression | cs_vdg_rating | 1.35 V | 1.36 V | 1.37 V | 1.59 V | 1.32 V |
+| compression | pae | 25.77 % | 31.40 % | 28.10 % | 25.45 % | 31.23 % |
+| detector | detector | 0.54 dB | 0.66 dB | 0.64 dB | 0.48 dB | 0.69 dB |
+| sparam | gain | 14.89 dB | 16.22 dB | 15.49 dB | 15.39 dB | 16.29 dB |
+| sparam | stability_k | 1.19 | 1.18 | 1.19 | 1.17 | 1.17 |
 | sparam | stability_delta | 0.73 | 0.73 | 0.73 | 0.73 | 0.73 |
 | startup | startup | 0.09 us | 0.08 us | 0.08 us | 0.10 us | 0.15 us |
-| system | function | 15.73 dB | 16.74 dB | 16.15 dB | 15.69 dB | 16.84 dB |
-| system | replica | 10.88 % | 1.66 % | 0.59 % | 2.99 % | 0.10 % |
-| system | iq | 59.68 mA | 51.36 mA | 59.59 mA | 61.06 mA | 46.05 mA |
-| system | iq_all | 59.68 mA | 51.36 mA | 59.59 mA | 61.06 mA | 46.05 mA |
-| system | array_current | 58.49 mA | 50.38 mA | 58.21 mA | 59.54 mA | 45.16 mA |
-| system | replica_signed | 10.88 % | -1.66 % | 0.59 % | 2.99 % | 0.10 % |
+| system | function | 16.24 dB | 17.01 dB | 16.16 dB | 15.62 dB | 17.09 dB |
+| system | replica | 4.02 % | 3.42 % | 1.33 % | 1.08 % | 2.96 % |
+| system | iq | 60.11 mA | 51.96 mA | 59.54 mA | 61.49 mA | 46.94 mA |
+| system | iq_all | 60.11 mA | 51.96 mA | 59.54 mA | 61.49 mA | 46.94 mA |
+| system | array_current | 59.08 mA | 51.07 mA | 58.35 mA | 60.17 mA | 46.09 mA |
+| system | replica_signed | -4.02 % | -3.42 % | -1.33 % | 1.08 % | -2.96 % |
 | zcg | zcg_envelope | 5.82 ohm | 5.82 ohm | 5.82 ohm | 5.81 ohm | 5.82 ohm |
-| zcg | zcg_2f0 | 2.66 ohm | 2.58 ohm | 2.31 ohm | 2.00 ohm | 2.62 ohm |
+| zcg | zcg_2f0 | 2.56 ohm | 2.46 ohm | 2.23 ohm | 1.95 ohm | 2.49 ohm |
 <!-- end split -->
 
 With 1 mohm in place of the board's 2 ohm on VCG (a true 0 ohm stalls ngspice), at the three corners:
@@ -326,12 +326,12 @@ With 1 mohm in place of the board's 2 ohm on VCG (a true 0 ohm stalls ngspice), 
 <!-- damping: generated by doc/tables.py from doc/results/crossings.csv -->
 | Bench | Row | tt_vcg0 | ss_cold_vcg0 | ff_hot_vcg0 |
 |---|---|---|---|---|
-| evenmode | stability_even | 9.44e-07 | 8.719e-07 | 9.977e-07 |
+| evenmode | stability_even | 1.112e-06 | 1.23e-06 | 1.027e-06 |
 | zcg | zcg_envelope | 2.32 ohm | 2.32 ohm | 2.31 ohm |
-| zcg | zcg_2f0 | 2.33 ohm | 2.60 ohm | 2.00 ohm |
+| zcg | zcg_2f0 | 2.24 ohm | 2.47 ohm | 1.95 ohm |
 <!-- end damping -->
 
-Two cases miss there and are listed in signoff/pending. The replica reading is off by 8 to 29% where the resistors move alone or against the transistors, and at ss 85 C whichever supply is high, because REP is a current times the sense string's absolute resistance. The quiescent current is 65.1 mA at tt with the resistors low, because the array current follows the reference resistor. With the supplies split, the replica's drain in cs_bias stays within 20 mV of the array's CS drains (bias_op, and a scratch copy of the system bench that probes both), where it sat 0.37 V above them at ss_hot_high_low when it followed VDD. OP1dB is at least 14.31 dBm and the CS drain-to-gate peak at most 1.73 V. OP1dB keeps 0.05 dB of margin at ss_hot_low (14.05 dBm), and the CS drain peak 0.01 V at ff_hot_low_high (1.79 V).
+One case misses there and is listed in signoff/pending. The quiescent current is 65.03 mA at tt with the resistors low against 65 mA, because the array current follows the reference resistor. The replica reading, trimmed against the sense string at test, lies within 4.2% at every crossing (worst -4.16% at ss_hot_low). With the supplies split, the replica's drain in cs_bias stays within 20 mV of the array's CS drains (bias_op, and a scratch copy of the system bench that probes both). OP1dB is at least 16.78 dBm (ss_hot_low), the CS drain peak at most 1.67 V (ff_hot_low_high) and the CS drain-to-gate peak at most 1.59 V, so the margins table above holds at every crossing.
 
 ### Planted faults
 
