@@ -460,7 +460,7 @@ The curves below are drawn by doc/plots.py from the run folders of ``signoff run
 .. figure:: plots/asymmetry.png
    :width: 100%
 
-   Upper minus lower IMD3 at 3 dB back-off against tone spacing at 1.85 GHz (model and transistors, with and without the trap), and against centre frequency (model, extracted core), all at tt (``make sweep`` on the design of commit 07733d4).
+   Upper minus lower IMD3 at 3 dB back-off against tone spacing at 1.85 GHz (model and transistors, with and without the trap), and against centre frequency (model, extracted core), all at tt (``make sweep`` at commit 174e03b).
 
 .. figure:: plots/cg_impedance.png
    :width: 80%
@@ -542,7 +542,7 @@ The detector law holds the inferred power within 1.5 dB of the true power from 0
 Model
 -----
 
-The Python model in kowda/model.py computes both IMD3 sidebands against tone spacing and centre frequency. Each half's CS and CG currents, and the CG devices' charges, are taken from DC and capacitance runs of the extracted core at the same corner, the network from .ac runs of the whole circuit, and the two-tone steady state is solved by harmonic balance. Its equations and figures are in doc/model.rst. On the extracted core its asymmetry agrees with the transistors within 0.1 dB and its IMD3 level within 0.6 dB at the three corners (model and model_check rows in the results table). It follows the trap only in part. On the schematic core at tt of the design of commit 07733d4 (``make sweep``, not repeated since), the transistors gave 0.73 dB with the trap and 1.41 dB without it, and the model 0.90 and 1.21 dB, and below about -10 dBm a tone its asymmetry does not follow the transistors' dependence on drive. The transistor two-tone therefore remains the reference for the headline.
+The Python model in kowda/model.py computes both IMD3 sidebands against tone spacing and centre frequency. Each half's CS and CG currents, and the CG devices' charges, are taken from DC and capacitance runs of the extracted core at the same corner, the network from .ac runs of the whole circuit, and the two-tone steady state is solved by harmonic balance. Its equations and figures are in doc/model.rst. On the extracted core its asymmetry agrees with the transistors within 0.12 dB at the three corners (model and model_check rows in the results table). On the schematic core at tt (``make sweep`` at commit 174e03b) the transistors gave 0.05 dB with the trap and 0.42 dB without it at 50 MHz spacing, and the model 0.10 and 0.45 dB. On the design of commit 07733d4 the model followed the trap only in part, and below about -10 dBm a tone its asymmetry did not follow the transistors' dependence on drive, which was not checked again. The transistor two-tone therefore remains the reference for the headline.
 
 Control logic implementation
 ----------------------------

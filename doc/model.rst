@@ -131,7 +131,7 @@ The .noise run gives the output noise density at RFOUT at 1.85 GHz. It runs on t
 Figures
 -------
 
-Every figure in this section was made on the design of commit 07733d4, before the gate short, the core's wider source paths, the trap bonds' coupling across the halves and the drain reference of cs_bias on VCG. The model rows of the README's results table come from the later signoff run named there (1.37, 1.28 and 1.30 dB of modelled asymmetry at tt, ss_cold and ff_hot, within 0.06 dB of the transistors). The runs below have not been repeated on the present design, except ``make sweep``, which was run again at commit 174e03b with the networks retuned for the drawn core (Sweep, below).
+Every figure in this section except the sweep was made on the design of commit 07733d4, before the gate short, the core's wider source paths, the trap bonds' coupling across the halves, the drain reference of cs_bias on VCG and the networks retuned for the drawn core. The model rows of the README's results table come from the later signoff run named there (0.47, 0.64 and 0.31 dB of modelled asymmetry at tt, ss_cold and ff_hot, within 0.12 dB of the transistors). The runs below have not been repeated on the present design, except ``make sweep``, which was run again at commit 174e03b with the networks retuned for the drawn core (Sweep, below).
 
 Bench figures
 ~~~~~~~~~~~~~
