@@ -384,7 +384,7 @@ While designing, one bench runs at one corner with `signoff sim signoff/kowda.to
 | `make rtl` | compiles kowda_ctrl for the system bench's d_cosim |
 | `make corners`, `make cell-op` | the short benches at ss_cold and ff_hot, and one cell's operating points |
 
-On the extracted core, one run of each bench took these wall times within `signoff run signoff/kowda.toml` in the `.ci/run` of commit e175b35 on 8 cores, read from its run folders as the time from the first to the last file written: system about 170 s, detector 165 s, model_check 110 to 130 s, flow 105 s, twotone 80 to 95 s for each corner and mismatch sample, compression and model 85 to 90 s, bias_op 40 s, evenmode under 10 s, startup 4 s and logic 3 s. sparam and zcg write their records within a few seconds, after the kit's load. In that run the spec check of signoff/kowda.toml took 479 s and its faults 21 s, and the whole `.ci/run` took 10 min 32 s in a fresh clone on 8 cores, with an empty HOME and the system Python. The tabled values of doc/results/kowda.csv and kowda_core.csv are equal to that run's.
+On the extracted core, one run of each bench took these wall times within `signoff run signoff/kowda.toml` in the `.ci/run` of commit 442d284 on 8 cores, read from its run folders as the time from the first to the last file written: system about 290 s, detector 240 to 260 s, model_check 200 to 250 s, flow 200 s, compression 175 to 210 s, twotone 170 to 180 s for each corner and mismatch sample, model 155 to 185 s, bias_op 70 s, evenmode about 15 s, startup 10 s and logic 3 s. sparam and zcg write their records within a few seconds, after the kit's load. In that run the spec check of signoff/kowda.toml took 856 s and its faults 31 s, and the whole `.ci/run` took 19 min 3 s in a fresh clone on 8 cores, with an empty HOME and the system Python. The tabled values of doc/results/kowda.csv are equal to that run's, and doc/results/kowda_core.csv is taken from it.
 
 ## Corners
 
