@@ -115,7 +115,7 @@ Sense string trimmed before BIAS_EN
    The law now takes the sense string from the tester. With TSEL at 10 from EN, SEL_REP rises before BIAS_EN while VGCS is still held at VSS, so 90 uA forced into TEST reads the string alone, and I_array = 640 REP I_trim / V_trim (datasheet, tester procedure). Through the 20 um pass device of test_mux, the forced current read the string 0.9 to 2.3% high, with 118 to 317 ohm across the device (scratch deck of the whole circuit with BIAS_EN low). The pass device is now 80 um. REP then reads -0.90%, -3.90% and +0.81% off at tt, ss_cold and ff_hot, and from -4.29% at ss_hot_low to +1.96% at ff_cold_high over the twelve crossings (system bench, extracted core, commit 65f9afc). At ss the bench reads about 2% below the replica's ratio at rest, because REP is taken 1.1 us after BIAS_EN while the slow corner is still settling, so ss_hot_low keeps only 0.7% of margin. The cost is one more tester step during the reference count, and the replica is selected from EN onwards.
 
 Quiescent current after the retune
-   With both baluns retuned and the CG tap at 0.65 of VDDPA, the quiescent current at tt_rc_low rose from 64.87 to 65.03 mA against 65 mA (``make crossings`` at commit 923a80b, extracted core). The array drew 63.69 mA there in place of about 63.5 mA, and the divider, now 15.2 kohm in place of 16.5 kohm to keep its settling time, draws about 20 uA more. The row is missed by 0.04 mA. Lowering the reference current by about 0.5% would meet it, at the cost of every corner's bias and a new run of every row, and was not made. The quiescent current at tt is 57.3 mA (signoff run at commit 0f72be6).
+   With both baluns retuned and the CG tap at 0.65 of VDDPA, the quiescent current at tt_rc_low rose from 64.87 to 65.03 mA against 65 mA (``make crossings`` at commit 923a80b, extracted core). The array drew 63.69 mA there in place of about 63.5 mA, and the divider, now 15.2 kohm in place of 16.5 kohm to keep its settling time, draws about 20 uA more. The row is missed by 0.04 mA. The quiescent current at tt is 57.3 mA (signoff run at commit 0f72be6). The reference's degeneration resistor lengthened from 32.2 to 32.3 um gave 64.80 mA at tt_rc_low, with the array 0.36% lower (system bench at tt_rc_low, scratch copy of the crossings, extracted core). It was not taken in, because it moves the bias of every row at every corner, and the signoff run and the crossings that the tables come from would both have to be run again.
 
 Detector read 3.2 dB off at ss_cold
    The detector bias stacked two gate-source voltages, so its gate bias sat at 1.51 V against 1.62 V of VDD at ss_cold, and DET rested near 0.7 V. There, at 1.62 V, neither device of a 1.8 V transmission gate conducts well, so TEST lagged DET by up to 60 mV after 200 ns and the reading compressed (detector bench, and a scratch deck of env_det and test_mux). Each mux path is now one thick-oxide nfet whose gate is level-shifted to VDDPA, and the detector's bias devices are wider, which lowers DET's rest to between 0.63 and 0.69 V. The error at ss_cold is 0.80 dB (detector bench).

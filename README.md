@@ -331,7 +331,7 @@ With 1 mohm in place of the board's 2 ohm on VCG (a true 0 ohm stalls ngspice), 
 | zcg | zcg_2f0 | 2.24 ohm | 2.47 ohm | 1.95 ohm |
 <!-- end damping -->
 
-One case misses there and is listed in signoff/pending. The quiescent current is 65.03 mA at tt with the resistors low against 65 mA, because the array current follows the reference resistor. The replica reading, trimmed against the sense string at test, lies within 4.2% at every crossing (worst -4.16% at ss_hot_low). With the supplies split, the replica's drain in cs_bias stays within 20 mV of the array's CS drains (bias_op, and a scratch copy of the system bench that probes both). OP1dB is at least 16.78 dBm (ss_hot_low), the CS drain peak at most 1.67 V (ff_hot_low_high) and the CS drain-to-gate peak at most 1.59 V, so the margins table above holds at every crossing.
+One case misses there and is listed in signoff/pending. The quiescent current is 65.03 mA at tt with the resistors low against 65 mA, because the array current follows the reference resistor. A 0.3% longer degeneration resistor in bias_ref gave 64.80 mA there in a scratch run (doc/failures.rst, "Quiescent current after the retune") and is not yet taken in. The replica reading, trimmed against the sense string at test, lies within 4.2% at every crossing (worst -4.16% at ss_hot_low). With the supplies split, the replica's drain in cs_bias stays within 20 mV of the array's CS drains (bias_op, and a scratch copy of the system bench that probes both). OP1dB is at least 16.78 dBm (ss_hot_low), the CS drain peak at most 1.67 V (ff_hot_low_high) and the CS drain-to-gate peak at most 1.59 V, so the margins table above holds at every crossing.
 
 ### Planted faults
 
