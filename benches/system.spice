@@ -102,11 +102,11 @@ let rep_trim_ua = i_trim*1e6
 echo "rep_trim_v = $&rep_trim_v"
 echo "rep_trim_ua = $&rep_trim_ua"
 * array current from the vddpa bond
-* The bond also feeds the cg divider (VDDPA over 16.5 kohm) and the replica's mirror, taken as
+* The bond also feeds the cg divider (VDDPA over 15.2 kohm) and the replica's mirror, taken as
 * 0.44 mA. The mirror draws 0.36 to 0.51 mA over the corners (scratch deck of the whole circuit at
 * rest), and with the divider's resistor corner that moves this figure by under 0.2%. test_mux
 * draws no static current.
-let loads_ma = vddpa_supply/16.5 + 0.44
+let loads_ma = vddpa_supply/15.2 + 0.44
 let array_ma = ibond*1e3 - loads_ma
 echo "array_ma = $&array_ma"
 echo "det_v = $&det_v"
