@@ -126,6 +126,9 @@ Benches
 Detector law
    The first tester law assumed a linear detector (power as the square of the reading) and missed by 4.2 dB at tt (detector bench). The followers sit between square law and linear over 0 to 14 dBm. An exponent of 1.3, fitted with a scratch deck of the detector alone at the three corners, is now fixed in the law.
 
+Divider current after the tap change
+   The system bench takes the CG divider's current out of the VDDPA bond current as VDDPA over the divider's total, still written as 16.5 kohm after the divider became 15.2 kohm for the 0.65 tap. The array current, and with it the replica error, read about 0.02 mA high (0.03%) in the signoff run at commit 0f72be6. The bench now uses 15.2 kohm.
+
 Trim reading outside the record
    The system bench first measured the trim reading from v(test) before BIAS_EN, but its transient keeps no record before t_ready - 300 ns, and the measure returned 0 V in place of failing. The post script refused the reading, so no figure came from it. The bench now samples TEST with a meter switch until 150 ns before BIAS_EN and holds it on 1 nF, which is read after the record starts.
 
