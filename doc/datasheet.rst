@@ -377,9 +377,9 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - flow
    * - Array quiescent current read through REP against the array's own, after the replica law
      - at most 5 %
-     - 0.77 %
-     - 3.77 %
-     - 0.92 %
+     - 0.74 %
+     - 3.73 %
+     - 0.95 %
      - extracted pa_array
      - system
    * - Peak drain-to-source voltage of the CG devices up to 3 dB past compression and with the CS off, against the documented operating range of nfet_g5v0d10v5

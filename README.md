@@ -146,7 +146,7 @@ Every locked row is judged by `signoff run signoff/kowda.toml`, on the extracted
 | Worst setup slack of kowda_ctrl at the slow and fast corners | at least 0 ns | 13.99 ns | no row | no row | routed sky130hd netlist | flow |
 | Worst hold slack of kowda_ctrl at the slow and fast corners | at least 0 ns | 0.14 ns | no row | no row | routed sky130hd netlist | flow |
 | Routing and antenna violations of kowda_ctrl | at most 0 | 0.00 | no row | no row | routed sky130hd netlist | flow |
-| Array quiescent current read through REP against the array's own, after the replica law | at most 5 % | 0.77 % | 3.77 % | 0.92 % | extracted pa_array | system |
+| Array quiescent current read through REP against the array's own, after the replica law | at most 5 % | 0.74 % | 3.73 % | 0.95 % | extracted pa_array | system |
 | Peak drain-to-source voltage of the CG devices up to 3 dB past compression and with the CS off, against the documented operating range of nfet_g5v0d10v5 | at most 10.5 V | 5.47 V | 5.12 V | 5.81 V | extracted pa_array | compression |
 | Peak gate-to-source voltage of the CG devices up to 3 dB past compression and with the CS off, against the documented operating range of nfet_g5v0d10v5 | at most 5.5 V | 1.85 V | 1.74 V | 1.95 V | extracted pa_array | compression |
 | Peak drain-to-gate voltage of the CS devices up to 3 dB past compression and with the CS off, at rest and with that input applied, against the documented operating range of nfet_01v8 | at most 1.8 V | 1.29 V | 1.34 V | 1.58 V | extracted pa_array | compression |
@@ -280,11 +280,11 @@ On the schematic, opening the bonds and removing the capacitors give the same zc
 | sparam | stability_delta | 0.73 | 0.73 | 0.73 | 0.73 | 0.73 | 0.73 | 0.73 |
 | startup | startup | 0.13 us | 0.10 us | 0.07 us | 0.10 us | 0.09 us | 0.14 us | 0.07 us |
 | system | function | 16.18 dB | 15.40 dB | 15.98 dB | 16.90 dB | 15.36 dB | 15.35 dB | 17.24 dB |
-| system | replica | 4.16 % | 0.05 % | 2.04 % | 2.01 % | 0.45 % | 1.77 % | 0.48 % |
+| system | replica | 4.14 % | 0.03 % | 2.07 % | 1.98 % | 0.42 % | 1.74 % | 0.45 % |
 | system | iq | 56.01 mA | 62.12 mA | 58.29 mA | 50.70 mA | 65.03 mA | 60.84 mA | 52.00 mA |
 | system | iq_all | 56.01 mA | 62.12 mA | 58.29 mA | 50.70 mA | 65.03 mA | 60.84 mA | 52.00 mA |
-| system | array_current | 55.04 mA | 60.82 mA | 57.00 mA | 49.77 mA | 63.69 mA | 59.58 mA | 51.01 mA |
-| system | replica_signed | -4.16 % | -0.05 % | 2.04 % | -2.01 % | -0.45 % | -1.77 % | -0.48 % |
+| system | array_current | 55.03 mA | 60.81 mA | 56.98 mA | 49.75 mA | 63.68 mA | 59.56 mA | 50.99 mA |
+| system | replica_signed | -4.14 % | -0.03 % | 2.07 % | -1.98 % | -0.42 % | -1.74 % | -0.45 % |
 | zcg | zcg_envelope | 5.82 ohm | 5.81 ohm | 5.81 ohm | 5.82 ohm | 5.81 ohm | 5.81 ohm | 5.82 ohm |
 | zcg | zcg_2f0 | 2.56 ohm | 1.95 ohm | 1.87 ohm | 2.52 ohm | 1.93 ohm | 1.90 ohm | 2.54 ohm |
 <!-- end crossings -->
@@ -312,11 +312,11 @@ VDD and VDDPA move independently, so five more crossings split them. Each is nam
 | sparam | stability_delta | 0.73 | 0.73 | 0.73 | 0.73 | 0.73 |
 | startup | startup | 0.09 us | 0.08 us | 0.08 us | 0.10 us | 0.15 us |
 | system | function | 16.24 dB | 17.01 dB | 16.16 dB | 15.62 dB | 17.09 dB |
-| system | replica | 4.02 % | 3.42 % | 1.33 % | 1.08 % | 2.96 % |
+| system | replica | 4.00 % | 3.39 % | 1.31 % | 1.11 % | 2.92 % |
 | system | iq | 60.11 mA | 51.96 mA | 59.54 mA | 61.49 mA | 46.94 mA |
 | system | iq_all | 60.11 mA | 51.96 mA | 59.54 mA | 61.49 mA | 46.94 mA |
-| system | array_current | 59.08 mA | 51.07 mA | 58.35 mA | 60.17 mA | 46.09 mA |
-| system | replica_signed | -4.02 % | -3.42 % | -1.33 % | 1.08 % | -2.96 % |
+| system | array_current | 59.07 mA | 51.05 mA | 58.33 mA | 60.15 mA | 46.07 mA |
+| system | replica_signed | -4.00 % | -3.39 % | -1.31 % | 1.11 % | -2.92 % |
 | zcg | zcg_envelope | 5.82 ohm | 5.82 ohm | 5.82 ohm | 5.81 ohm | 5.82 ohm |
 | zcg | zcg_2f0 | 2.56 ohm | 2.46 ohm | 2.23 ohm | 1.95 ohm | 2.49 ohm |
 <!-- end split -->
@@ -331,7 +331,7 @@ With 1 mohm in place of the board's 2 ohm on VCG (a true 0 ohm stalls ngspice), 
 | zcg | zcg_2f0 | 2.24 ohm | 2.47 ohm | 1.95 ohm |
 <!-- end damping -->
 
-One case misses there and is listed in signoff/pending. The quiescent current is 65.03 mA at tt with the resistors low against 65 mA, because the array current follows the reference resistor. A 0.3% longer degeneration resistor in bias_ref gave 64.80 mA there in a scratch run (doc/failures.rst, "Quiescent current after the retune") and is not yet taken in. The replica reading, trimmed against the sense string at test, lies within 4.2% at every crossing (worst -4.16% at ss_hot_low). With the supplies split, the replica's drain in cs_bias stays within 20 mV of the array's CS drains (bias_op, and a scratch copy of the system bench that probes both). OP1dB is at least 16.78 dBm (ss_hot_low), the CS drain peak at most 1.67 V (ff_hot_low_high) and the CS drain-to-gate peak at most 1.59 V, so the margins table above holds at every crossing.
+One case misses there and is listed in signoff/pending. The quiescent current is 65.03 mA at tt with the resistors low against 65 mA, because the array current follows the reference resistor. A 0.3% longer degeneration resistor in bias_ref gave 64.80 mA there in a scratch run (doc/failures.rst, "Quiescent current after the retune") and is not yet taken in. The replica reading, trimmed against the sense string at test, lies within 4.2% at every crossing (worst -4.14% at ss_hot_low). With the supplies split, the replica's drain in cs_bias stays within 20 mV of the array's CS drains (bias_op, and a scratch copy of the system bench that probes both). OP1dB is at least 16.78 dBm (ss_hot_low), the CS drain peak at most 1.67 V (ff_hot_low_high) and the CS drain-to-gate peak at most 1.59 V, so the margins table above holds at every crossing.
 
 ### Planted faults
 
@@ -384,7 +384,7 @@ While designing, one bench runs at one corner with `signoff sim signoff/kowda.to
 | `make rtl` | compiles kowda_ctrl for the system bench's d_cosim |
 | `make corners`, `make cell-op` | the short benches at ss_cold and ff_hot, and one cell's operating points |
 
-On the extracted core, one run of each bench took these wall times within `signoff run signoff/kowda.toml` in the `.ci/run` of commit 442d284 on 8 cores, read from its run folders as the time from the first to the last file written: system about 290 s, detector 240 to 260 s, model_check 200 to 250 s, flow 200 s, compression 175 to 210 s, twotone 170 to 180 s for each corner and mismatch sample, model 155 to 185 s, bias_op 70 s, evenmode about 15 s, startup 10 s and logic 3 s. sparam and zcg write their records within a few seconds, after the kit's load. In that run the spec check of signoff/kowda.toml took 856 s and its faults 31 s, and the whole `.ci/run` took 19 min 3 s in a fresh clone on 8 cores, with an empty HOME and the system Python. The tabled values of doc/results/kowda.csv are equal to that run's, and doc/results/kowda_core.csv is taken from it.
+On the extracted core, one run of each bench took these wall times within `signoff run signoff/kowda.toml` in the `.ci/run` of commit 442d284 on 8 cores, read from its run folders as the time from the first to the last file written: system about 290 s, detector 240 to 260 s, model_check 200 to 250 s, flow 200 s, compression 175 to 210 s, twotone 170 to 180 s for each corner and mismatch sample, model 155 to 185 s, bias_op 70 s, evenmode about 15 s, startup 10 s and logic 3 s. sparam and zcg write their records within a few seconds, after the kit's load. In that run the spec check of signoff/kowda.toml took 856 s and its faults 31 s, and the whole `.ci/run` took 19 min 3 s in a fresh clone on 8 cores, with an empty HOME and the system Python. The tabled values of doc/results/kowda.csv and kowda_core.csv come from the later `.ci/run` of commit fc8b7ab, which differs from that run only in the replica row, after the system bench's divider current was corrected, and which took 26 min 29 s beside a run of the crossings.
 
 ## Corners
 
