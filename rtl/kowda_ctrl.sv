@@ -5,12 +5,14 @@ module kowda_ctrl (
     input  logic       RST_N,
     input  logic       EN,
     input  logic [1:0] TSEL,
+    input  logic       MODE,
     output logic       REF_EN,
     output logic       BIAS_EN,
     output logic       DET_EN,
     output logic       SEL_DET,
     output logic       SEL_REP,
-    output logic       READY
+    output logic       READY,
+    output logic       ADAPT
 );
 
     localparam int REF_CYCLES = 256;
@@ -62,6 +64,25 @@ module kowda_ctrl (
             if (count == BIAS_CYCLES - 1) READY <= 1'b1;
             else count <= count + 1'b1;
         end
+    end
+
+    // mode synchroniser
+    logic [1:0] mode_sync;
+    logic       mode_hold;
+
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) mode_sync <= '0;
+        else mode_sync <= {mode_sync[0], MODE};
+    end
+
+    // mode select
+    // ADAPT also holds at the last two edges of the reference wait, which leaves it
+    // steady for a whole cycle before BIAS_EN rises
+    assign mode_hold = BIAS_EN || (REF_EN && count >= REF_CYCLES - 2);
+
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) ADAPT <= 1'b0;
+        else if (!mode_hold) ADAPT <= mode_sync[1];
     end
 
     // test select
