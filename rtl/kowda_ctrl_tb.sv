@@ -225,8 +225,9 @@ module kowda_ctrl_tb;
                            cycle, $time, when, actual, wanted, EN, TSEL, MODE, RST_N));
     endtask
 
-    // the mode rule on the outputs alone, apart from the model: ADAPT never moves at an
-    // edge with BIAS_EN high on either side of it, nor at the edge before BIAS_EN rises
+    // mode rule on the outputs alone, apart from the model
+    // ADAPT must not move at an edge with BIAS_EN high on either side of it, nor at the
+    // edge before BIAS_EN rises
     logic bias_before;
     logic adapt_before;
     bit moved_before = 0;
