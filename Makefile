@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim test pytest signoff corners cell-op layout layout-png trap-study imd3-sweep plots sweep crossings routes tables clean rtl
+.PHONY: all deps sim test pytest signoff corners cell-op layout layout-png trap-study tap-study imd3-sweep plots sweep crossings routes tables clean rtl
 
 all: sim
 
@@ -78,6 +78,10 @@ imd3-sweep: deps layout
 # the datasheet's curves from the run folders of the last whole signoff run and the studies' values
 plots: deps
 	$(PYTHON) doc/plots.py build/signoff/kowda/spec
+
+# the cg rails moved from the tap at three corners and the split supplies, into doc/results/tap_study.csv (extracted, outside CI)
+tap-study: deps layout
+	$(PYTHON) studies/tap/run.py
 
 # the model over spacing and centre frequency against the two-tone, with and without the trap,
 # into doc/results/sweep.csv (tt, outside CI, after make layout)

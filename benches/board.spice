@@ -4,7 +4,7 @@
 * vcg damping, which a corner parameter may override
 .param vcg_damp = 2
 
-.subckt board gen rfout vdd vddpa test ref_en bias_en det_en sel_det sel_rep params: rs=50 rl=50
+.subckt board gen rfout vdd vddpa test ref_en bias_en det_en sel_det sel_rep adapt params: rs=50 rl=50
 
 * rf source and load
 rsrc gen rfin_b {rs}
@@ -53,12 +53,13 @@ lbias_en bias_en bias_en_p 1n
 ldet_en det_en det_en_p 1n
 lsel_det sel_det sel_det_p 1n
 lsel_rep sel_rep sel_rep_p 1n
+ladapt adapt adapt_p 1n
 
-xdut rfin_p rfout_p vddpa_p vdd_p vss_p tgnd_p vcg_p test_p ref_en_p bias_en_p det_en_p sel_det_p sel_rep_p kowda
+xdut rfin_p rfout_p vddpa_p vdd_p vss_p tgnd_p vcg_p test_p ref_en_p bias_en_p det_en_p sel_det_p sel_rep_p adapt_p kowda
 .ends board
 
 * the same board around the chip top, whose logic pins take the place of the enables
-.subckt board_top gen rfout vdd vddpa test clk rst_n en tsel1 tsel0 ready params: rs=50 rl=50
+.subckt board_top gen rfout vdd vddpa test clk rst_n en tsel1 tsel0 mode ready params: rs=50 rl=50
 
 * rf source and load
 rsrc gen rfin_b {rs}
@@ -107,8 +108,9 @@ lrst_n rst_n rst_n_p 1n
 len en en_p 1n
 ltsel1 tsel1 tsel1_p 1n
 ltsel0 tsel0 tsel0_p 1n
+lmode mode mode_p 1n
 lready ready_p ready 1n
 cready ready 0 5p
 
-xdut rfin_p rfout_p vddpa_p vdd_p vss_p tgnd_p vcg_p test_p clk_p rst_n_p en_p tsel1_p tsel0_p ready_p kowda_top
+xdut rfin_p rfout_p vddpa_p vdd_p vss_p tgnd_p vcg_p test_p clk_p rst_n_p en_p tsel1_p tsel0_p mode_p ready_p kowda_top
 .ends board_top

@@ -2,7 +2,7 @@ kowda one pa_cell, cg divider window
 
 * drain at VDDPA as through the output balun, trap pad grounded for dc
 vpa vddpa 0 {vddpa}
-xcg_bias vddpa vcg 0 cg_bias
+xcg_bias vddpa vcg vcg_rest 0 cg_bias
 vsense vddpa drain 0
 xcell vgcs drain vcg 0 mid 0 pa_cell
 vgcs vgcs 0 0

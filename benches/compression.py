@@ -92,6 +92,68 @@ def cell_currents(t, ids, start, window):
     return found
 
 
+def one_db_point(p_in, p_out, p_dc):
+    """Input and output power at 1 dB of compression, between the steps around it, and the PAE there,
+    or None when the staircase never compresses by 1 dB."""
+    gain = p_out - p_in
+    compression = gain[0] - gain
+    over = np.nonzero(compression >= 1.0)[0]
+    if over.size == 0:
+        return None
+    high = over[0]
+    low = high - 1
+    share = (1.0 - compression[low]) / (compression[high] - compression[low])
+    op1db_in = p_in[low] + share * (p_in[high] - p_in[low])
+    op1db_out = p_out[low] + share * (p_out[high] - p_out[low])
+    dc_at_op1db = p_dc[low] + share * (p_dc[high] - p_dc[low])
+    pae = (10 ** (op1db_out / 10) - 10 ** (op1db_in / 10)) * 1e-3 / dc_at_op1db * 100
+    return op1db_in, op1db_out, pae
+
+
+def step_means(t, values, deck):
+    """Mean of each row of values over each step's last 20 periods."""
+    steps = int(deck["steps"])
+    t_step = deck["t_step_ns"] * 1e-9
+    window = WINDOW_PERIODS / F0
+    sample = spectrum.uniform_step(t)
+    means = np.empty((values.shape[0], steps))
+    for step in range(steps):
+        start = (step + 1) * t_step - window
+        inside = (t >= start - sample / 2) & (t < start + window - sample / 2)
+        if not inside.any():
+            raise ValueError(f"no sample lies in the window of step {step}")
+        means[:, step] = values[:, inside].mean(axis=1)
+    return means
+
+
+def adaptive_figures(p_in, p_out, driver, fixed, deck):
+    """The adaptive mode's figures beside the fixed mode's from the same deck.
+
+    driver is (t, rows) with the rail, its rest level and the currents of every cg_track device on
+    VDDPA; fixed is (p_in, p_out, p_dc) of the same staircase in the fixed mode.
+    """
+    t, rows = driver
+    if rows.shape[0] < 3:
+        raise ValueError(f"the driver record holds {rows.shape[0]} rows, expected the rail, its rest level and currents")
+    means = step_means(t, np.vstack([rows[:2], np.abs(rows[2:]).sum(axis=0)]), deck)
+    rail, rest, supply = means
+    found = {"driver_rest_ma": supply[0] * 1e3, "rail_rest_v": rail[0], "rail_rest_offset_v": rail[0] - rest[0]}
+
+    ours = one_db_point(p_in, p_out, np.ones_like(p_in))
+    theirs = one_db_point(*fixed)
+    if ours is None or theirs is None:
+        return found, "a staircase never crossed 1 dB of compression, so the modes are not compared"
+
+    # driver current and rail at the adaptive 1 dB point, between the steps around it
+    position = np.interp(ours[0], p_in, np.arange(p_in.size))
+    found["driver_op1db_ma"] = np.interp(position, np.arange(p_in.size), supply) * 1e3
+    found["rail_rise_op1db_v"] = np.interp(position, np.arange(p_in.size), rail - rail[0])
+    found["fixed_op1db_dbm"] = theirs[1]
+    found["fixed_pae_pct"] = theirs[2]
+    found["op1db_gain_db"] = ours[1] - theirs[1]
+    return found, None
+
+
 def figures(p_in, p_out, p_dc, driven, off, fall, currents, deck):
     """Figures of the staircases and of the BIAS_EN fall, and a note when some cannot be given.
 
@@ -100,26 +162,19 @@ def figures(p_in, p_out, p_dc, driven, off, fall, currents, deck):
     and currents is (t, ids) of the eight cs devices in the driven staircase.
     """
     gain = p_out - p_in
-    compression = gain[0] - gain
     # the cs-off run starts from its operating point
     found = {"gain_ss_db": gain[0], "vds_cs_rest_v": float(off[1][:, 0].max())}
     # the driven run starts from its operating point too
     for cell, current in enumerate(currents[1]):
         found[f"cell{cell}_id_rest_ma"] = current[0] * 1e3
 
-    # 1 dB point between the steps around it
-    over = np.nonzero(compression >= 1.0)[0]
-    if over.size == 0:
+    point = one_db_point(p_in, p_out, p_dc)
+    if point is None:
         return found, "the staircase never crossed 1 dB of compression, so no op1db is given"
-    high = over[0]
-    low = high - 1
-    share = (1.0 - compression[low]) / (compression[high] - compression[low])
-    op1db_in = p_in[low] + share * (p_in[high] - p_in[low])
-    op1db_out = p_out[low] + share * (p_out[high] - p_out[low])
-    dc_at_op1db = p_dc[low] + share * (p_dc[high] - p_dc[low])
+    op1db_in, op1db_out, pae = point
     found["op1db_in_dbm"] = op1db_in
     found["op1db_dbm"] = op1db_out
-    found["pae_pct"] = (10 ** (op1db_out / 10) - 10 ** (op1db_in / 10)) * 1e-3 / dc_at_op1db * 100
+    found["pae_pct"] = pae
 
     # step 3 dB past the 1 dB input
     last_in = op1db_in + PAST_COMPRESSION_DB
@@ -182,7 +237,7 @@ def read_currents(run, t):
 
 def main():
     run = runlog.folder()
-    deck = runlog.figures(["p_first_dbm", "steps", "t_step_ns", "vdd_v", "vddpa_v", "fall_p_in_dbm", "t_fall_ns"])
+    deck = runlog.figures(["p_first_dbm", "steps", "t_step_ns", "vdd_v", "vddpa_v", "adapt", "fall_p_in_dbm", "t_fall_ns"])
     t, (v_out, i_vdd, i_vddpa) = spectrum.read_wrdata(run / "compression_rfout.txt")
     currents = read_currents(run, t)
     driven = read_cells(run, "compression")
@@ -194,6 +249,13 @@ def main():
         print(f"step_{step:02d}: pin {p_in[step]:.1f} dBm, pout {p_out[step]:.3f} dBm, gain {gain:.3f} dB, pdc {p_dc[step] * 1e3:.1f} mW")
 
     found, note = figures(p_in, p_out, p_dc, driven, off, fall, currents, deck)
+    if deck["adapt"] > 0:
+        driver = spectrum.read_wrdata(run / "compression_driver.txt")
+        t_fixed, (v_fixed, i_vdd_fixed, i_vddpa_fixed) = spectrum.read_wrdata(run / "compression_fixed_rfout.txt")
+        fixed = staircase(t_fixed, v_fixed, i_vdd_fixed, i_vddpa_fixed, deck)
+        extra, extra_note = adaptive_figures(p_in, p_out, driver, fixed, deck)
+        found.update(extra)
+        note = note or extra_note
     runlog.report(found, note, digits=4)
     return 0
 

@@ -29,11 +29,13 @@ vsel_det sel_det_s 0 {vdd}
 rsel_det sel_det_s sel_det 50
 vsel_rep sel_rep_s 0 0
 rsel_rep sel_rep_s sel_rep 50
+vadapt adapt_s 0 0
+radapt adapt_s adapt 50
 
 * generator
 brf gen 0 v = (time < t_step ? 0 : 2*sqrt(2*50*1e-3*pow(10, (p_first + p_step*(min(floor(time/t_step), steps-1) - 1))/10))) * sin(2*pi*1.85e9*time)
 
-xb gen rfout vdd vddpa test ref_en bias_en det_en sel_det sel_rep board
+xb gen rfout vdd vddpa test ref_en bias_en det_en sel_det sel_rep adapt board
 
 .option method=gear
 .save v(rfout) v(test)

@@ -21,10 +21,12 @@ vsel_det sel_det_s 0 0
 rsel_det sel_det_s sel_det 50
 vsel_rep sel_rep_s 0 0
 rsel_rep sel_rep_s sel_rep 50
+vadapt adapt_s 0 0
+radapt adapt_s adapt 50
 
 * generator
 vgen gen 0 dc 0 ac {ac_drive}
-xb gen rfout vdd vddpa test ref_en bias_en det_en sel_det sel_rep board
+xb gen rfout vdd vddpa test ref_en bias_en det_en sel_det sel_rep adapt board
 
 * cs drain current of each cell, drawn from its drain to the chip ground
 ics0 xb.xdut.xcore.xcell0_mid xb.vss_p dc 0 ac {ac_cs/4}

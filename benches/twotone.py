@@ -65,8 +65,9 @@ def run_deck(folder, name, text, root):
 
 
 class Bench:
-    def __init__(self):
+    def __init__(self, adapt=False):
         self.root = Path.cwd()
+        self.adapt = adapt
         self.folder = runlog.folder()
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
@@ -87,6 +88,7 @@ class Bench:
             f".param t_start = {t_start:.6e}\n"
             f".param t_stop = {t_stop:.6e}\n"
             f".param t_step = {t_step:.6e}\n"
+            f".param adapt = {int(self.adapt)}\n"
             f"{self.tone_deck()}"
             ".end\n",
             self.root,
@@ -179,8 +181,12 @@ def backoff_figures(backoff, p_tone, result):
     return found
 
 
-def main():
-    bench = Bench()
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    unknown = [argument for argument in argv if argument != "--adapt"]
+    if unknown:
+        raise SystemExit(f"unknown arguments: {' '.join(unknown)}")
+    bench = Bench(adapt="--adapt" in argv)
     gain_ss, op1db_in, op1db_out = find_op1db(bench)
     print(f"gain_ss_db = {gain_ss:.3f}")
     print(f"op1db_in_dbm = {op1db_in:.3f}")

@@ -28,11 +28,13 @@ vsel_det sel_det_s 0 0
 rsel_det sel_det_s sel_det 50
 vsel_rep sel_rep_s 0 0
 rsel_rep sel_rep_s sel_rep 50
+vadapt adapt_s 0 {adapt*vdd}
+radapt adapt_s adapt 50
 
 * generator, from the operating point
 brf gen 0 v = a_tone * (tones == 1 ? sin(2*pi*f_cw*time) : sin(2*pi*f_low*time) + sin(2*pi*f_high*time))
 
-xb gen rfout vdd vddpa test ref_en bias_en det_en sel_det sel_rep board
+xb gen rfout vdd vddpa test ref_en bias_en det_en sel_det sel_rep adapt board
 
 .option method=gear
 .save v(rfout)

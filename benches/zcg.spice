@@ -20,10 +20,12 @@ vsel_det sel_det_s 0 0
 rsel_det sel_det_s sel_det 50
 vsel_rep sel_rep_s 0 0
 rsel_rep sel_rep_s sel_rep 50
+vadapt adapt_s 0 0
+radapt adapt_s adapt 50
 
 * board, rf input terminated by the generator's 50 ohm
 vgen gen 0 0
-xb gen rfout vdd vddpa test ref_en bias_en det_en sel_det sel_rep board
+xb gen rfout vdd vddpa test ref_en bias_en det_en sel_det sel_rep adapt board
 
 * equal in-phase 1 A ac currents into both cg rails
 iinjp 0 xb.xdut.cgp dc 0 ac 1

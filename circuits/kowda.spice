@@ -2,7 +2,7 @@
 * Wire loads are estimates for the routes between blocks. The drawn core's own wiring capacitance
 * comes from its extraction, but the extraction gives its cg rails and source paths no resistance,
 * so rcgp, rcgn and rvss_core stay here.
-.subckt kowda RFIN RFOUT VDDPA VDD VSS TGND VCG TEST REF_EN BIAS_EN DET_EN SEL_DET SEL_REP
+.subckt kowda RFIN RFOUT VDDPA VDD VSS TGND VCG TEST REF_EN BIAS_EN DET_EN SEL_DET SEL_REP ADAPT
 
 * rf pads
 cpad_rfin RFIN VSS 80f
@@ -38,12 +38,13 @@ coutn outn VSS 60f
 * output balun, centre tap on VDDPA
 xbalun_out outp_w outn_w VDDPA RFOUT TGND balun_out
 
-* cg rails from the divider tap
+* cg rails, from the divider tap through the handback switch, or from the adaptive driver
 * 37.3 squares of 25 um met5 from the VCG entry to the far cell, so every gate of a half is read at the far one,
 * and 0.20 ohm a half from the rail through each cell's gate straps and risers
-xcg_bias VDDPA VCG VSS cg_bias
-rcgp VCG cgp 1.26
-rcgn VCG cgn 1.26
+xcg_bias VDDPA VCG vcg_rest VSS cg_bias
+xcg_track outp outn VCG vcg_rest vcg_rail ADAPT BIAS_EN VDD VDDPA VSS cg_track
+rcgp vcg_rail cgp 1.26
+rcgn vcg_rail cgn 1.26
 
 * trap down-bonds
 xtrap trap0 trap1 trap2 trap3 trap4 trap5 trap6 trap7 TGND trap_l

@@ -21,5 +21,9 @@ set_input_delay -clock CLK -min 0.2 $inputs
 set_max_delay $period -ignore_clock_latency -from [get_ports RST_N]
 set_false_path -hold -from [get_ports RST_N]
 
+# MODE is a static pin taken through its own two-flop synchroniser, so it is bounded the same way
+set_max_delay $period -ignore_clock_latency -from [get_ports MODE]
+set_false_path -hold -from [get_ports MODE]
+
 # the outputs are static enables into analog blocks, so they get a load and no output delay
 set_load 0.05 [all_outputs]

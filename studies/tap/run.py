@@ -1,0 +1,133 @@
+import csv
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+WORK = ROOT / "build" / "tap_study"
+TABLE = ROOT / "doc" / "results" / "tap_study.csv"
+
+# the cg rails moved from the divider's tap, as a fraction of VDDPA, while the VCG pin, and with
+# it the cs bias and the replica, stay on the tap. a dc source in series keeps the pin's
+# decoupling on the rails, so only the rails' static level changes.
+OFFSETS = (-0.10, -0.05, 0.0, 0.05, 0.10)
+
+# the locked corners from the project's configuration, the split supplies from the crossings'
+CORNERS = {
+    "tt": "signoff/kowda.toml",
+    "ss_cold": "signoff/kowda.toml",
+    "ff_hot": "signoff/kowda.toml",
+    "tt_high_low": "studies/crossings.toml",
+    "ff_hot_low_high": "studies/crossings.toml",
+}
+BENCHES = {"compression": "post.log", "twotone": "command.log"}
+FIGURES = {
+    "compression": ("op1db_dbm", "pae_pct", "gain_ss_db", "vds_cs_max_v", "vdg_cs_max_v", "vds_cg_max_v"),
+    "twotone": ("op1db_out_dbm", "asym_db", "imd3_lower_3db_dbc", "imd3_upper_3db_dbc", "imd3_6db_dbc"),
+}
+COLUMNS = ("offset", "bench", "figure", "corner", "value")
+
+PARALLEL = int(os.environ.get("TAP_STUDY_WORKERS", "4"))
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+RAILS = re.compile(r"^(rcg[pn]) VCG (cg[pn]) ", re.MULTILINE)
+
+
+def variant_name(offset):
+    return f"offset_{round(offset * 100):+03d}"
+
+
+def copy_project(offset):
+    """A copy of the project whose cg rails sit offset x VDDPA from the tap."""
+    folder = WORK / variant_name(offset)
+    shutil.rmtree(folder, ignore_errors=True)
+    shutil.copytree(ROOT, folder, ignore=lambda path, names: [
+        name for name in names if Path(path) == ROOT and name in ("build", ".git")]
+        + [name for name in names if name in ("__pycache__", ".pytest_cache")])
+    (folder / "build").mkdir()
+    (folder / "build" / "venv").symlink_to(os.path.relpath(ROOT / "build" / "venv", folder / "build"))
+    for built in ("layout", "extracted"):
+        if (ROOT / "build" / built).is_dir():
+            shutil.copytree(ROOT / "build" / built, folder / "build" / built)
+    if not (folder / "build" / "layout" / "pa_array.merged.spice").is_file():
+        raise RuntimeError("build/layout/pa_array.merged.spice is missing, run make layout first")
+
+    top = folder / "circuits" / "kowda.spice"
+    text, count = RAILS.subn(r"\1 vcg_rails \2 ", top.read_text())
+    if count != 2:
+        raise RuntimeError(f"{top}: found {count} cg rail resistors on VCG, expected 2")
+    shift = f"vrails_offset vcg_rails VCG dc {{{offset}*vddpa}}\n"
+    text = text.replace("xcg_bias VDDPA VCG VSS cg_bias\n", "xcg_bias VDDPA VCG VSS cg_bias\n" + shift, 1)
+    if shift not in text:
+        raise RuntimeError(f"{top}: no cg_bias instance to put the offset beside")
+    top.write_text(text)
+    return folder
+
+
+def simulate(offset, folder, bench, corner):
+    """The figures that one bench at one corner printed, on the extracted core."""
+    name = f"{variant_name(offset)} {bench} {corner}"
+    out = Path("build") / "signoff" / f"{bench}.{corner}"
+    shutil.rmtree(folder / out, ignore_errors=True)
+    command = ["signoff", "sim", CORNERS[corner], bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    log = WORK / f"{variant_name(offset)}.{bench}.{corner}.log"
+    with open(log, "w") as stream:
+        # a missed row exits non-zero too, so the printed figures decide
+        subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+
+    printed = folder / out / "spec" / bench / corner / BENCHES[bench]
+    if not printed.is_file():
+        raise RuntimeError(f"{name}: no {BENCHES[bench]}, see {log}")
+    cells = (folder / out / "spec" / bench / corner / "cells.spice").read_text(errors="replace")
+    if "extracted by the project" not in cells:
+        raise RuntimeError(f"{name}: did not run on the extracted core, see {log}")
+    found = {}
+    for line in printed.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    missing = [figure for figure in FIGURES[bench] if figure not in found]
+    if missing:
+        raise RuntimeError(f"{name}: printed no {', '.join(missing)}, see {log}")
+    print(f"{name}: " + ", ".join(f"{figure} {found[figure]}" for figure in FIGURES[bench]), flush=True)
+
+    # the tone records are large and no longer needed
+    for record in (folder / out).rglob("*.txt"):
+        record.unlink()
+    return [{"offset": f"{offset:+.2f}", "bench": bench, "figure": figure, "corner": corner, "value": found[figure]}
+            for figure in FIGURES[bench]]
+
+
+def main():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
+    status = subprocess.run(["git", "status", "--porcelain", "circuits", "benches", "signoff"], cwd=ROOT,
+                            capture_output=True, text=True, check=True)
+    WORK.mkdir(parents=True, exist_ok=True)
+    folders = {offset: copy_project(offset) for offset in OFFSETS}
+    jobs = [(offset, folders[offset], bench, corner) for bench in BENCHES for corner in CORNERS for offset in OFFSETS]
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        futures = [pool.submit(simulate, *job) for job in jobs]
+        try:
+            results = [future.result() for future in futures]
+        except Exception:
+            pool.shutdown(cancel_futures=True)
+            raise
+
+    TABLE.parent.mkdir(parents=True, exist_ok=True)
+    with open(TABLE, "w", newline="") as stream:
+        stream.write(f"# generated by studies/tap/run.py (make tap-study) at commit {head.stdout.strip()}"
+                     + (" with local changes to the circuits or benches" if status.stdout.strip() else "")
+                     + ", extracted core\n")
+        writer = csv.DictWriter(stream, fieldnames=COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        for rows in results:
+            writer.writerows(rows)
+    print(f"wrote {TABLE.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
