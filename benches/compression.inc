@@ -89,9 +89,8 @@ echo "t_step_ns = $&t_step_ns"
 echo "vdd_v = $&vdd_v"
 echo "vddpa_v = $&vddpa_v"
 echo "adapt = $&adapt_mode"
-linearize v(rfout) i(vvdd) i(vvddpa) v(xb.xdut.inp) v(xb.xdut.inn) v(xb.xdut.outp) v(xb.xdut.outn) v(xb.xdut.cgp) v(xb.xdut.cgn) v(xb.xdut.xcore.xcell0_mid) v(xb.xdut.xcore.xcell1_mid) v(xb.xdut.xcore.xcell2_mid) v(xb.xdut.xcore.xcell3_mid) v(xb.xdut.xcore.xcell4_mid) v(xb.xdut.xcore.xcell5_mid) v(xb.xdut.xcore.xcell6_mid) v(xb.xdut.xcore.xcell7_mid) @m.xb.xdut.xcore.xxcell0_mid_inp_vss.msky130_fd_pr__nfet_01v8[id] @m.xb.xdut.xcore.xxcell1_mid_inp_vss.msky130_fd_pr__nfet_01v8[id] @m.xb.xdut.xcore.xxcell2_mid_inp_vss.msky130_fd_pr__nfet_01v8[id] @m.xb.xdut.xcore.xxcell3_mid_inp_vss.msky130_fd_pr__nfet_01v8[id] @m.xb.xdut.xcore.xxcell4_mid_inn_vss.msky130_fd_pr__nfet_01v8[id] @m.xb.xdut.xcore.xxcell5_mid_inn_vss.msky130_fd_pr__nfet_01v8[id] @m.xb.xdut.xcore.xxcell6_mid_inn_vss.msky130_fd_pr__nfet_01v8[id] @m.xb.xdut.xcore.xxcell7_mid_inn_vss.msky130_fd_pr__nfet_01v8[id]
+linearize v(rfout) i(vvdd) i(vvddpa) v(xb.xdut.inp) v(xb.xdut.inn) v(xb.xdut.outp) v(xb.xdut.outn) v(xb.xdut.cgp) v(xb.xdut.cgn) v(xb.xdut.xcore.xcell0_mid) v(xb.xdut.xcore.xcell1_mid) v(xb.xdut.xcore.xcell2_mid) v(xb.xdut.xcore.xcell3_mid) v(xb.xdut.xcore.xcell4_mid) v(xb.xdut.xcore.xcell5_mid) v(xb.xdut.xcore.xcell6_mid) v(xb.xdut.xcore.xcell7_mid) @m.xb.xdut.xcore.xxcell0_mid_inp_vss.msky130_fd_pr__nfet_01v8[id] @m.xb.xdut.xcore.xxcell1_mid_inp_vss.msky130_fd_pr__nfet_01v8[id] @m.xb.xdut.xcore.xxcell2_mid_inp_vss.msky130_fd_pr__nfet_01v8[id] @m.xb.xdut.xcore.xxcell3_mid_inp_vss.msky130_fd_pr__nfet_01v8[id] @m.xb.xdut.xcore.xxcell4_mid_inn_vss.msky130_fd_pr__nfet_01v8[id] @m.xb.xdut.xcore.xxcell5_mid_inn_vss.msky130_fd_pr__nfet_01v8[id] @m.xb.xdut.xcore.xxcell6_mid_inn_vss.msky130_fd_pr__nfet_01v8[id] @m.xb.xdut.xcore.xxcell7_mid_inn_vss.msky130_fd_pr__nfet_01v8[id] v(xb.xdut.vcg_rail) v(xb.xdut.vcg_rest) @m.xb.xdut.xcg_track.xmfo.msky130_fd_pr__nfet_05v0_nvt[id] @m.xb.xdut.xcg_track.xmas.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xdut.xcg_track.xmbe.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xdut.xcg_track.xmrb_ld.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xdut.xcg_track.xmpa.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xdut.xcg_track.xmpa2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xdut.xcg_track.xmpb.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xdut.xcg_track.xmpb2.msky130_fd_pr__pfet_g5v0d10v5[id]
 wrdata compression_rfout.txt v(rfout) i(vvdd) i(vvddpa)
-linearize v(xb.xdut.vcg_rail) v(xb.xdut.vcg_rest) @m.xb.xdut.xcg_track.xmfo.msky130_fd_pr__nfet_05v0_nvt[id] @m.xb.xdut.xcg_track.xmas.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xdut.xcg_track.xmbe.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xdut.xcg_track.xmrb_ld.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xdut.xcg_track.xmpa.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xdut.xcg_track.xmpa2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xdut.xcg_track.xmpb.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xdut.xcg_track.xmpb2.msky130_fd_pr__pfet_g5v0d10v5[id]
 wrdata compression_driver.txt v(xb.xdut.vcg_rail) v(xb.xdut.vcg_rest) @m.xb.xdut.xcg_track.xmfo.msky130_fd_pr__nfet_05v0_nvt[id] @m.xb.xdut.xcg_track.xmas.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xdut.xcg_track.xmbe.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xdut.xcg_track.xmrb_ld.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xdut.xcg_track.xmpa.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xdut.xcg_track.xmpa2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xdut.xcg_track.xmpb.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xdut.xcg_track.xmpb2.msky130_fd_pr__pfet_g5v0d10v5[id]
 wrdata compression_mid.txt v(xb.xdut.xcore.xcell0_mid) v(xb.xdut.xcore.xcell1_mid) v(xb.xdut.xcore.xcell2_mid) v(xb.xdut.xcore.xcell3_mid) v(xb.xdut.xcore.xcell4_mid) v(xb.xdut.xcore.xcell5_mid) v(xb.xdut.xcore.xcell6_mid) v(xb.xdut.xcore.xcell7_mid)
 wrdata compression_ports.txt v(xb.xdut.inp) v(xb.xdut.inn) v(xb.xdut.outp) v(xb.xdut.outn) v(xb.xdut.cgp) v(xb.xdut.cgn)

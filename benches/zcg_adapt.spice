@@ -43,7 +43,7 @@ save xb.xdut.cgp xb.xdut.cgn xb.xdut.vcg_rail xb.xdut.vcg_rest
 let zenv = 0
 let z2f0 = 0
 let step = 0
-foreach level 0 30e-6 60e-6 90e-6
+foreach level 0 110e-6 220e-6 330e-6
   alter ilaw dc = $level
   op
   let rise = v(xb.xdut.vcg_rail) - v(xb.xdut.vcg_rest)

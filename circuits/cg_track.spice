@@ -1,5 +1,5 @@
 * adaptive cg bias: drives the cg rails from the output envelope
-.subckt cg_track OUTP OUTN VCG VREST RAIL ADAPT BIAS_EN VDD VDDPA VSS
+.subckt cg_track OUTP OUTN VCG VREST SW RAIL ADAPT BIAS_EN VDD VDDPA VSS
 
 * mode decode at VDD, on only with ADAPT and BIAS_EN both high
 xmna1 on_b ADAPT mid_and VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -20,7 +20,7 @@ xmsg1 sw_gate hv VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=11.
 xmsg2 sw_gate hv VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=7.8 as=7.8 pd=41.56 ps=41.56
 
 * handback switch from the pin to the rails
-xsw VCG sw_gate RAIL VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=10 ad=19.5 as=23.4 pd=103.9 ps=124.7 m=160 $ 16 mm, 0.56 ohm at tt, keeps the fixed mode's envelope impedance under 8 ohm
+xsw VCG sw_gate SW VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=10 ad=19.5 as=23.4 pd=103.9 ps=124.7 m=160 $ 16 mm, 0.56 ohm at tt, keeps the fixed mode's envelope impedance under 8 ohm
 
 * bias, 50 uA from VDDPA while on
 xmbe bias_top hv_b VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.56 as=1.56 pd=8.78 ps=8.78
@@ -41,9 +41,12 @@ xmaoff amp hv_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.78 as=0
 xmfo VDDPA amp RAIL RAIL sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=10 ad=19.5 as=23.4 pd=103.9 ps=124.7 m=20
 xmon RAIL nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=19.5 as=23.4 pd=103.9 ps=124.7 m=8
 
+* rail snubber, damps the driver's output resonance with the cg gates near 300 MHz
+XRSNUB RAIL snub VSS sky130_fd_pr__res_high_po w=5.73 l=0.27 m=6
+XCSNUB snub VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
+
 * feedback
-XRF RAIL fb VSS sky130_fd_pr__res_high_po w=1.41 l=16
-XCF RAIL fb sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRF RAIL fb VSS sky130_fd_pr__res_high_po w=5.73 l=16
 
 * envelope taps, about a ninth of the drain swing
 XCTP OUTP sp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -67,9 +70,9 @@ xmrt0 rsrc0 nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=5.85 a
 
 * rectified current out of fb, its rest value back in
 xmpa rect rect VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.95 as=3.9 pd=10.78 ps=21.56
-xmpa2 sub rect VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.95 as=3.9 pd=10.78 ps=21.56
-xmnb sub sub VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.95 as=3.9 pd=10.78 ps=21.56
-xmnb2 fb sub VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.95 as=3.9 pd=10.78 ps=21.56
+xmpa2 sub rect VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.95 as=3.9 pd=10.78 ps=21.56 m=4
+xmnb sub sub VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.95 as=3.9 pd=10.78 ps=21.56 m=4
+xmnb2 fb sub VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.95 as=3.9 pd=10.78 ps=21.56 m=4
 xmpb rest rest VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.95 as=3.9 pd=10.78 ps=21.56
-xmpb2 fb rest VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.95 as=3.9 pd=10.78 ps=21.56
+xmpb2 fb rest VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.95 as=3.9 pd=10.78 ps=21.56 m=4
 .ends cg_track

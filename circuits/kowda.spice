@@ -42,7 +42,13 @@ xbalun_out outp_w outn_w VDDPA RFOUT TGND balun_out
 * 37.3 squares of 25 um met5 from the VCG entry to the far cell, so every gate of a half is read at the far one,
 * and 0.20 ohm a half from the rail through each cell's gate straps and risers
 xcg_bias VDDPA VCG vcg_rest VSS cg_bias
-xcg_track outp outn VCG vcg_rest vcg_rail ADAPT BIAS_EN VDD VDDPA VSS cg_track
+xcg_track outp outn VCG vcg_rest vcg_sw vcg_rail ADAPT BIAS_EN VDD VDDPA VSS cg_track
+
+* strap from the handback switch at the VCG pad to the rails' entry, 1 mm of 150 um met5
+* Its inductance keeps the switch's 10 pF of junctions off the rails' common node near 4 GHz, where
+* even 2 pF there took the Rollett K below 1.
+lstrap vcg_sw strap_mid 0.62n
+rstrap strap_mid vcg_rail 0.19
 rcgp vcg_rail cgp 1.26
 rcgn vcg_rail cgn 1.26
 

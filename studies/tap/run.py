@@ -33,7 +33,8 @@ COLUMNS = ("offset", "bench", "figure", "corner", "value")
 
 PARALLEL = int(os.environ.get("TAP_STUDY_WORKERS", "4"))
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-RAILS = re.compile(r"^(rcg[pn]) VCG (cg[pn]) ", re.MULTILINE)
+# the rails hang from the VCG pin directly or, with cg_track present, from the handback switch's strap
+RAILS = re.compile(r"^(rcg[pn]) (VCG|vcg_rail) (cg[pn]) ", re.MULTILINE)
 
 
 def variant_name(offset):
@@ -56,12 +57,13 @@ def copy_project(offset):
         raise RuntimeError("build/layout/pa_array.merged.spice is missing, run make layout first")
 
     top = folder / "circuits" / "kowda.spice"
-    text, count = RAILS.subn(r"\1 vcg_rails \2 ", top.read_text())
+    text, count = RAILS.subn(r"\1 vcg_offset \3 ", top.read_text())
     if count != 2:
-        raise RuntimeError(f"{top}: found {count} cg rail resistors on VCG, expected 2")
-    shift = f"vrails_offset vcg_rails VCG dc {{{offset}*vddpa}}\n"
-    text = text.replace("xcg_bias VDDPA VCG VSS cg_bias\n", "xcg_bias VDDPA VCG VSS cg_bias\n" + shift, 1)
-    if shift not in text:
+        raise RuntimeError(f"{top}: found {count} cg rail resistors on VCG or vcg_rail, expected 2")
+    feed = RAILS.search(top.read_text()).group(2)
+    shift = f"vrails_offset vcg_offset {feed} dc {{{offset}*vddpa}}\n"
+    text, count = re.subn(r"^(xcg_bias VDDPA VCG .*cg_bias\n)", lambda match: match.group(1) + shift, text, count=1, flags=re.MULTILINE)
+    if count != 1:
         raise RuntimeError(f"{top}: no cg_bias instance to put the offset beside")
     top.write_text(text)
     return folder
