@@ -263,6 +263,38 @@ Threaded Newton steps
 Solve lost at the retuned drive
    With the retuned output balun the two-tone drive at 3 dB back-off rose by about 2.5 dB, and Newton's method from the linear response no longer settled in 40 steps at some points of the band grid, where the gain is lower and the drive higher (model bench at tt and ss_cold, extracted). The bench exited without a figure. A failed solve now raises the drive in eight steps from zero, each starting from the solution below and halved up to six times if it fails, and the drive search of each grid point starts every solve from the drive before it. The ss_cold grid took 77 Newton steps at its hardest point (1.4 GHz, 10 MHz spacing) and about 100 s in all on one thread (scratch run of the grid from the bench's own fitted devices).
 
+Adaptive CG bias
+----------------
+
+Entries in this section were run at tt on the extracted core with ``signoff sim``, in scratch copies of the project where a variant is named, or in a scratch deck of cg_track alone that loads its rail with 2 x 17 pF behind 1.26 ohm, as the entry says.
+
+Driver's gate capacitance not bootstrapped
+   The first driver was a two-stage amplifier with a Miller capacitor and a 1.2 mm pfet output, and its output impedance peaked at 78 ohm near 100 MHz (scratch deck). In an impedance test the loop holds the rail still, so the output device's gate capacitance is not bootstrapped and adds to the compensation capacitor, about 5 pF in all. A native follower, 2 mm wide with its body on its source, under a wide-band first stage of 2 mA, brought the rail's own impedance to 3.6 ohm at 100 MHz in the same deck. The limit behind it is the follower's transconductance against the rails' 34 pF, about 0.1 S for 3.4 ohm at 100 MHz, and the quiescent current row allows about 12 mA for the block.
+
+Leak through the error amplifier with the mode off
+   With the mode off the amplifier's output node is pulled to VSS to hold the follower off, and 0.22 mA ran from VDDPA through the load mirror, the input pair and that pull-down, which raised the fixed mode's quiescent current by 0.5 mA (zcg deck's operating point, VDDPA current 57.47 against 56.96 mA). A pfet on the load mirror's supply, off with the mode, removed it.
+
+Rollett K below 1 from the handback switch
+   The first handback switch, 16 mm of native nfet straight between VCG and the rails, took K from 1.18 to 0.89 at 4.2 GHz in the fixed mode (sparam). A 0.56 ohm resistor in its place left K at 1.18, and 1, 2 and 5 pF added at the rails' common node gave 1.10, 1.02 and 0.90, so the switch's junction capacitance was the cause. A gate resistor of 300 ohm or 1 kohm and 200 pF on the switch's gate did not help. The switch now sits at the VCG pad, 1 mm of 150 um met5 strap (0.62 nH, 0.19 ohm) away from the rails' entry, and K is 1.19 in the fixed mode and 1.17 in the adaptive mode. A 0.7 nH strap of 0.29 ohm gave 1.19 and 1.17 as well, and 1 nH alone 1.17.
+
+Rails' rest level and K
+   With the switch on the rails' entry, the adaptive mode's K was 0.94. Moving the rails to 0.55, 0.575, 0.60 or 0.65 VDDPA in the fixed mode gave K of 0.897, 0.895, 0.895 and 0.895 through the same switch, so the rest level was not the cause, and the strap above closed it. A snubber of 10 ohm and 20 pF on the rails had raised it only to 1.04.
+
+Envelope drive lagging
+   The first feedback network was 3.9 kohm with 0.5 pF across it. The capacitor gave the driver's loop its phase margin but also filtered the rectified current, so the rails lagged the envelope by 40 degrees at 50 MHz (scratch deck, current into the feedback node against the rail). The asymmetry in the adaptive mode was 1.92 dB, and 0.57 dB with the taps grounded, so the lag was the cause (twotone_adapt). A 1 kohm feedback resistor with both mirrors scaled by four and no capacitor leaves a lag of 5 degrees at 50 MHz, and the asymmetry is 1.09 dB.
+
+Driver's output resonance
+   Without the feedback capacitor the driver's output impedance peaked at 55 ohm near 316 MHz, where its inductive output resonates with the rails' capacitance (scratch deck). A snubber of 15 ohm and 100 pF on the rail damps the peak to about 14 ohm, and lowers the adaptive mode's envelope impedance from 8.26 to 7.48 ohm at the rails (zcg_adapt), because the snubber's capacitor also carries part of the envelope current near 100 MHz.
+
+Raising OP1dB by 1 dB
+   The tap study (README, Tap study) bounds what a CG law alone can give: the best law that starts low and only rises lifts OP1dB over the fixed tap by 0.30, 0.34 and 0.35 dB at tt, ss_cold and ff_hot, and a law that falls gains nothing at tt. Three circuits were tried against the 1 dB aim, each at tt (compression_adapt, the fixed mode's OP1dB from the same deck):
+
+   - A square-law rectifier with no limit, resting at 0.55 VDDPA, gave 17.79 against 17.62 dBm (0.17 dB) at a PAE of 23.9%, the rails rising 0.43 V above rest by compression and 0.63 V at 9 dBm of input.
+   - A limit on the rectifier pair's tail at 14 um gave 0.23 dB, and at 30 um 0.27 dB with the rails 0.22 V above rest at compression.
+   - The loop and feedback of the entries above gave 17.96 against 17.59 dBm, 0.37 dB, at a PAE of 25.5%.
+
+   At 3 dBm of input, near compression, the gain at the five rail levels from 0.55 to 0.75 VDDPA lies within 0.15 dB at tt (the study's staircases), because a lower rail gives the CG drain room at the peaks but takes it from the CS drain and lowers the array current, so no law of the CG gate alone reaches 1 dB. The row adapt_op1db_aim stays unmet and pending, and adapt_op1db_gain holds the mode to half the study's bound.
+
 Control logic
 -------------
 

@@ -108,7 +108,7 @@ ID_REST = 5e-3
 
 def compression_deck(steps=26):
     return {"p_first_dbm": -16.0, "steps": float(steps), "t_step_ns": 20.0, "vdd_v": 1.8, "vddpa_v": 3.3,
-            "fall_p_in_dbm": 6.0, "t_fall_ns": T_FALL_NS}
+            "adapt": 0.0, "fall_p_in_dbm": 6.0, "t_fall_ns": T_FALL_NS}
 
 
 def compression_record(deck, op1db_in=OP1DB_IN):
@@ -463,6 +463,98 @@ def test_compression_command_needs_the_fall_figures(tmp_path, monkeypatch, name)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit, match=f"printed no {name}"):
         compression.main()
+
+
+# adaptive mode beside the fixed mode
+
+RAIL_REST = 1.8
+RAIL_STEP = 0.01
+DRIVER_REST = 11e-3
+DRIVER_STEP = 0.1e-3
+
+
+def driver_record(deck):
+    """The rail rising 10 mV a step from rest, its rest level, and four supply currents of either sign
+    that add up to 11 mA plus 0.1 mA a step, with carrier ripple on the rail."""
+    steps = int(deck["steps"])
+    t = np.arange(steps * SAMPLES_PER_STEP + 1) * SAMPLE
+    step = np.minimum(np.arange(t.size) // SAMPLES_PER_STEP, steps - 1)
+    carrier = np.cos(2 * np.pi * F0 * t)
+    rail = RAIL_REST + RAIL_STEP * step + 0.02 * carrier
+    rest = np.full(t.size, RAIL_REST)
+    total = DRIVER_REST + DRIVER_STEP * step
+    currents = np.array([0.5 * total, -0.25 * total, 0.25 * total, np.zeros(t.size)])
+    return t, np.vstack([rail, rest, currents])
+
+
+def adaptive_case(fixed_op1db_in):
+    deck = compression_deck()
+    t, v_out, i_vdd, i_vddpa, _, _ = compression_record(deck)
+    p_in, p_out, _ = compression.staircase(t, v_out, i_vdd, i_vddpa, deck)
+    fixed = compression.staircase(*compression_record(deck, fixed_op1db_in)[:4], deck)
+    return compression.adaptive_figures(p_in, p_out, driver_record(deck), fixed, deck)
+
+
+@pytest.mark.parametrize("fixed_op1db_in", [OP1DB_IN - 1.0, OP1DB_IN + 1.0])
+def test_adaptive_against_fixed(fixed_op1db_in):
+    found, note = adaptive_case(fixed_op1db_in)
+    assert note is None
+    assert found["op1db_gain_db"] == pytest.approx(OP1DB_IN - fixed_op1db_in, abs=0.05)
+    assert found["fixed_op1db_dbm"] == pytest.approx(fixed_op1db_in + GAIN_DB - 1, abs=0.05)
+
+
+def test_adaptive_driver_and_rail():
+    found, _ = adaptive_case(OP1DB_IN)
+
+    # the adaptive 1 dB point lies 18.5 steps up the staircase
+    assert found["driver_rest_ma"] == pytest.approx(DRIVER_REST * 1e3, abs=1e-3)
+    assert found["driver_op1db_ma"] == pytest.approx((DRIVER_REST + 18.5 * DRIVER_STEP) * 1e3, abs=0.01)
+    assert found["rail_rise_op1db_v"] == pytest.approx(18.5 * RAIL_STEP, abs=1e-3)
+    assert found["rail_rest_offset_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_adaptive_fixed_never_compresses():
+    deck = compression_deck()
+    t, v_out, i_vdd, i_vddpa, _, _ = compression_record(deck)
+    p_in, p_out, p_dc = compression.staircase(t, v_out, i_vdd, i_vddpa, deck)
+    flat = (p_in, p_in + GAIN_DB, p_dc)
+    found, note = compression.adaptive_figures(p_in, p_out, driver_record(deck), flat, deck)
+    assert "op1db_gain_db" not in found
+    assert "never crossed" in note
+
+
+def test_adaptive_driver_record_without_currents():
+    deck = compression_deck()
+    t, rows = driver_record(deck)
+    t_out, v_out, i_vdd, i_vddpa, _, _ = compression_record(deck)
+    staircase = compression.staircase(t_out, v_out, i_vdd, i_vddpa, deck)
+    with pytest.raises(ValueError, match="driver record holds 2 rows"):
+        compression.adaptive_figures(*staircase[:2], (t, rows[:2]), staircase, deck)
+
+
+def test_adaptive_command_needs_the_fixed_staircase(tmp_path, monkeypatch):
+    deck = dict(compression_deck(), adapt=1.0)
+    write_compression_run(tmp_path, deck)
+    t, rows = driver_record(deck)
+    write_wrdata(tmp_path / "compression_driver.txt", t, *rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="compression_fixed_rfout.txt: record not found"):
+        compression.main()
+
+
+def test_adaptive_command(tmp_path, monkeypatch, capsys):
+    deck = dict(compression_deck(), adapt=1.0)
+    write_compression_run(tmp_path, deck)
+    t, rows = driver_record(deck)
+    write_wrdata(tmp_path / "compression_driver.txt", t, *rows)
+    fixed = compression_record(deck, OP1DB_IN - 2.0)
+    write_wrdata(tmp_path / "compression_fixed_rfout.txt", *fixed[:4])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    assert compression.main() == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["op1db_gain_db"] == pytest.approx(2.0, abs=0.05)
+    assert figures["driver_op1db_ma"] == pytest.approx((DRIVER_REST + 18.5 * DRIVER_STEP) * 1e3, abs=0.01)
 
 
 # detector
@@ -863,3 +955,16 @@ def test_tone_deck_includes_no_supplied_cell():
                 if line.lower().startswith(".include")]
     assert includes
     assert not supplied & set(includes)
+
+
+@pytest.mark.parametrize("adapt, level", [(False, 0), (True, 1)])
+def test_run_deck_sets_the_mode(tmp_path, monkeypatch, adapt, level):
+    bench = fake_bench(tmp_path, monkeypatch, "")
+    bench.adapt = adapt
+    bench.run(1, -20.0, 0.0, 1e-9, 5e-12)
+    assert f".param adapt = {level}\n" in (tmp_path / "tone_01.spice").read_text()
+
+
+def test_twotone_refuses_an_unknown_argument():
+    with pytest.raises(SystemExit, match="unknown arguments: --adaptive"):
+        twotone.main(["--adaptive"])

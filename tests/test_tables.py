@@ -181,3 +181,42 @@ def test_sweep_table_takes_the_centre_and_marks_a_missing_run(tmp_path):
 def test_garbled_sweep_fails(tmp_path, text):
     with pytest.raises(SystemExit):
         tables.sweep_table(write(tmp_path / "sweep.csv", text))
+
+
+MODE_ROWS = [{"name": fixed, "figure": f"bench.{fixed}", "min": 1.0} for fixed, _ in tables.MODE_PAIRS] + \
+    [{"name": adaptive, "figure": f"bench_adapt.{adaptive}", "min": 1.0, "about": adaptive} for _, adaptive in tables.MODE_PAIRS] + \
+    [{"name": "adapt_extra", "figure": "other.extra", "max": 3.0, "unit": "dB", "about": "extra"}]
+
+
+def mode_values(fixed, adaptive, extra=2.0):
+    values = [{"row": name, "where": "tt", "value": fixed, "unit": "", "netlist": "schematic"} for name, _ in tables.MODE_PAIRS]
+    values += [{"row": name, "where": "tt", "value": adaptive, "unit": "", "netlist": "schematic"} for _, name in tables.MODE_PAIRS]
+    values.append({"row": "adapt_extra", "where": "tt", "value": extra, "unit": "dB", "netlist": "schematic"})
+    values.append({"row": "op1db", "where": "ss_cold", "value": 0.1, "unit": "", "netlist": "schematic"})
+    return values
+
+
+@pytest.mark.parametrize("fixed, adaptive", [(2.0, 0.5), (0.5, 2.0)])
+def test_mode_table_sides(fixed, adaptive):
+    lines = tables.mode_table(mode_values(fixed, adaptive), MODE_ROWS)
+    first = lines[2].split(" | ")
+    assert first[2] == f"{fixed:.2f}" + ("" if fixed >= 1 else ", missed")
+    assert first[3] == f"{adaptive:.2f}" + ("" if adaptive >= 1 else ", missed")
+    assert len(lines) == 2 + len(tables.MODE_PAIRS) + 1
+
+
+def test_mode_table_own_rows_and_other_corners():
+    lines = tables.mode_table(mode_values(2.0, 2.0, extra=4.0), MODE_ROWS)
+    assert lines[-1] == "| extra | at most 3 dB | | 4.00 dB, missed | other |"
+    assert "0.10" not in "\n".join(lines)
+
+
+def test_mode_table_not_run():
+    values = [record for record in mode_values(2.0, 2.0) if record["row"] != "adapt_iq"]
+    lines = tables.mode_table(values, MODE_ROWS)
+    assert any(line.startswith("| adapt_iq |") and "| not run |" in line for line in lines)
+
+
+def test_mode_table_needs_every_row():
+    with pytest.raises(SystemExit, match="no row adapt_iq"):
+        tables.mode_table(mode_values(2.0, 2.0), [row for row in MODE_ROWS if row["name"] != "adapt_iq"])

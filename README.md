@@ -22,7 +22,9 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference for user
                 +--> replica  cg_bias divider --VCG pad  trap_l (8 down-bonds)  REP --+
                               (off-chip 220 nF)           to TGND
 
- CLK, RST_N, EN, TSEL[1:0] --> kowda_ctrl --> REF_EN, BIAS_EN, DET_EN, SEL_DET, SEL_REP (on chip), READY
+ cg_track: OUTP/OUTN taps --> rectifier --> driver --> CG rails, or the rails handed back to VCG by its switch
+
+ CLK, RST_N, EN, TSEL[1:0], MODE --> kowda_ctrl --> REF_EN, BIAS_EN, DET_EN, SEL_DET, SEL_REP, ADAPT (on chip), READY
 ```
 
 | Block | File | Content |
@@ -30,7 +32,8 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference for user
 | pa_cell | circuits/pa_cell.spice | CS 80/0.15 um in 40 fingers, CG 640/0.5 um in 128 fingers, 3 kohm and 0.2 pF feedback, 2.2 pF trap capacitor, 20 kohm CS drain bleed, CG gate snubber |
 | pa_array | circuits/pa_array.spice, layout/pa_array.tcl | eight cells as separate instances, each half's CG gates on one rail; the drawn core |
 | trap_l | circuits/trap_l.spice | eight trap routes and down-bonds to TGND with the bonds' mutual inductance within and across the halves, Q of 10 at 3.7 GHz |
-| cg_bias | circuits/cg_bias.spice | res_high_po divider, tap at 0.65 VDDPA |
+| cg_bias | circuits/cg_bias.spice | res_high_po divider, tap at 0.65 VDDPA, and the adaptive mode's rest level at 0.55 VDDPA |
+| cg_track | circuits/cg_track.spice | the adaptive CG bias: rectifier on MIM taps of the drains, native-follower driver of the CG rails under a wide-band error amplifier, rail snubber, and the 16 mm native switch that hands the rails back to VCG |
 | bias_ref | circuits/bias_ref.spice | beta multiplier with start-up and enable, n+ diffusion resistor |
 | cs_bias | circuits/cs_bias.spice | mirror into a CS replica of 1/20 of a cell whose drain a folded-cascode loop holds at the source of one CG finger on the filtered VCG tap, so that it follows the array's drains with either supply; RC filter to VGCS, off with BIAS_EN low |
 | gate_short | circuits/gate_short.spice | 120 um nfet_01v8 across INP and INN, closed from an inverter of BIAS_EN, so that an input left on with the bias off cannot drive the CS gates below VSS |
@@ -38,8 +41,8 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference for user
 | env_det | circuits/env_det.spice | MIM taps on the drains, two source followers on a hold capacitor (DET) |
 | test_mux | circuits/test_mux.spice | DET or REP onto TEST through thick-oxide pass devices with level-shifted gates |
 | balun_in, balun_out | circuits/balun_in.spice, balun_out.spice | coupled-coil lumped models, coupling 0.8, winding Q of 11, MIM tuning for the drawn core's capacitance |
-| kowda | circuits/kowda.spice | the analog top with estimated wire loads between the blocks, on the CG rails and under the core's sources |
-| kowda_ctrl | rtl/kowda_ctrl.sv | enable sequence and break-before-make test select, clocked by the transceiver's reference clock, every output from a flop |
+| kowda | circuits/kowda.spice | the analog top with estimated wire loads between the blocks, on the CG rails, on the handback switch's strap and under the core's sources |
+| kowda_ctrl | rtl/kowda_ctrl.sv | enable sequence, break-before-make test select and the mode select, clocked by the transceiver's reference clock, every output from a flop |
 | kowda_top | circuits/kowda_top.spice | the chip top, kowda with kowda_ctrl driving its enables on chip (kowda_ctrl runs in Icarus through ngspice's d_cosim) |
 
 The package and board (bond wires on every pad, the trap down-bonds, 220 nF with 2 ohm on VCG, a 50 ohm source and load, the tester's 10 pF and 10 Mohm on TEST) are in benches/board.spice.
@@ -110,9 +113,10 @@ The extraction holds capacitance only, so what it cannot see is designed out or 
 | RST_N | logic input | VDD levels | asynchronous reset, active low, released on the clock |
 | EN | logic input | VDD levels | starts the enable sequence |
 | TSEL[1:0] | logic inputs | VDD levels | test select: 01 detector, 10 replica, 00 and 11 idle |
+| MODE | logic input | VDD levels | 1 for the adaptive CG bias, 0 for the fixed divider; taken only while the bias is off |
 | READY | logic output | VDD levels | the bias is up |
 
-REF_EN, BIAS_EN, DET_EN, SEL_DET and SEL_REP are nets on chip between kowda_ctrl and the analog top. The block benches drive them directly, and the system bench runs kowda_ctrl itself. The datasheet, doc/datasheet.rst, gives the control sequence, the power-up rule and the tester procedure.
+REF_EN, BIAS_EN, DET_EN, SEL_DET, SEL_REP and ADAPT are nets on chip between kowda_ctrl and the analog top. The block benches drive them directly, and the system bench runs kowda_ctrl itself. The datasheet, doc/datasheet.rst, gives the control sequence, the power-up rule and the tester procedure.
 
 ## Results
 
