@@ -21,9 +21,11 @@ Block diagram
                  +--> replica  cg_bias divider --VCG pad  trap_l (8 down-bonds)  REP --+
                                (off-chip 220 nF)           to TGND
 
-  CLK, RST_N, EN, TSEL[1:0] --> kowda_ctrl --> REF_EN, BIAS_EN, DET_EN, SEL_DET, SEL_REP (on chip), READY
+  cg_track: OUTP/OUTN taps --> rectifier --> driver --> CG rails, or the rails handed back to VCG
 
-The power stage holds eight unit cells, four on each side of the differential pair. Each cell is an nfet_01v8 common-source (CS) device of 80/0.15 um under an nfet_g5v0d10v5 CG device of 640/0.5 um, with 3 kohm and 0.2 pF of feedback from the CG drain to the CS gate. Each cell's 2.2 pF MIM trap capacitor reaches the package ground through its own 0.45 mm down-bond, which resonates near 2f0 and shorts the second harmonic at the CG gate beside the cell. The CG gates of each half share one rail, biased at 0.65 VDDPA by a res_high_po divider and decoupled off-chip through the VCG pad. A beta-multiplier reference feeds the CS gates through the input balun's centre tap, and while BIAS_EN is low a switch (gate_short) shorts the CS gates together, so that an input left applied cannot swing them below VSS. The baluns and the trap inductors are lumped models outside the drawn core. The core itself (the eight cells and their trap capacitors) is drawn in Magic.
+  CLK, RST_N, EN, TSEL[1:0], MODE --> kowda_ctrl --> REF_EN, BIAS_EN, DET_EN, SEL_DET, SEL_REP, ADAPT (on chip), READY
+
+The power stage holds eight unit cells, four on each side of the differential pair. Each cell is an nfet_01v8 common-source (CS) device of 80/0.15 um under an nfet_g5v0d10v5 CG device of 640/0.5 um, with 3 kohm and 0.2 pF of feedback from the CG drain to the CS gate. Each cell's 2.2 pF MIM trap capacitor reaches the package ground through its own 0.45 mm down-bond, which resonates near 2f0 and shorts the second harmonic at the CG gate beside the cell. The CG gates of each half share one rail, biased at 0.65 VDDPA by a res_high_po divider and decoupled off-chip through the VCG pad. A beta-multiplier reference feeds the CS gates through the input balun's centre tap, and while BIAS_EN is low a switch (gate_short) shorts the CS gates together, so that an input left applied cannot swing them below VSS. In the adaptive mode (MODE high) cg_track drives the rails from the output envelope in place of the divider, and hands them back to VCG whenever the mode or the bias is off. The baluns and the trap inductors are lumped models outside the drawn core. The core itself (the eight cells and their trap capacitors) is drawn in Magic.
 
 .. image:: pa_array.png
    :width: 90%
@@ -86,6 +88,10 @@ Pins
      - logic input
      - VDD levels
      - test select, sampled on CLK
+   * - MODE
+     - logic input
+     - VDD levels
+     - 1 for the adaptive CG bias, 0 for the fixed divider, taken only while the bias is off
    * - READY
      - logic output
      - VDD levels
@@ -180,6 +186,8 @@ TSEL selects what reaches TEST:
    * - 11
      - high impedance
      - as 00
+
+MODE is asynchronous and passes through two flops of its own. ADAPT, which enables cg_track, loads the synchronised MODE only while BIAS_EN is low, and holds from the last two edges of the reference wait until BIAS_EN falls, so a change of mode never reaches the rails with the bias on. A change made with the bias on takes effect on the first edge with BIAS_EN low, for example after EN falls. RST_N clears ADAPT. cg_track hands the rails back to VCG whenever ADAPT or BIAS_EN is low, whatever the flop holds.
 
 On any change of selection both SEL lines fall at once and stay low for exactly 4 cycles before the new one rises, so DET and REP are never joined. A change during those 4 cycles starts them again. The selection is honoured only while EN is high, and it does not wait for READY, so the replica can be read during the sequence.
 
@@ -410,8 +418,242 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - 0.30 %
      - extracted pa_array
      - bias_op
+   * - OP1dB of the adaptive mode over the fixed mode's at 1.85 GHz, from one deck, against half the 0.30 dB that the tap study gives the best rising law at tt
+     - at least 0.15 dB
+     - not run
+     - no row
+     - no row
+     - not run
+     - compression_adapt
+   * - The 1 dB raise of OP1dB that the adaptive mode aims at (stretch)
+     - at least 1 dB
+     - not run
+     - no row
+     - no row
+     - not run
+     - compression_adapt
+   * - Output 1 dB compression point at 1.85 GHz in the adaptive mode
+     - at least 14 dBm
+     - not run
+     - no row
+     - no row
+     - not run
+     - compression_adapt
+   * - PAE at compression in the adaptive mode, with the driver's own supply current (stretch)
+     - at least 25 %
+     - not run
+     - no row
+     - no row
+     - not run
+     - compression_adapt
+   * - Supply current of cg_track at the adaptive mode's OP1dB, which the PAE above includes
+     - at most 15 mA
+     - not run
+     - no row
+     - no row
+     - not run
+     - compression_adapt
+   * - Peak CS drain voltage in the adaptive mode, up to 3 dB past compression and with the CS off
+     - at most 1.8 V
+     - not run
+     - no row
+     - no row
+     - not run
+     - compression_adapt
+   * - Peak CS drain-to-gate voltage in the adaptive mode, up to 3 dB past compression and with the CS off
+     - at most 1.8 V
+     - not run
+     - no row
+     - no row
+     - not run
+     - compression_adapt
+   * - Peak CG drain-to-source voltage in the adaptive mode, up to 3 dB past compression and with the CS off
+     - at most 10.5 V
+     - not run
+     - no row
+     - no row
+     - not run
+     - compression_adapt
+   * - Peak CG gate-to-source voltage in the adaptive mode, up to 3 dB past compression and with the CS off
+     - at most 5.5 V
+     - not run
+     - no row
+     - no row
+     - not run
+     - compression_adapt
+   * - Upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz, 3 dB below the adaptive mode's own OP1dB
+     - at most 1.5 dB
+     - not run
+     - no row
+     - no row
+     - not run
+     - twotone_adapt
+   * - IMD3, worse sideband, 50 MHz spacing at 1.85 GHz, 6 dB below the adaptive mode's own OP1dB
+     - at most -25 dBc
+     - not run
+     - no row
+     - no row
+     - not run
+     - twotone_adapt
+   * - CG gate impedance of each half from 1 to 100 MHz, driver on, at every rail level from rest to the clamp
+     - at most 8 ohm
+     - not run
+     - no row
+     - no row
+     - not run
+     - zcg_adapt
+   * - CG gate impedance of each half from 2.8 to 4.0 GHz, driver on, at every rail level from rest to the clamp
+     - at most 8 ohm
+     - not run
+     - no row
+     - no row
+     - not run
+     - zcg_adapt
+   * - Gain from 1.4 to 2.0 GHz in the adaptive mode
+     - at least 11 dB
+     - not run
+     - no row
+     - no row
+     - not run
+     - sparam_adapt
+   * - Rollett K factor from 0.1 to 6 GHz in the adaptive mode
+     - at least 1
+     - not run
+     - no row
+     - no row
+     - not run
+     - sparam_adapt
+   * - Magnitude of the S-parameter determinant from 0.1 to 6 GHz in the adaptive mode
+     - at most 1
+     - not run
+     - no row
+     - no row
+     - not run
+     - sparam_adapt
+   * - Quiescent current from both supplies in the adaptive mode, from reset through kowda_ctrl
+     - at most 65 mA
+     - not run
+     - no row
+     - no row
+     - not run
+     - system_adapt
+   * - Whole circuit from reset and enable with MODE high, CW gain at 1.85 GHz
+     - at least 11 dB
+     - not run
+     - no row
+     - no row
+     - not run
+     - system_adapt
 
 .. end results
+
+Adaptive mode
+~~~~~~~~~~~~~
+
+In the adaptive mode (MODE high) the CG rails rest at 0.55 VDDPA and rise with the output envelope by up to about 0.3 V, which lifts OP1dB at the cost of the driver's own supply current, both given in the table. The mode is a first cut: its rows run at tt only, on the extracted core, and its corners, mismatch and drawing are not yet characterised. The table gives each figure beside the fixed-bias mode's from the same run.
+
+.. mode: generated by doc/tables.py from doc/results/kowda.csv
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Fixed bias
+     - Adaptive
+     - Adaptive bench
+   * - Output 1 dB compression point at 1.85 GHz in the adaptive mode
+     - at least 14 dBm
+     - 17.71 dBm
+     - not run
+     - compression_adapt
+   * - PAE at compression in the adaptive mode, with the driver's own supply current (stretch)
+     - at least 25 %
+     - 28.43 %
+     - not run
+     - compression_adapt
+   * - Upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz, 3 dB below the adaptive mode's own OP1dB
+     - at most 1.5 dB
+     - 0.46 dB
+     - not run
+     - twotone_adapt
+   * - IMD3, worse sideband, 50 MHz spacing at 1.85 GHz, 6 dB below the adaptive mode's own OP1dB
+     - at most -25 dBc
+     - -40.21 dBc
+     - not run
+     - twotone_adapt
+   * - CG gate impedance of each half from 1 to 100 MHz, driver on, at every rail level from rest to the clamp
+     - at most 8 ohm
+     - 5.82 ohm
+     - not run
+     - zcg_adapt
+   * - CG gate impedance of each half from 2.8 to 4.0 GHz, driver on, at every rail level from rest to the clamp
+     - at most 8 ohm
+     - 2.24 ohm
+     - not run
+     - zcg_adapt
+   * - Gain from 1.4 to 2.0 GHz in the adaptive mode
+     - at least 11 dB
+     - 15.58 dB
+     - not run
+     - sparam_adapt
+   * - Rollett K factor from 0.1 to 6 GHz in the adaptive mode
+     - at least 1
+     - 1.18
+     - not run
+     - sparam_adapt
+   * - Quiescent current from both supplies in the adaptive mode, from reset through kowda_ctrl
+     - at most 65 mA
+     - 57.35 mA
+     - not run
+     - system_adapt
+   * - Whole circuit from reset and enable with MODE high, CW gain at 1.85 GHz
+     - at least 11 dB
+     - 16.23 dB
+     - not run
+     - system_adapt
+   * - Peak CS drain voltage in the adaptive mode, up to 3 dB past compression and with the CS off
+     - at most 1.8 V
+     - 1.37 V
+     - not run
+     - compression_adapt
+   * - Peak CS drain-to-gate voltage in the adaptive mode, up to 3 dB past compression and with the CS off
+     - at most 1.8 V
+     - 1.29 V
+     - not run
+     - compression_adapt
+   * - Peak CG drain-to-source voltage in the adaptive mode, up to 3 dB past compression and with the CS off
+     - at most 10.5 V
+     - 5.47 V
+     - not run
+     - compression_adapt
+   * - Peak CG gate-to-source voltage in the adaptive mode, up to 3 dB past compression and with the CS off
+     - at most 5.5 V
+     - 1.85 V
+     - not run
+     - compression_adapt
+   * - OP1dB of the adaptive mode over the fixed mode's at 1.85 GHz, from one deck, against half the 0.30 dB that the tap study gives the best rising law at tt
+     - at least 0.15 dB
+     - 
+     - not run
+     - compression_adapt
+   * - The 1 dB raise of OP1dB that the adaptive mode aims at (stretch)
+     - at least 1 dB
+     - 
+     - not run
+     - compression_adapt
+   * - Supply current of cg_track at the adaptive mode's OP1dB, which the PAE above includes
+     - at most 15 mA
+     - 
+     - not run
+     - compression_adapt
+   * - Magnitude of the S-parameter determinant from 0.1 to 6 GHz in the adaptive mode
+     - at most 1
+     - 
+     - not run
+     - sparam_adapt
+
+.. end mode
 
 The drawn core's own configuration (``signoff run signoff/kowda_core.toml``) adds zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match with netgen, and this row:
 
@@ -547,7 +789,7 @@ The Python model in kowda/model.py computes both IMD3 sidebands against tone spa
 Control logic implementation
 ----------------------------
 
-kowda_ctrl is synthesisable SystemVerilog (rtl/kowda_ctrl.sv) of 20 flops. The self-checking Icarus testbench (rtl/kowda_ctrl_tb.sv) compares every output at every cycle with a reference model written in the testbench. It covers disable at 14 points in and around both counts, all 16 TSEL transitions after READY, during the reference count and with EN low, changes inside the break, reset inside the synchroniser and at every phase, a reset shorter than a cycle, and 40,000 cycles of random inputs from a fixed seed. Its reset test counts outputs that are unknown at any cycle after reset is first asserted. Both figures are in the results table (logic bench).
+kowda_ctrl is synthesisable SystemVerilog (rtl/kowda_ctrl.sv) of 23 flops. The self-checking Icarus testbench (rtl/kowda_ctrl_tb.sv) compares every output at every cycle with a reference model written in the testbench. It covers disable at 14 points in and around both counts, all 16 TSEL transitions after READY, during the reference count and with EN low, changes inside the break, reset inside the synchroniser and at every phase, a reset shorter than a cycle, and 40,000 cycles of random inputs from a fixed seed. MODE changes are driven in every order against the sequence, EN, TSEL and reset, directed and from a random seed of their own, and the bench checks that ADAPT never changes with BIAS_EN high or on the edge before it rises. Its reset test counts outputs that are unknown at any cycle after reset is first asserted. Both figures are in the results table (logic bench).
 
 The block goes through the kit's stock OpenROAD flow on sky130hd (flow/config.mk, run by the flow bench). The flow repairs timing at both the slow (ss_n40C_1v60) and the fast (ff_n40C_1v95) Liberty corners, and the routed design is then timed at each corner in its own OpenSTA session with the flow's OpenRCX parasitics and a 5% derate (0.95 early, 1.05 late, on cell and net delays). The platform's extraction rules have a single nominal corner, so the same parasitics serve both corners.
 
@@ -562,10 +804,12 @@ The block goes through the kit's stock OpenROAD flow on sky130hd (flow/config.mk
      - 2.0 ns maximum, 0.2 ns minimum, driven by sky130_fd_sc_hd__buf_2
    * - RST_N
      - at most one period to the synchroniser, no hold check on its release
+   * - MODE
+     - at most one period to its synchroniser, no hold check
    * - Outputs
      - 50 fF each, no output delay
    * - Die
-     - 64.8 by 64.8 um, 1,275 um2 of cells (flow bench)
+     - 68.0 by 68.0 um, 1,430 um2 of cells (flow bench on the mode select, commit 6503cf1)
 
 Setup slack, hold slack and the count of routing and antenna violations are in the results table (flow bench). In the system bench, kowda_ctrl runs in Icarus through ngspice's d_cosim, and its outputs reach the analog enables with the edges of a sky130_fd_sc_hd__dfrtp_1 into about 0.1 pF (1.4 ns rising and 0.8 ns falling, full swing). The logic's own supply current is not included in the VDD current of that bench.
 

@@ -155,6 +155,24 @@ Every locked row is judged by `signoff run signoff/kowda.toml`, on the extracted
 | Peak gate-to-source voltage of the CG devices up to 3 dB past compression and with the CS off, against the documented operating range of nfet_g5v0d10v5 | at most 5.5 V | 1.85 V | 1.74 V | 1.95 V | extracted pa_array | compression |
 | Peak drain-to-gate voltage of the CS devices up to 3 dB past compression and with the CS off, at rest and with that input applied, against the documented operating range of nfet_01v8 | at most 1.8 V | 1.29 V | 1.34 V | 1.58 V | extracted pa_array | compression |
 | Overshoot of the replica drain loop in cs_bias after an 8 uA step drawn from its drain reference, which shows the loop stable with margin | at most 20 % | 0.21 % | 0.15 % | 0.30 % | extracted pa_array | bias_op |
+| OP1dB of the adaptive mode over the fixed mode's at 1.85 GHz, from one deck, against half the 0.30 dB that the tap study gives the best rising law at tt | at least 0.15 dB | not run | no row | no row | not run | compression_adapt |
+| The 1 dB raise of OP1dB that the adaptive mode aims at (stretch) | at least 1 dB | not run | no row | no row | not run | compression_adapt |
+| Output 1 dB compression point at 1.85 GHz in the adaptive mode | at least 14 dBm | not run | no row | no row | not run | compression_adapt |
+| PAE at compression in the adaptive mode, with the driver's own supply current (stretch) | at least 25 % | not run | no row | no row | not run | compression_adapt |
+| Supply current of cg_track at the adaptive mode's OP1dB, which the PAE above includes | at most 15 mA | not run | no row | no row | not run | compression_adapt |
+| Peak CS drain voltage in the adaptive mode, up to 3 dB past compression and with the CS off | at most 1.8 V | not run | no row | no row | not run | compression_adapt |
+| Peak CS drain-to-gate voltage in the adaptive mode, up to 3 dB past compression and with the CS off | at most 1.8 V | not run | no row | no row | not run | compression_adapt |
+| Peak CG drain-to-source voltage in the adaptive mode, up to 3 dB past compression and with the CS off | at most 10.5 V | not run | no row | no row | not run | compression_adapt |
+| Peak CG gate-to-source voltage in the adaptive mode, up to 3 dB past compression and with the CS off | at most 5.5 V | not run | no row | no row | not run | compression_adapt |
+| Upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz, 3 dB below the adaptive mode's own OP1dB | at most 1.5 dB | not run | no row | no row | not run | twotone_adapt |
+| IMD3, worse sideband, 50 MHz spacing at 1.85 GHz, 6 dB below the adaptive mode's own OP1dB | at most -25 dBc | not run | no row | no row | not run | twotone_adapt |
+| CG gate impedance of each half from 1 to 100 MHz, driver on, at every rail level from rest to the clamp | at most 8 ohm | not run | no row | no row | not run | zcg_adapt |
+| CG gate impedance of each half from 2.8 to 4.0 GHz, driver on, at every rail level from rest to the clamp | at most 8 ohm | not run | no row | no row | not run | zcg_adapt |
+| Gain from 1.4 to 2.0 GHz in the adaptive mode | at least 11 dB | not run | no row | no row | not run | sparam_adapt |
+| Rollett K factor from 0.1 to 6 GHz in the adaptive mode | at least 1 | not run | no row | no row | not run | sparam_adapt |
+| Magnitude of the S-parameter determinant from 0.1 to 6 GHz in the adaptive mode | at most 1 | not run | no row | no row | not run | sparam_adapt |
+| Quiescent current from both supplies in the adaptive mode, from reset through kowda_ctrl | at most 65 mA | not run | no row | no row | not run | system_adapt |
+| Whole circuit from reset and enable with MODE high, CW gain at 1.85 GHz | at least 11 dB | not run | no row | no row | not run | system_adapt |
 <!-- end results -->
 
 The drawn core's own configuration (kind analog) adds zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match with netgen, and this row:
@@ -350,6 +368,91 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of t
 
 trap_bond_unit is the circuit fault that moves the model. On the design of commit 07733d4, in a scratch copy, with the model and model_check benches run by `signoff sim` on the extracted core, the modelled asymmetry rose from 1.33 to 1.38 dB at tt and the transistors' from 1.27 to 1.39 dB, and the model rose by about 0.05 dB at ss_cold and ff_hot as well. No model row fails under it, and doc/model.rst gives the figures at every corner.
 
+## Adaptive CG bias
+
+In the adaptive mode the CG rails follow the output envelope instead of the divider. cg_track senses the envelope with a pair of thick-oxide rectifiers on MIM taps of the drains, and mirrors their current above its rest value into the feedback node of a driver. The driver is a native follower, 2 mm wide at 8 mA, under a wide-band error amplifier, with a 15 ohm and 100 pF snubber on its output. It holds the rails at 0.55 VDDPA at rest, a lower tap of the same divider, and raises them with the envelope. A tail on the rectifier pair limits the rise to about 0.3 V, below the divider's tap.
+
+The law comes from the tap study below. A lower CG gate gives the CG drain room at the envelope's peaks but takes headroom and current from the CS devices, so at every corner the best law starts low and only rises. It lifts OP1dB over the fixed tap by about 0.3 dB at tt, ss_cold and ff_hot, and the low rest level lowers the array's quiescent current by about 5 mA, which pays for the driver. No law of the CG gate alone reaches the 1 dB aim (doc/failures.rst, "Raising OP1dB by 1 dB").
+
+A 16 mm native switch joins the rails to VCG whenever ADAPT or BIAS_EN is low, so that the fixed mode and the CS-off state see the divider and the off-chip 220 nF as before. The switch sits at the VCG pad, and 1 mm of 150 um met5 strap joins it to the rails' entry. The strap's 0.62 nH keeps the switch's junction capacitance off the rails' common node near 4 GHz, where 2 pF there took the Rollett K below 1.
+
+The mode is selected through kowda_ctrl, and never changes with the bias on:
+
+| Signal | Kind | Rule |
+|---|---|---|
+| MODE | input pin, VDD levels | 1 for the adaptive mode, 0 for the fixed divider, through a two-flop synchroniser |
+| ADAPT | on-chip output from a flop | loads the synchronised MODE only while BIAS_EN is low, holds from the last two edges of the reference wait until BIAS_EN falls, and is cleared by RST_N |
+
+A change of MODE with the bias on waits until BIAS_EN is low again, for example after EN falls. The system bench runs the mode from reset with MODE high (system_adapt).
+
+The mode is a first cut at tt. Its rows are the project's own, run on the extracted core at tt only, and its corners, mismatch and drawing are later work. The table sets each figure beside the fixed-bias mode's from the same run.
+
+<!-- mode: generated by doc/tables.py from doc/results/kowda.csv -->
+| Figure | Limit | Fixed bias | Adaptive | Adaptive bench |
+|---|---|---|---|---|
+| Output 1 dB compression point at 1.85 GHz in the adaptive mode | at least 14 dBm | 17.71 dBm | not run | compression_adapt |
+| PAE at compression in the adaptive mode, with the driver's own supply current (stretch) | at least 25 % | 28.43 % | not run | compression_adapt |
+| Upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz, 3 dB below the adaptive mode's own OP1dB | at most 1.5 dB | 0.46 dB | not run | twotone_adapt |
+| IMD3, worse sideband, 50 MHz spacing at 1.85 GHz, 6 dB below the adaptive mode's own OP1dB | at most -25 dBc | -40.21 dBc | not run | twotone_adapt |
+| CG gate impedance of each half from 1 to 100 MHz, driver on, at every rail level from rest to the clamp | at most 8 ohm | 5.82 ohm | not run | zcg_adapt |
+| CG gate impedance of each half from 2.8 to 4.0 GHz, driver on, at every rail level from rest to the clamp | at most 8 ohm | 2.24 ohm | not run | zcg_adapt |
+| Gain from 1.4 to 2.0 GHz in the adaptive mode | at least 11 dB | 15.58 dB | not run | sparam_adapt |
+| Rollett K factor from 0.1 to 6 GHz in the adaptive mode | at least 1 | 1.18 | not run | sparam_adapt |
+| Quiescent current from both supplies in the adaptive mode, from reset through kowda_ctrl | at most 65 mA | 57.35 mA | not run | system_adapt |
+| Whole circuit from reset and enable with MODE high, CW gain at 1.85 GHz | at least 11 dB | 16.23 dB | not run | system_adapt |
+| Peak CS drain voltage in the adaptive mode, up to 3 dB past compression and with the CS off | at most 1.8 V | 1.37 V | not run | compression_adapt |
+| Peak CS drain-to-gate voltage in the adaptive mode, up to 3 dB past compression and with the CS off | at most 1.8 V | 1.29 V | not run | compression_adapt |
+| Peak CG drain-to-source voltage in the adaptive mode, up to 3 dB past compression and with the CS off | at most 10.5 V | 5.47 V | not run | compression_adapt |
+| Peak CG gate-to-source voltage in the adaptive mode, up to 3 dB past compression and with the CS off | at most 5.5 V | 1.85 V | not run | compression_adapt |
+| OP1dB of the adaptive mode over the fixed mode's at 1.85 GHz, from one deck, against half the 0.30 dB that the tap study gives the best rising law at tt | at least 0.15 dB | | not run | compression_adapt |
+| The 1 dB raise of OP1dB that the adaptive mode aims at (stretch) | at least 1 dB | | not run | compression_adapt |
+| Supply current of cg_track at the adaptive mode's OP1dB, which the PAE above includes | at most 15 mA | | not run | compression_adapt |
+| Magnitude of the S-parameter determinant from 0.1 to 6 GHz in the adaptive mode | at most 1 | | not run | sparam_adapt |
+<!-- end mode -->
+
+### Tap study
+
+`make tap-study` moves the CG rails by a fixed offset from the divider's tap, with the VCG pin, the CS bias and the replica left on the tap, and runs the compression and two-tone benches at the three corners and at the split supplies. The last figure gives, at each corner, the OP1dB of the best law that rests at each offset and only rises, taken step by step from the same staircases, over the fixed tap's own OP1dB. The study ran before cg_track existed, on the rails wired straight to the pin.
+
+<!-- tap-run: generated by doc/tables.py from doc/results/tap_study.csv -->
+The tap study's figures come from make tap-study at commit dc451be, extracted core.
+<!-- end tap-run -->
+
+<!-- tap: generated by doc/tables.py from doc/results/tap_study.csv -->
+| Figure | Corner | -0.10 VDDPA | -0.05 VDDPA | +0.00 VDDPA | +0.05 VDDPA | +0.10 VDDPA |
+|---|---|---|---|---|---|---|
+| OP1dB | tt | 17.73 dBm | 17.82 dBm | 17.71 dBm | 17.52 dBm | 17.26 dBm |
+| OP1dB | ss_cold | 16.45 dBm | 17.00 dBm | 17.10 dBm | 17.02 dBm | 16.81 dBm |
+| OP1dB | ff_hot | 18.41 dBm | 18.32 dBm | 18.13 dBm | 17.89 dBm | 17.55 dBm |
+| OP1dB | tt_high_low | 16.95 dBm | 17.30 dBm | 17.34 dBm | 17.21 dBm | 16.94 dBm |
+| OP1dB | ff_hot_low_high | 18.09 dBm | 18.04 dBm | 17.87 dBm | 17.67 dBm | 17.32 dBm |
+| PAE at OP1dB | tt | 30.75 % | 30.13 % | 28.42 % | 26.41 % | 24.22 % |
+| PAE at OP1dB | ss_cold | 30.22 % | 32.32 % | 31.73 % | 30.22 % | 27.96 % |
+| PAE at OP1dB | ff_hot | 28.91 % | 27.29 % | 25.28 % | 23.18 % | 20.84 % |
+| PAE at OP1dB | tt_high_low | 28.15 % | 28.99 % | 28.10 % | 26.46 % | 24.15 % |
+| PAE at OP1dB | ff_hot_low_high | 28.66 % | 27.32 % | 25.45 % | 23.53 % | 21.06 % |
+| CS drain peak | tt | 1.09 V | 1.23 V | 1.37 V | 1.51 V | 1.65 V |
+| CS drain peak | ss_cold | 0.80 V | 0.95 V | 1.08 V | 1.20 V | 1.33 V |
+| CS drain peak | ff_hot | 1.37 V | 1.52 V | 1.68 V | 1.83 V | 1.96 V |
+| CS drain peak | tt_high_low | 0.91 V | 1.05 V | 1.18 V | 1.31 V | 1.43 V |
+| CS drain peak | ff_hot_low_high | 1.37 V | 1.52 V | 1.67 V | 1.82 V | 1.96 V |
+| IMD3 asymmetry | tt | 0.46 dB | 0.48 dB | 0.46 dB | 0.46 dB | 0.45 dB |
+| IMD3 asymmetry | ss_cold | 0.60 dB | 0.75 dB | 0.76 dB | 0.73 dB | 0.71 dB |
+| IMD3 asymmetry | ff_hot | 0.20 dB | 0.22 dB | 0.22 dB | 0.23 dB | 0.26 dB |
+| IMD3 asymmetry | tt_high_low | 0.32 dB | 0.41 dB | 0.44 dB | 0.44 dB | 0.44 dB |
+| IMD3 asymmetry | ff_hot_low_high | 0.28 dB | 0.26 dB | 0.24 dB | 0.25 dB | 0.26 dB |
+| IMD3 at 6 dB back-off | tt | -39.61 dBc | -39.97 dBc | -40.22 dBc | -40.20 dBc | -39.82 dBc |
+| IMD3 at 6 dB back-off | ss_cold | -38.80 dBc | -39.19 dBc | -39.73 dBc | -40.09 dBc | -40.16 dBc |
+| IMD3 at 6 dB back-off | ff_hot | -39.93 dBc | -40.27 dBc | -40.42 dBc | -40.28 dBc | -39.80 dBc |
+| IMD3 at 6 dB back-off | tt_high_low | -40.07 dBc | -40.36 dBc | -40.30 dBc | -39.93 dBc | -39.27 dBc |
+| IMD3 at 6 dB back-off | ff_hot_low_high | -39.51 dBc | -39.91 dBc | -40.20 dBc | -40.26 dBc | -39.96 dBc |
+| OP1dB of the best rising law from this rest, over the fixed tap | tt | 0.30 dB | 0.14 dB | 0.00 dB | -0.19 dB | -0.45 dB |
+| OP1dB of the best rising law from this rest, over the fixed tap | ss_cold | 0.34 dB | 0.16 dB | 0.03 dB | -0.07 dB | -0.29 dB |
+| OP1dB of the best rising law from this rest, over the fixed tap | ff_hot | 0.35 dB | 0.20 dB | 0.00 dB | -0.25 dB | -0.58 dB |
+| OP1dB of the best rising law from this rest, over the fixed tap | tt_high_low | 0.29 dB | 0.12 dB | 0.00 dB | -0.13 dB | -0.40 dB |
+| OP1dB of the best rising law from this rest, over the fixed tap | ff_hot_low_high | 0.36 dB | 0.18 dB | 0.00 dB | -0.20 dB | -0.56 dB |
+<!-- end tap -->
+
 ## Tester reading
 
 The tester reads TEST with the RF off (the zero, V_zero), then at 10 dBm output (the one-point trim, V_det), and converts every later reading with one fixed law, the same at every corner:
@@ -379,6 +482,7 @@ While designing, one bench runs at one corner with `signoff sim signoff/kowda.to
 | `make layout-png` | redraws doc/pa_array.png |
 | `make trap-study` | draws and extracts the core, runs the trap study above into doc/results/trap_study.csv, and rewrites its tables and the datasheet's trap figure |
 | `make crossings` | the crossings above, into doc/results/crossings.csv |
+| `make tap-study` | the CG rails moved from the divider's tap at the three corners and the split supplies, into doc/results/tap_study.csv |
 | `make routes` | the core's drop and current-density tables from the last whole signoff run, into doc/results/core_drop.csv and core_density.csv |
 | `make tables` | rewrites the tables of the README and the datasheet from doc/results |
 | `make sweep` | the model over spacing and centre frequency, and against the transistors with and without the trap, into doc/results/sweep.csv (tt) |
@@ -408,7 +512,7 @@ On the extracted core, one run of each bench took these wall times within `signo
 | layout/ | the core's Magic script, its DC check, its picture and its drop and current-density tables |
 | benches/ | ngspice testbenches, the board model and the Python post scripts |
 | kowda/ | the IMD3 and noise model, measurement code (spectrum, stability, detector law, replica law) and the finger merge |
-| studies/ | the crossings, the trap study, the model's sweep and the datasheet's two-tone sweep, run outside CI |
+| studies/ | the crossings, the trap study, the tap study, the model's sweep and the datasheet's two-tone sweep, run outside CI |
 | tests/ | pytest tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the datasheet and its curves, the model's description, the design review, the design failures, the values behind the tables, and the generators of the tables and curves |
