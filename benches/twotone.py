@@ -65,19 +65,29 @@ def run_deck(folder, name, text, root):
 
 
 class Bench:
-    def __init__(self, adapt=False):
+    def __init__(self, adapt=False, probes=()):
         self.root = Path.cwd()
         self.adapt = adapt
+        self.probes = tuple(probes)
         self.folder = runlog.folder()
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.runs = 0
 
     def run(self, tones, p_tone, t_start, t_stop, t_step):
+        return self.record(tones, p_tone, t_start, t_stop, t_step)[0]
+
+    def record(self, tones, p_tone, t_start, t_stop, t_step, spacing=SPACING, lines=""):
+        """Run one tone deck and return its rfout record, and the probes' record when the bench has probes.
+
+        lines are extra deck lines, such as a bench source.
+        """
         self.runs += 1
         name = f"tone_{self.runs:02d}"
         record = self.folder / "tone_rfout.txt"
+        probe_record = self.folder / "tone_probes.txt"
         record.unlink(missing_ok=True)
+        probe_record.unlink(missing_ok=True)
         log = run_deck(
             self.folder, name,
             f"kowda tone run {self.runs}\n"
@@ -89,7 +99,9 @@ class Bench:
             f".param t_stop = {t_stop:.6e}\n"
             f".param t_step = {t_step:.6e}\n"
             f".param adapt = {int(self.adapt)}\n"
-            f"{self.tone_deck()}"
+            f"{self.tone_deck(spacing)}"
+            f"{lines}"
+            f"{self.probe_deck()}"
             ".end\n",
             self.root,
         )
@@ -97,15 +109,36 @@ class Bench:
             raise RuntimeError(f"ngspice wrote no record in {log}")
         kept = self.folder / f"{name}_rfout.txt"
         record.replace(kept)
-        return kept
+        if not self.probes:
+            return kept, None
 
-    def tone_deck(self):
+        if not probe_record.exists():
+            raise RuntimeError(f"ngspice wrote no probe record in {log}")
+        kept_probes = self.folder / f"{name}_probes.txt"
+        probe_record.replace(kept_probes)
+        return kept, kept_probes
+
+    def probe_deck(self):
+        """Save and write the probes on the record's own time points, after the tone deck's own control block."""
+        if not self.probes:
+            return ""
+        vectors = " ".join(f"v({node})" for node in self.probes)
+        return (
+            f".save {vectors}\n"
+            ".control\n"
+            "setplot tran1\n"
+            f"linearize {vectors}\n"
+            f"wrdata tone_probes.txt {vectors}\n"
+            ".endc\n"
+        )
+
+    def tone_deck(self, spacing=SPACING):
         """The deck's include of the drive, or at another spacing a copy with its own tone frequencies."""
         deck = self.root / "benches" / "twotone.spice"
-        if SPACING == 50e6:
+        if spacing == 50e6:
             return f".include {deck}\n"
         text = deck.read_text()
-        for name, frequency in (("f_low", F_LOW), ("f_high", F_HIGH)):
+        for name, frequency in (("f_low", F_CW - spacing / 2), ("f_high", F_CW + spacing / 2)):
             text, count = re.subn(rf"^\.param {name} = \S+$", f".param {name} = {frequency:.6e}", text, flags=re.MULTILINE)
             if count != 1:
                 raise RuntimeError(f"{deck} holds {count} lines that set {name}")
