@@ -108,7 +108,7 @@ ID_REST = 5e-3
 
 def compression_deck(steps=26):
     return {"p_first_dbm": -16.0, "steps": float(steps), "t_step_ns": 20.0, "vdd_v": 1.8, "vddpa_v": 3.3,
-            "fall_p_in_dbm": 6.0, "t_fall_ns": T_FALL_NS}
+            "fall_p_in_dbm": 6.0, "t_fall_ns": T_FALL_NS, "adapt": 0.0}
 
 
 def compression_record(deck, op1db_in=OP1DB_IN):
