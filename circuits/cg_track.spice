@@ -49,10 +49,10 @@ XCSNUB snub VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
 XRF RAIL fb VSS sky130_fd_pr__res_high_po w=5.73 l=16
 
 * envelope taps, about a ninth of the drain swing
-XCTP OUTP sp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCTN OUTN sn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCDP sp VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XCDN sn VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCTP OUTP sp sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCTN OUTN sn sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCDP sp VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCDN sn VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XRSP vrb sp VSS sky130_fd_pr__res_high_po w=0.35 l=56
 XRSN vrb sn VSS sky130_fd_pr__res_high_po w=0.35 l=56
 

@@ -544,6 +544,48 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - no row
      - not run
      - system_adapt
+   * - CG gate swing over the output envelope at 10 MHz, two tones at 1.85 GHz 3 dB below the adaptive mode's own OP1dB
+     - at least 0.02 V/V
+     - not run
+     - no row
+     - no row
+     - not run
+     - envelope
+   * - CG gate swing over the output envelope at 50 MHz, two tones at 1.85 GHz 3 dB below the adaptive mode's own OP1dB
+     - at least 0.02 V/V
+     - not run
+     - no row
+     - no row
+     - not run
+     - envelope
+   * - Envelope gain at 50 MHz spacing over that at 10 MHz
+     - at least 0.7
+     - not run
+     - no row
+     - no row
+     - not run
+     - envelope
+   * - Lag of the CG gate behind the output envelope at 10 MHz spacing
+     - at least -30 deg and at most 30 deg
+     - not run
+     - no row
+     - no row
+     - not run
+     - envelope
+   * - Lag of the CG gate behind the output envelope at 50 MHz spacing
+     - at least -30 deg and at most 30 deg
+     - not run
+     - no row
+     - no row
+     - not run
+     - envelope
+   * - Largest departure of the CG rail from its settled level from 30 ns after a 5 mA, 1 ns kick, over the first peak, under a CW tone 3 dB past the adaptive mode's own compression point
+     - at most 0.1
+     - not run
+     - no row
+     - no row
+     - not run
+     - kick
 
 .. end results
 
@@ -652,6 +694,36 @@ In the adaptive mode (MODE high) the CG rails rest at 0.55 VDDPA and rise with t
      - 
      - not run
      - sparam_adapt
+   * - CG gate swing over the output envelope at 10 MHz, two tones at 1.85 GHz 3 dB below the adaptive mode's own OP1dB
+     - at least 0.02 V/V
+     - 
+     - not run
+     - envelope
+   * - CG gate swing over the output envelope at 50 MHz, two tones at 1.85 GHz 3 dB below the adaptive mode's own OP1dB
+     - at least 0.02 V/V
+     - 
+     - not run
+     - envelope
+   * - Envelope gain at 50 MHz spacing over that at 10 MHz
+     - at least 0.7
+     - 
+     - not run
+     - envelope
+   * - Lag of the CG gate behind the output envelope at 10 MHz spacing
+     - at least -30 deg and at most 30 deg
+     - 
+     - not run
+     - envelope
+   * - Lag of the CG gate behind the output envelope at 50 MHz spacing
+     - at least -30 deg and at most 30 deg
+     - 
+     - not run
+     - envelope
+   * - Largest departure of the CG rail from its settled level from 30 ns after a 5 mA, 1 ns kick, over the first peak, under a CW tone 3 dB past the adaptive mode's own compression point
+     - at most 0.1
+     - 
+     - not run
+     - kick
 
 .. end mode
 

@@ -173,6 +173,12 @@ Every locked row is judged by `signoff run signoff/kowda.toml`, on the extracted
 | Magnitude of the S-parameter determinant from 0.1 to 6 GHz in the adaptive mode | at most 1 | not run | no row | no row | not run | sparam_adapt |
 | Quiescent current from both supplies in the adaptive mode, from reset through kowda_ctrl | at most 65 mA | not run | no row | no row | not run | system_adapt |
 | Whole circuit from reset and enable with MODE high, CW gain at 1.85 GHz | at least 11 dB | not run | no row | no row | not run | system_adapt |
+| CG gate swing over the output envelope at 10 MHz, two tones at 1.85 GHz 3 dB below the adaptive mode's own OP1dB | at least 0.02 V/V | not run | no row | no row | not run | envelope |
+| CG gate swing over the output envelope at 50 MHz, two tones at 1.85 GHz 3 dB below the adaptive mode's own OP1dB | at least 0.02 V/V | not run | no row | no row | not run | envelope |
+| Envelope gain at 50 MHz spacing over that at 10 MHz | at least 0.7 | not run | no row | no row | not run | envelope |
+| Lag of the CG gate behind the output envelope at 10 MHz spacing | at least -30 deg and at most 30 deg | not run | no row | no row | not run | envelope |
+| Lag of the CG gate behind the output envelope at 50 MHz spacing | at least -30 deg and at most 30 deg | not run | no row | no row | not run | envelope |
+| Largest departure of the CG rail from its settled level from 30 ns after a 5 mA, 1 ns kick, over the first peak, under a CW tone 3 dB past the adaptive mode's own compression point | at most 0.1 | not run | no row | no row | not run | kick |
 <!-- end results -->
 
 The drawn core's own configuration (kind analog) adds zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match with netgen, and this row:
@@ -408,6 +414,12 @@ The mode is a first cut at tt. Its rows are the project's own, run on the extrac
 | The 1 dB raise of OP1dB that the adaptive mode aims at (stretch) | at least 1 dB | | not run | compression_adapt |
 | Supply current of cg_track at the adaptive mode's OP1dB, which the PAE above includes | at most 15 mA | | not run | compression_adapt |
 | Magnitude of the S-parameter determinant from 0.1 to 6 GHz in the adaptive mode | at most 1 | | not run | sparam_adapt |
+| CG gate swing over the output envelope at 10 MHz, two tones at 1.85 GHz 3 dB below the adaptive mode's own OP1dB | at least 0.02 V/V | | not run | envelope |
+| CG gate swing over the output envelope at 50 MHz, two tones at 1.85 GHz 3 dB below the adaptive mode's own OP1dB | at least 0.02 V/V | | not run | envelope |
+| Envelope gain at 50 MHz spacing over that at 10 MHz | at least 0.7 | | not run | envelope |
+| Lag of the CG gate behind the output envelope at 10 MHz spacing | at least -30 deg and at most 30 deg | | not run | envelope |
+| Lag of the CG gate behind the output envelope at 50 MHz spacing | at least -30 deg and at most 30 deg | | not run | envelope |
+| Largest departure of the CG rail from its settled level from 30 ns after a 5 mA, 1 ns kick, over the first peak, under a CW tone 3 dB past the adaptive mode's own compression point | at most 0.1 | | not run | kick |
 <!-- end mode -->
 
 ### Tap study
