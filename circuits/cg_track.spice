@@ -1,7 +1,8 @@
-* adaptive cg bias: drives the cg rails from the output envelope
+* adaptive cg bias
+* The switch sits at the VCG pad and the driver at the rails' entry, joined by the strap in kowda.
 .subckt cg_track OUTP OUTN VCG VREST SW RAIL ADAPT BIAS_EN VDD VDDPA VSS
 
-* mode decode at VDD, on only with ADAPT and BIAS_EN both high
+* mode decode, on only with ADAPT and BIAS_EN both high
 xmna1 on_b ADAPT mid_and VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmna2 mid_and BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpa1 on_b ADAPT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -15,40 +16,49 @@ xmls2 hv on_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.56 as=1.5
 xmls3 hv_b hv VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.39 as=0.39 pd=2.78 ps=2.78
 xmls4 hv hv_b VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.39 as=0.39 pd=2.78 ps=2.78
 
-* switch gate, high (handed back) whenever hv is low
-xmsg1 sw_gate hv VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=11.7 as=15.6 pd=62.34 ps=83.12
+* switch gate driver
+xmsg1 sw_gate hv VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=11.7 as=15.6 pd=62.34 ps=83.12 $ 40 pF of gate in about 10 ns
 xmsg2 sw_gate hv VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=7.8 as=7.8 pd=41.56 ps=41.56
 
-* handback switch from the pin to the rails
-xsw VCG sw_gate SW VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=10 ad=19.5 as=23.4 pd=103.9 ps=124.7 m=160 $ 16 mm, 0.56 ohm at tt, keeps the fixed mode's envelope impedance under 8 ohm
+* handback switch
+* Closed whenever the mode or the bias is off, so the fixed mode and the cs-off state see the divider and
+* the off-chip 220 nF. A native device passes the 2 V rails with its gate at VDDPA.
+xsw VCG sw_gate SW VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=10 ad=19.5 as=23.4 pd=103.9 ps=124.7 m=160 $ 16 mm, 0.56 ohm at tt, the fixed mode's envelope impedance stays under 8 ohm
 
-* bias, 50 uA from VDDPA while on
+* bias
 xmbe bias_top hv_b VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.56 as=1.56 pd=8.78 ps=8.78
-XRB bias_top nbias VSS sky130_fd_pr__res_high_po w=0.69 l=96
+XRB bias_top nbias VSS sky130_fd_pr__res_high_po w=0.69 l=96 $ 44 kohm, 54 uA at tt
 xmb0 nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.95 as=1.95 pd=10.78 ps=10.78
 xmboff nbias hv_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.39 as=0.39 pd=2.78 ps=2.78
 
-* error amplifier, rails against the pin
-xmt tail nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=39 as=42.9 pd=207.8 ps=228.6
+* error amplifier, rails against the rest tap
+* The first stage sets the loop's bandwidth against the follower's gate, which the loop holds still
+* in an impedance test, so its 2 mA buys the rails' envelope impedance near 100 MHz.
+xmt tail nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=39 as=42.9 pd=207.8 ps=228.6 $ 2.2 mA
 xmi1 amp fb tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=39 as=42.9 pd=207.8 ps=228.6
 xmi2 ld VREST tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=39 as=42.9 pd=207.8 ps=228.6
 xml1 amp ld amp_top VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=19.5 as=23.4 pd=103.9 ps=124.7
 xml2 ld ld amp_top VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=19.5 as=23.4 pd=103.9 ps=124.7
-xmas amp_top hv_b VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=19.5 as=23.4 pd=103.9 ps=124.7 $ cuts the leak through the pair and the amp pull-down in handback
+
+* off state
+* amp is pulled low to hold the follower off, and the load's own supply opens, or VDDPA would leak
+* through the load, the pair and the pull-down.
+xmas amp_top hv_b VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=19.5 as=23.4 pd=103.9 ps=124.7
 xmaoff amp hv_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.78 as=0.78 pd=4.78 ps=4.78
 
-* output stage, native follower over a class a sink
-xmfo VDDPA amp RAIL RAIL sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=10 ad=19.5 as=23.4 pd=103.9 ps=124.7 m=20
-xmon RAIL nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=19.5 as=23.4 pd=103.9 ps=124.7 m=8
+* output stage
+xmfo VDDPA amp RAIL VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=10 ad=19.5 as=23.4 pd=103.9 ps=124.7 m=20 $ 2 mm native follower, near 0.1 S at 8 mA against the rails' 34 pF
+xmon RAIL nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=19.5 as=23.4 pd=103.9 ps=124.7 m=8 $ 8 mA class a sink
 
-* rail snubber, damps the driver's output resonance with the cg gates near 300 MHz
+* rail snubber
+* The driver's inductive output resonates with the cg gates near 300 MHz. 15 ohm and 100 pF damp it.
 XRSNUB RAIL snub VSS sky130_fd_pr__res_high_po w=5.73 l=0.27 m=6
 XCSNUB snub VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
 
 * feedback
-XRF RAIL fb VSS sky130_fd_pr__res_high_po w=5.73 l=16
+XRF RAIL fb VSS sky130_fd_pr__res_high_po w=5.73 l=16 $ 1 kohm, its pole with the pair's gates lies near 400 MHz
 
-* envelope taps, about a ninth of the drain swing
+* envelope taps, about an eighth of the drain swing and 18 fF on each drain
 XCTP OUTP sp sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCTN OUTN sn sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCDP sp VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -56,7 +66,7 @@ XCDN sn VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XRSP vrb sp VSS sky130_fd_pr__res_high_po w=0.35 l=56
 XRSN vrb sn VSS sky130_fd_pr__res_high_po w=0.35 l=56
 
-* rectifier pair and its rest replica, 25 uA each at rest
+* rectifier pair and its rest replica, 25 uA a device at rest
 xmrb_ld vrb_top hv_b VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.56 as=1.56 pd=8.78 ps=8.78
 XRRB vrb_top vrb VSS sky130_fd_pr__res_high_po w=0.69 l=180
 xmrd vrb vrb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.95 as=3.9 pd=10.78 ps=21.56
@@ -64,11 +74,12 @@ xmr1 rect sp rsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.95 as=3.
 xmr2 rect sn rsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.95 as=3.9 pd=10.78 ps=21.56
 xmr0 rest vrb rsrc0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.95 as=3.9 pd=10.78 ps=21.56 m=2
 
-* clamp: the pair's tail caps the rise at about the divider tap
+* clamp
+* The pair's tail limits the rectified current, so the rails rise at most about 0.3 V, under the divider's tap.
 xmrt rsrc nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=5.85 as=11.7 pd=30.78 ps=61.56
 xmrt0 rsrc0 nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=5.85 as=11.7 pd=30.78 ps=61.56
 
-* rectified current out of fb, its rest value back in
+* law: four times the rectified current out of fb, four times its rest value back in
 xmpa rect rect VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.95 as=3.9 pd=10.78 ps=21.56
 xmpa2 sub rect VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.95 as=3.9 pd=10.78 ps=21.56 m=4
 xmnb sub sub VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.95 as=3.9 pd=10.78 ps=21.56 m=4
