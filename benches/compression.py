@@ -151,6 +151,13 @@ def adaptive_figures(p_in, p_out, driver, fixed, deck):
     found["fixed_op1db_dbm"] = theirs[1]
     found["fixed_pae_pct"] = theirs[2]
     found["op1db_gain_db"] = ours[1] - theirs[1]
+    found["gain_ss_change_db"] = (p_out[0] - p_in[0]) - (fixed[1][0] - fixed[0][0])
+
+    # output at one input, 3 dB past the fixed mode's 1 dB point, between the steps around it
+    drive = theirs[0] + PAST_COMPRESSION_DB
+    if drive > min(p_in[-1], fixed[0][-1]):
+        return found, f"the staircases end short of {drive:.1f} dBm, so the outputs are not compared there"
+    found["pout_gain_db"] = np.interp(drive, p_in, p_out) - np.interp(drive, fixed[0], fixed[1])
     return found, None
 
 

@@ -71,6 +71,16 @@ xb gen rfout vdd vddpa test clk rst_n en tsel1 tsel0 mode ready board_top
 * there is about 40 ps and gear reads the gain about 1.1 dB low.
 .option method=gear
 .save v(rfout) v(test) v(ready) v(trim_held) i(vvdd) i(vvddpa) i(v.xb.vvddpa_bond)
+
+* every device of cg_track that draws from VDDPA, whose current the bond also carries in the adaptive mode
+.save @m.xb.xdut.xanalog.xcg_track.xmfo.msky130_fd_pr__nfet_05v0_nvt[id]
++ @m.xb.xdut.xanalog.xcg_track.xmas.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xb.xdut.xanalog.xcg_track.xmbe.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xb.xdut.xanalog.xcg_track.xmrb_ld.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xb.xdut.xanalog.xcg_track.xmpa.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xb.xdut.xanalog.xcg_track.xmpa2.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xb.xdut.xanalog.xcg_track.xmpb.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xb.xdut.xanalog.xcg_track.xmpb2.msky130_fd_pr__pfet_g5v0d10v5[id]
 .tran 10p {t_ready+260n} {t_ready-300n} 50p
 
 .control
@@ -84,6 +94,8 @@ meas tran ivddpa avg i(vvddpa) from=$&t_iq0 to=$&t_iq1
 meas tran rep_trim_v find v(trim_held) at=$&t_iq1
 meas tran rep_v find v(test) at=$&t_iq1
 meas tran ibond avg i(v.xb.vvddpa_bond) from=$&t_iq0 to=$&t_iq1
+let track_i = abs(@m.xb.xdut.xanalog.xcg_track.xmfo.msky130_fd_pr__nfet_05v0_nvt[id]) + abs(@m.xb.xdut.xanalog.xcg_track.xmas.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xb.xdut.xanalog.xcg_track.xmbe.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xb.xdut.xanalog.xcg_track.xmrb_ld.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xb.xdut.xanalog.xcg_track.xmpa.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xb.xdut.xanalog.xcg_track.xmpa2.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xb.xdut.xanalog.xcg_track.xmpb.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xb.xdut.xanalog.xcg_track.xmpb2.msky130_fd_pr__pfet_g5v0d10v5[id])
+meas tran itrack avg track_i from=$&t_iq0 to=$&t_iq1
 meas tran det_v find v(test) at=$&t_det
 * READY must rise at the pin within half a clock period after its expected edge, or this measure
 * fails and voids the run. d_cosim only warns when the compiled image is missing and then holds
@@ -103,12 +115,14 @@ let rep_trim_ua = i_trim*1e6
 echo "rep_trim_v = $&rep_trim_v"
 echo "rep_trim_ua = $&rep_trim_ua"
 * array current from the vddpa bond
-* The bond also feeds the cg divider (VDDPA over 15.2 kohm) and the replica's mirror, taken as
+* The bond also feeds cg_track, read from its devices, the cg divider (VDDPA over 15.2 kohm) and the replica's mirror, taken as
 * 0.44 mA. The mirror draws 0.36 to 0.51 mA over the corners (scratch deck of the whole circuit at
 * rest), and with the divider's resistor corner that moves this figure by under 0.2%. test_mux
 * draws no static current.
 let loads_ma = vddpa_supply/15.2 + 0.44
-let array_ma = ibond*1e3 - loads_ma
+let track_ma = itrack*1e3
+echo "track_ma = $&track_ma"
+let array_ma = ibond*1e3 - loads_ma - track_ma
 echo "array_ma = $&array_ma"
 echo "det_v = $&det_v"
 echo "tone_start_ns = $&t_tone_ns"

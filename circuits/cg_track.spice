@@ -16,6 +16,12 @@ xmls2 hv on_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.56 as=1.5
 xmls3 hv_b hv VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.39 as=0.39 pd=2.78 ps=2.78
 xmls4 hv hv_b VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.39 as=0.39 pd=2.78 ps=2.78
 
+* keepers
+* A few uA on each side tip the latch to handback when VDD is lost or not yet up, where both of its
+* pull-downs are off and it would hold the mode on.
+xmls5 hv VDDPA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.39 as=0.39 pd=2.78 ps=2.78
+xmls6 hv_b VSS VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.39 as=0.39 pd=2.78 ps=2.78
+
 * switch gate driver
 xmsg1 sw_gate hv VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=11.7 as=15.6 pd=62.34 ps=83.12 $ 40 pF of gate in about 10 ns
 xmsg2 sw_gate hv VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=7.8 as=7.8 pd=41.56 ps=41.56
@@ -58,11 +64,11 @@ XCSNUB snub VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
 * feedback
 XRF RAIL fb VSS sky130_fd_pr__res_high_po w=5.73 l=16 $ 1 kohm, its pole with the pair's gates lies near 400 MHz
 
-* envelope taps, about an eighth of the drain swing and 18 fF on each drain
+* envelope taps, about a sixth of the drain swing and 16 fF on each drain
 XCTP OUTP sp sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCTN OUTN sn sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCDP sp VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCDN sn VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCDP sp VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCDN sn VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XRSP vrb sp VSS sky130_fd_pr__res_high_po w=0.35 l=56
 XRSN vrb sn VSS sky130_fd_pr__res_high_po w=0.35 l=56
 
@@ -75,9 +81,10 @@ xmr2 rect sn rsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.95 as=3.
 xmr0 rest vrb rsrc0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.95 as=3.9 pd=10.78 ps=21.56 m=2
 
 * clamp
-* The pair's tail limits the rectified current, so the rails rise at most about 0.3 V, under the divider's tap.
-xmrt rsrc nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=5.85 as=11.7 pd=30.78 ps=61.56
-xmrt0 rsrc0 nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=5.85 as=11.7 pd=30.78 ps=61.56
+* The pair's tail saturates near 170 uA, and its drop degenerates the pair as the current grows, so the
+* rails rise at most about 0.3 V above rest, under the divider's tap, however hard the drive.
+xmrt rsrc nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=3.12 as=6.24 pd=16.78 ps=33.56
+xmrt0 rsrc0 nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=3.12 as=6.24 pd=16.78 ps=33.56
 
 * law: four times the rectified current out of fb, four times its rest value back in
 xmpa rect rect VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.95 as=3.9 pd=10.78 ps=21.56

@@ -425,6 +425,13 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - no row
      - not run
      - compression_adapt
+   * - Output power of the adaptive mode over the fixed mode's at one input, 3 dB past the fixed mode's 1 dB point, from one deck
+     - at least 0 dB
+     - not run
+     - no row
+     - no row
+     - not run
+     - compression_adapt
    * - The 1 dB raise of OP1dB that the adaptive mode aims at (stretch)
      - at least 1 dB
      - not run
@@ -679,6 +686,11 @@ In the adaptive mode (MODE high) the CG rails rest at 0.55 VDDPA and rise with t
      - 
      - not run
      - compression_adapt
+   * - Output power of the adaptive mode over the fixed mode's at one input, 3 dB past the fixed mode's 1 dB point, from one deck
+     - at least 0 dB
+     - 
+     - not run
+     - compression_adapt
    * - The 1 dB raise of OP1dB that the adaptive mode aims at (stretch)
      - at least 1 dB
      - 
@@ -832,7 +844,7 @@ The trap is worth a few tenths of a dB on either netlist. The input balun sets t
 Tester procedure
 ----------------
 
-The tester drives RFIN with a CW tone at 1.85 GHz, loads TEST with at most 10 pF and at least 10 Mohm, and reads TEST with a DC meter. The replica is trimmed while the reference counts, before BIAS_EN rises:
+The tester drives RFIN with a CW tone at 1.85 GHz, loads TEST with at most 10 pF and at least 10 Mohm, and reads TEST with a DC meter, with MODE low. The replica reads the fixed mode's bias: in the adaptive mode the rails rest lower than the replica's own CG gate, the array carries about 5 mA less at tt, and REP over-reads it by about 9%. The replica is trimmed while the reference counts, before BIAS_EN rises:
 
 1. Set TSEL = 10 with EN, so that SEL_REP rises 4 CLK cycles after REF_EN. VGCS is held at VSS until BIAS_EN, so the replica carries no current and TEST sees the sense string alone.
 2. Force I_trim = 90 uA into TEST and read TEST as V_trim once it has settled, which takes about 1.2 us with 10 pF on the pin, then release TEST before BIAS_EN. The count is 256 cycles from REF_EN (5.12 us at 50 MHz). CLK can be held low during the count to give the meter more time, because kowda_ctrl's flops are static.

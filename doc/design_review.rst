@@ -293,3 +293,63 @@ The output and input networks, the CG tap and the model were read against the ex
      - minor
      - None. The trap still holds the CG gate's 2f0 impedance to about 2 ohm, which the zcg_2f0 row requires, and the README's trap study says what limits its worth.
      - zcg_2f0 row; ``make trap-study``.
+
+Review of the adaptive CG bias
+------------------------------
+
+The second mode, cg_track with its control and benches, was reviewed at commit 0001099 by a reader who had no part in its design, from the specification, the plan, the paper's section II and the built block and benches, with scratch runs of the compression, sparam, zcg and system benches and of scratch decks built from them (extracted core, tt unless a corner is named). The findings below are the reader's, with the fix taken for each and the run that covers it. The signoff run named below is the ``.ci/run`` of the commit that closes this work, on the merged extraction with every other block a schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The mode's OP1dB gain comes from a flatter gain curve, not from more output. Step by step the adaptive staircase's output is never more than 0.04 dB above the fixed staircase's at tt, while its small-signal gain is 0.19 dB lower and its PAE about 2 points lower.
+     - serious
+     - No circuit fix: the tap study shows that no law of the CG gate alone gives more output (doc/failures.rst, "Raising OP1dB by 1 dB"). The compression bench now prints the small-signal gain's change and the output at one input 3 dB past the fixed mode's 1 dB point, a row holds that output at or above the fixed mode's, and the README and the datasheet say what the mode gives.
+     - adapt_pout_gain, adapt_op1db_gain and adapt_op1db_aim rows (compression_adapt).
+   * - 2
+     - cs_bias and the replica stay referenced to VCG while the rails rest at 0.55 VDDPA, so the array rests about 5 mA lower in the adaptive mode and REP over-reads it by about 9%.
+     - serious
+     - None in the circuit: the lower array current is what pays for the driver within the 65 mA of the quiescent current row. The tester reads REP with MODE low (datasheet, tester procedure), and the README and the datasheet say that REP reads the fixed mode's bias.
+     - replica row (fixed mode); system_adapt prints its own REP error.
+   * - 3
+     - system_adapt took the array current from the VDDPA bond without cg_track's 11 mA, so its array current and REP error were wrong.
+     - minor
+     - The system bench reads every device of cg_track on VDDPA and takes their current out of the bond's.
+     - system and system_adapt.
+   * - 4
+     - The block costs the fixed mode even when off: the switch and strap put 0.75 ohm in the path that both halves share, so zcg_envelope rose from 5.82 to about 7.1 ohm, and the envelope taps on the drains cost OP1dB and PAE.
+     - minor
+     - The taps were cut from 53 fF to 20 fF over 75 fF to ground, 16 fF on each drain, for the same share of the swing. The costs at the signoff run are given in the README. A wider switch and strap were not tried.
+     - zcg_envelope, op1db and pae rows at three corners.
+   * - 5
+     - The rectifier pair's 300 uA tail did not limit the rails in practice: they were still rising at 9 dBm of input, and a scratch sweep of the current drawn from fb took them to 2.70 V, far above the divider's tap.
+     - minor
+     - The tail is 16 um, so the rails rise at most about 0.31 V above rest however hard the drive (scratch deck of cg_track with the drains swung to 12 V), under the tap. zcg_adapt steps the rails from rest to 0.33 V above it.
+     - adapt_zcg_envelope and the adaptive rating rows.
+   * - 6
+     - No row showed the driver loop stable: evenmode runs in the fixed mode only, and sparam_adapt cannot see the even mode.
+     - serious
+     - The kick bench, merged after the reviewed commit, kicks the rails with 5 mA for 1 ns on top of a CW tone 3 dB past the mode's compression and holds the late ringing under a tenth of the first peak.
+     - adapt_kick row (kick).
+   * - 7
+     - At ff_hot the driver draws 15.2 mA at rest and PAE falls to 22.2%, and the quiescent current would be about 74 mA. The driver's bias comes from VDDPA over a res_high_po.
+     - minor while the mode is specified at tt
+     - None yet. The README lists it with the mode's corners as later work.
+     - none at ff_hot.
+   * - 8
+     - With VDD lost while the mode was on, the level shifter's latch held the mode on: the switch stayed open and VDDPA still drew 12 mA.
+     - minor
+     - Two keepers of a few uA tip the latch to handback when both of its pull-downs are off. With VDD ramped to 0 the rails return to VCG and VDDPA draws 0.72 mA (scratch deck at tt).
+     - scratch run only.
+   * - 9
+     - The datasheet had no MODE pin and no adaptive mode, and doc/failures.rst cited a README section that did not exist.
+     - minor
+     - Both written.
+     - none.

@@ -501,6 +501,23 @@ def test_adaptive_against_fixed(fixed_op1db_in):
     assert note is None
     assert found["op1db_gain_db"] == pytest.approx(OP1DB_IN - fixed_op1db_in, abs=0.05)
     assert found["fixed_op1db_dbm"] == pytest.approx(fixed_op1db_in + GAIN_DB - 1, abs=0.05)
+    assert found["gain_ss_change_db"] == pytest.approx(0.0, abs=1e-3)
+
+    # both through the same limiter shape, 3 dB past the fixed mode's 1 dB input
+    drive = fixed_op1db_in + 3.0
+    expected = rapp_dbm(drive, GAIN_DB, OP1DB_IN) - rapp_dbm(drive, GAIN_DB, fixed_op1db_in)
+    assert found["pout_gain_db"] == pytest.approx(expected, abs=0.05)
+    assert (found["pout_gain_db"] > 0) == (fixed_op1db_in < OP1DB_IN)
+
+
+def test_adaptive_lower_small_signal_gain():
+    deck = compression_deck()
+    t, v_out, i_vdd, i_vddpa, _, _ = compression_record(deck)
+    p_in, p_out, _ = compression.staircase(t, v_out, i_vdd, i_vddpa, deck)
+    fixed = compression.staircase(*compression_record(deck)[:4], deck)
+    found, _ = compression.adaptive_figures(p_in, p_out - 0.2, driver_record(deck), fixed, deck)
+    assert found["gain_ss_change_db"] == pytest.approx(-0.2, abs=1e-9)
+    assert found["pout_gain_db"] == pytest.approx(-0.2, abs=1e-9)
 
 
 def test_adaptive_driver_and_rail():

@@ -156,6 +156,7 @@ Every locked row is judged by `signoff run signoff/kowda.toml`, on the extracted
 | Peak drain-to-gate voltage of the CS devices up to 3 dB past compression and with the CS off, at rest and with that input applied, against the documented operating range of nfet_01v8 | at most 1.8 V | 1.29 V | 1.34 V | 1.58 V | extracted pa_array | compression |
 | Overshoot of the replica drain loop in cs_bias after an 8 uA step drawn from its drain reference, which shows the loop stable with margin | at most 20 % | 0.21 % | 0.15 % | 0.30 % | extracted pa_array | bias_op |
 | OP1dB of the adaptive mode over the fixed mode's at 1.85 GHz, from one deck, against half the 0.30 dB that the tap study gives the best rising law at tt | at least 0.15 dB | not run | no row | no row | not run | compression_adapt |
+| Output power of the adaptive mode over the fixed mode's at one input, 3 dB past the fixed mode's 1 dB point, from one deck | at least 0 dB | not run | no row | no row | not run | compression_adapt |
 | The 1 dB raise of OP1dB that the adaptive mode aims at (stretch) | at least 1 dB | not run | no row | no row | not run | compression_adapt |
 | Output 1 dB compression point at 1.85 GHz in the adaptive mode | at least 14 dBm | not run | no row | no row | not run | compression_adapt |
 | PAE at compression in the adaptive mode, with the driver's own supply current (stretch) | at least 25 % | not run | no row | no row | not run | compression_adapt |
@@ -411,6 +412,7 @@ The mode is a first cut at tt. Its rows are the project's own, run on the extrac
 | Peak CG drain-to-source voltage in the adaptive mode, up to 3 dB past compression and with the CS off | at most 10.5 V | 5.47 V | not run | compression_adapt |
 | Peak CG gate-to-source voltage in the adaptive mode, up to 3 dB past compression and with the CS off | at most 5.5 V | 1.85 V | not run | compression_adapt |
 | OP1dB of the adaptive mode over the fixed mode's at 1.85 GHz, from one deck, against half the 0.30 dB that the tap study gives the best rising law at tt | at least 0.15 dB | | not run | compression_adapt |
+| Output power of the adaptive mode over the fixed mode's at one input, 3 dB past the fixed mode's 1 dB point, from one deck | at least 0 dB | | not run | compression_adapt |
 | The 1 dB raise of OP1dB that the adaptive mode aims at (stretch) | at least 1 dB | | not run | compression_adapt |
 | Supply current of cg_track at the adaptive mode's OP1dB, which the PAE above includes | at most 15 mA | | not run | compression_adapt |
 | Magnitude of the S-parameter determinant from 0.1 to 6 GHz in the adaptive mode | at most 1 | | not run | sparam_adapt |
