@@ -35,7 +35,8 @@ xsw VCG sw_gate SW VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=10 ad=19.5 as=
 xmbe bias_top hv_b VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.56 as=1.56 pd=8.78 ps=8.78
 XRB bias_top nbias VSS sky130_fd_pr__res_high_po w=0.69 l=96 $ 44 kohm, 54 uA at tt
 xmb0 nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.95 as=1.95 pd=10.78 ps=10.78
-xmboff nbias hv_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.39 as=0.39 pd=2.78 ps=2.78
+xmboff nbias on_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.39 as=0.39 pd=2.78 ps=2.78
+xmbkeep nbias hv_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.39 as=0.39 pd=2.78 ps=2.78
 
 * error amplifier, rails against the rest tap
 * The first stage sets the loop's bandwidth against the follower's gate, which the loop holds still
@@ -48,9 +49,12 @@ xml2 ld ld amp_top VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=19.5 
 
 * off state
 * amp is pulled low to hold the follower off, and the load's own supply opens, or VDDPA would leak
-* through the load, the pair and the pull-down.
+* through the load, the pair and the pull-down. The pull-downs take their gates from VDD, since a
+* thick-oxide nfet fully on at VDDPA gives nan thermal noise in .noise, and long keepers on hv_b
+* hold them when VDD is lost.
 xmas amp_top hv_b VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=19.5 as=23.4 pd=103.9 ps=124.7
-xmaoff amp hv_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.78 as=0.78 pd=4.78 ps=4.78
+xmaoff amp on_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.78 as=0.78 pd=4.78 ps=4.78
+xmakeep amp hv_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.39 as=0.39 pd=2.78 ps=2.78
 
 * output stage
 xmfo VDDPA amp RAIL VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=10 ad=19.5 as=23.4 pd=103.9 ps=124.7 m=20 $ 2 mm native follower, near 0.1 S at 8 mA against the rails' 34 pF

@@ -904,5 +904,8 @@ The following rows are missed and stay open in signoff/pending:
 
 - The modelled asymmetry from 10 to 50 MHz spacing across the band reaches 1.32 dB at ss_cold against the stretch goal of 1 dB, at 1.5 GHz and 50 MHz spacing (0.77 and 0.59 dB at tt and ff_hot; model bench, parameters from the extracted core).
 - The quiescent current is 65.03 mA at tt with the resistors and capacitors low against 65 mA (``make crossings``, extracted core). The limit applies at typical, where it is 57.35 mA.
+- The adaptive mode raises OP1dB by about 0.4 dB at tt against the 1 dB aim (compression_adapt, a stretch row). It does so by flattening the gain curve: its small-signal gain is about 0.2 dB lower, and from compression up its output at one input is within a few hundredths of a dB of the fixed mode's.
+
+The adaptive mode is characterised at tt only. At ff_hot its driver's bias, taken from VDDPA over a res_high_po, rises to about 15 mA (a scratch run of the compression bench), and its corners, mismatch and drawing are later work. cg_track's mirrors are written with a multiplier, so a mismatch run would give each mirror one draw.
 
 The input is tuned off its match so that the feedback loop's tilt offsets the devices' own IMD3 asymmetry. The input return loss is 12.2, 14.3 and 10.5 dB at 1.85 GHz at tt, ss_cold and ff_hot, and 9.0, 9.4 and 9.3 dB at worst from 1.4 to 2.0 GHz (S-parameters of the sparam bench in the signoff run at commit 0f72be6, extracted core).

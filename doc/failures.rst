@@ -286,6 +286,15 @@ Envelope drive lagging
 Driver's output resonance
    Without the feedback capacitor the driver's output impedance peaked at 55 ohm near 316 MHz, where its inductive output resonates with the rails' capacitance (scratch deck). A snubber of 15 ohm and 100 pF on the rail damps the peak to about 14 ohm, and lowers the adaptive mode's envelope impedance from 8.26 to 7.48 ohm at the rails (zcg_adapt), because the snubber's capacitor also carries part of the envelope current near 100 MHz.
 
+A clamp that did not hold
+   The rectifier pair's 30 um tail was meant to limit the rails' rise near the divider's tap, but its 0.3 mA, mirrored by four into the 1 kohm feedback resistor, allowed about 1.1 V. The rails were still rising at 9 dBm of input (0.30 V above rest at tt, compression_adapt), and a sweep of the current drawn from the feedback node took them to 2.70 V (review, scratch deck). A tail of 16 um saturates near 170 uA and degenerates the pair as its current grows, so the rise is at most 0.31 V with the drains swung to 12 V (scratch deck of cg_track). The envelope taps went from 3 by 3 um over 8 by 8 um to 3 by 3 um over 6 by 6 um, a sixth of the swing in place of an eighth, to keep the law's slope near compression: 0.19 V of rise with 3 V of drain swing against 0.24 V before.
+
+Mode held on with VDD lost
+   The level shifter's latch keeps its state when both of its pull-downs are off, so with VDD ramped to 0 under the mode the switch stayed open, the driver stayed on and VDDPA drew 12.0 mA at 2.9 us (review, scratch transient). Two keepers of a few uA, one on each side of the latch, tip it to handback: the rails return to VCG and VDDPA draws 0.72 mA (the same scratch transient).
+
+Model bench stopped by the mode's off state
+   In the fixed mode the pull-downs that hold cg_track's amplifier and bias off are thick-oxide nfets fully on, and with their gates at VDDPA the kit gives them nan thermal noise. The model bench's noise run read onoise as -nan and exited, so model_asym, model_agreement and model_asym_sweep gave no figure (the ``.ci/run`` of commit 00f6cc2). A scratch .noise deck of one device gave nan at 3.3 V on the gate with L = 0.5 um and a number at 1.8 V or with L = 20 um. The pull-downs now take their gates from VDD, and long keepers on the VDDPA side hold them when VDD is lost. model_asym is 0.48 dB at tt again (model bench).
+
 Raising OP1dB by 1 dB
    The tap study (README, Tap study) bounds what a CG law alone can give: the best law that starts low and only rises lifts OP1dB over the fixed tap by 0.30, 0.34 and 0.35 dB at tt, ss_cold and ff_hot, and a law that falls gains nothing at tt. Three circuits were tried against the 1 dB aim, each at tt (compression_adapt, the fixed mode's OP1dB from the same deck):
 
