@@ -48,13 +48,11 @@ xml1 amp ld amp_top VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=19.5
 xml2 ld ld amp_top VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=19.5 as=23.4 pd=103.9 ps=124.7
 
 * off state
-* amp is pulled low to hold the follower off, and the load's own supply opens, or VDDPA would leak
-* through the load, the pair and the pull-down. The pull-downs take their gates from VDD, since a
-* thick-oxide nfet fully on at VDDPA gives nan thermal noise in .noise, and long keepers on hv_b
-* hold them when VDD is lost.
+* The load's own supply opens, and amp is held at VREST, under the rails, which keeps the follower off.
+* A pull-down to VSS would leave the pair's devices fully on with no drop, where the kit gives a
+* thick-oxide nfet nan thermal noise in .noise, and VDDPA would leak through the load and the pair.
 xmas amp_top hv_b VDDPA VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=19.5 as=23.4 pd=103.9 ps=124.7
-xmaoff amp on_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.78 as=0.78 pd=4.78 ps=4.78
-xmakeep amp hv_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.39 as=0.39 pd=2.78 ps=2.78
+xmapark amp hv VREST VDDPA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.78 as=0.78 pd=4.78 ps=4.78
 
 * output stage
 xmfo VDDPA amp RAIL VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=10 ad=19.5 as=23.4 pd=103.9 ps=124.7 m=20 $ 2 mm native follower, near 0.1 S at 8 mA against the rails' 34 pF

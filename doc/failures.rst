@@ -293,7 +293,7 @@ Mode held on with VDD lost
    The level shifter's latch keeps its state when both of its pull-downs are off, so with VDD ramped to 0 under the mode the switch stayed open, the driver stayed on and VDDPA drew 12.0 mA at 2.9 us (review, scratch transient). Two keepers of a few uA, one on each side of the latch, tip it to handback: the rails return to VCG and VDDPA draws 0.72 mA (the same scratch transient).
 
 Model bench stopped by the mode's off state
-   In the fixed mode the pull-downs that hold cg_track's amplifier and bias off are thick-oxide nfets fully on, and with their gates at VDDPA the kit gives them nan thermal noise. The model bench's noise run read onoise as -nan and exited, so model_asym, model_agreement and model_asym_sweep gave no figure (the ``.ci/run`` of commit 00f6cc2). A scratch .noise deck of one device gave nan at 3.3 V on the gate with L = 0.5 um and a number at 1.8 V or with L = 20 um. The pull-downs now take their gates from VDD, and long keepers on the VDDPA side hold them when VDD is lost. model_asym is 0.48 dB at tt again (model bench).
+   In the fixed mode cg_track's off state left thick-oxide nfets fully on with no drop across them, and the kit gives such a device nan thermal noise. The model bench's noise run read onoise as -nan and exited, so model_asym, model_agreement and model_asym_sweep gave no figure: first from the amplifier's pull-down, whose gate sat at VDDPA (the ``.ci/run`` of commit 00f6cc2 at every corner), then, with that gate moved to VDD, from the input device on the feedback side at ss_cold, whose drain the pull-down held at VSS under a gate near 2 V (the ``.ci/run`` of commit 4944352). A scratch .noise deck of one device gave nan at 3.3 V on the gate with L = 0.5 um and a number at 1.8 V or with L = 20 um. The amplifier's output is now parked at VREST through a pfet in the off state, which keeps the follower off and leaves the pair's devices at a few hundred mV of gate drive, and the bias pull-down takes its gate from VDD with a long keeper on the VDDPA side for when VDD is lost.
 
 Raising OP1dB by 1 dB
    The tap study (README, Tap study) bounds what a CG law alone can give: the best law that starts low and only rises lifts OP1dB over the fixed tap by 0.30, 0.34 and 0.35 dB at tt, ss_cold and ff_hot, and a law that falls gains nothing at tt. Three circuits were tried against the 1 dB aim, each at tt (compression_adapt, the fixed mode's OP1dB from the same deck):
