@@ -201,18 +201,18 @@ The design holds its own aims on the extracted core, inside the specification's 
 | ss_cold | 17.10 dBm | 1.08 V | 0.76 dB |
 | ff_hot | 18.13 dBm | 1.68 V | 0.22 dB |
 | tt, worst mismatch sample | no row | no row | 0.50 dB |
-| ss_hot_low | 16.78 dBm | 1.16 V | not run |
-| ff_hot_low | 17.03 dBm | 1.28 V | not run |
-| ff_cold_high | 18.30 dBm | 1.60 V | not run |
-| tt_rc_high | 17.33 dBm | 1.37 V | not run |
-| tt_rc_low | 18.08 dBm | 1.38 V | not run |
-| ss_rc_low | 17.72 dBm | 1.08 V | not run |
-| ff_rc_high | 17.32 dBm | 1.66 V | not run |
-| ss_hot_high_low | 16.98 dBm | 1.15 V | not run |
-| ss_cold_high_low | 17.39 dBm | 1.07 V | not run |
-| tt_high_low | 17.34 dBm | 1.18 V | not run |
-| ff_hot_low_high | 17.87 dBm | 1.67 V | not run |
-| ss_cold_low_high | 17.91 dBm | 1.47 V | not run |
+| ss_hot_low | 16.69 dBm | 1.16 V | not run |
+| ff_hot_low | 16.82 dBm | 1.27 V | not run |
+| ff_cold_high | 18.16 dBm | 1.57 V | not run |
+| tt_rc_high | 17.24 dBm | 1.36 V | not run |
+| tt_rc_low | 17.87 dBm | 1.37 V | not run |
+| ss_rc_low | 17.57 dBm | 1.09 V | not run |
+| ff_rc_high | 17.21 dBm | 1.65 V | not run |
+| ss_hot_high_low | 16.86 dBm | 1.16 V | not run |
+| ss_cold_high_low | 17.27 dBm | 1.07 V | not run |
+| tt_high_low | 17.19 dBm | 1.17 V | not run |
+| ff_hot_low_high | 17.71 dBm | 1.66 V | not run |
+| ss_cold_low_high | 17.77 dBm | 1.45 V | not run |
 <!-- end margins -->
 
 Three changes won these margins back after the core was drawn, each recorded in doc/failures.rst under "Margins on the drawn core". The output balun had been tuned for the schematic, and the core's extra 0.5 pF on each drain left its load capacitive, so its primary halves are now 3.6 nH with no capacitor across the drains. About half of the asymmetry was linear: the RC feedback's loop gain peaks where the input network resonates, and its slope tilted the transimpedance from the drains to RFOUT across the four two-tone frequencies. The input balun's shunt capacitors now set that tilt for ss_cold, and the CS gates carry no tuning capacitor of their own. The higher drive raised the CS drain peak, so the CG tap moved from 0.70 to 0.65 of VDDPA.
@@ -299,23 +299,23 @@ On the schematic, opening the bonds and removing the capacitors give the same zc
 | cell_op | cs_rating_off | 1.10 V | 1.18 V | 1.36 V | 1.24 V | 1.23 V | 0.93 V | 1.53 V |
 | cell_op | cs_drain | 0.76 V | 0.87 V | 1.16 V | 0.96 V | 0.96 V | 0.71 V | 1.22 V |
 | cell_op | cs_saturation_margin | 0.26 V | 0.42 V | 0.86 V | 0.56 V | 0.56 V | 0.36 V | 0.78 V |
-| compression | op1db | 16.78 dBm | 17.03 dBm | 18.30 dBm | 17.33 dBm | 18.08 dBm | 17.72 dBm | 17.32 dBm |
-| compression | cs_rating | 1.16 V | 1.28 V | 1.60 V | 1.37 V | 1.38 V | 1.08 V | 1.66 V |
-| compression | cs_vdg_rating | 1.33 V | 1.25 V | 1.41 V | 1.29 V | 1.32 V | 1.48 V | 1.58 V |
-| compression | pae | 26.16 % | 25.32 % | 29.08 % | 28.73 % | 27.65 % | 29.81 % | 25.83 % |
-| detector | detector | 0.54 dB | 0.43 dB | 0.80 dB | 0.47 dB | 0.49 dB | 0.59 dB | 0.44 dB |
-| sparam | gain | 14.81 dB | 15.09 dB | 16.03 dB | 15.90 dB | 15.21 dB | 15.40 dB | 16.21 dB |
-| sparam | stability_k | 1.18 | 1.19 | 1.18 | 1.17 | 1.20 | 1.21 | 1.16 |
+| compression | op1db | 16.69 dBm | 16.82 dBm | 18.16 dBm | 17.24 dBm | 17.87 dBm | 17.57 dBm | 17.21 dBm |
+| compression | cs_rating | 1.16 V | 1.27 V | 1.57 V | 1.36 V | 1.37 V | 1.09 V | 1.65 V |
+| compression | cs_vdg_rating | 1.31 V | 1.25 V | 1.42 V | 1.31 V | 1.31 V | 1.47 V | 1.60 V |
+| compression | pae | 25.63 % | 24.17 % | 28.23 % | 28.17 % | 26.39 % | 28.80 % | 25.24 % |
+| detector | detector | 0.53 dB | 0.43 dB | 0.81 dB | 0.48 dB | 0.48 dB | 0.59 dB | 0.43 dB |
+| sparam | gain | 14.77 dB | 15.06 dB | 16.01 dB | 15.87 dB | 15.18 dB | 15.33 dB | 16.18 dB |
+| sparam | stability_k | 1.17 | 1.21 | 1.23 | 1.17 | 1.22 | 1.23 | 1.15 |
 | sparam | stability_delta | 0.73 | 0.73 | 0.73 | 0.73 | 0.73 | 0.73 | 0.73 |
 | startup | startup | 0.13 us | 0.10 us | 0.07 us | 0.10 us | 0.09 us | 0.14 us | 0.07 us |
-| system | function | 16.18 dB | 15.40 dB | 15.98 dB | 16.90 dB | 15.36 dB | 15.35 dB | 17.24 dB |
-| system | replica | 4.14 % | 0.03 % | 2.07 % | 1.98 % | 0.42 % | 1.74 % | 0.45 % |
+| system | function | 16.16 dB | 15.37 dB | 15.95 dB | 16.90 dB | 15.31 dB | 15.30 dB | 17.25 dB |
+| system | replica | 4.14 % | 0.03 % | 2.08 % | 1.98 % | 0.42 % | 1.74 % | 0.45 % |
 | system | iq | 56.01 mA | 62.12 mA | 58.29 mA | 50.70 mA | 65.03 mA | 60.84 mA | 52.00 mA |
 | system | iq_all | 56.01 mA | 62.12 mA | 58.29 mA | 50.70 mA | 65.03 mA | 60.84 mA | 52.00 mA |
 | system | array_current | 55.03 mA | 60.81 mA | 56.98 mA | 49.75 mA | 63.68 mA | 59.56 mA | 50.99 mA |
-| system | replica_signed | -4.14 % | -0.03 % | 2.07 % | -1.98 % | -0.42 % | -1.74 % | -0.45 % |
-| zcg | zcg_envelope | 5.82 ohm | 5.81 ohm | 5.81 ohm | 5.82 ohm | 5.81 ohm | 5.81 ohm | 5.82 ohm |
-| zcg | zcg_2f0 | 2.56 ohm | 1.95 ohm | 1.87 ohm | 2.52 ohm | 1.93 ohm | 1.90 ohm | 2.54 ohm |
+| system | replica_signed | -4.14 % | -0.03 % | 2.08 % | -1.98 % | -0.42 % | -1.74 % | -0.45 % |
+| zcg | zcg_envelope | 7.53 ohm | 7.44 ohm | 6.91 ohm | 7.11 ohm | 7.23 ohm | 7.14 ohm | 7.18 ohm |
+| zcg | zcg_2f0 | 3.04 ohm | 2.25 ohm | 2.23 ohm | 3.00 ohm | 2.25 ohm | 2.24 ohm | 3.00 ohm |
 <!-- end crossings -->
 
 VDD and VDDPA move independently, so five more crossings split them. Each is named by its process and temperature, then by the levels of VDD and VDDPA in that order: ss_hot_high_low is ss at 85 C with VDD at 1.98 V and VDDPA at 3.0 V, ss_cold_high_low the same at -40 C, tt_high_low is tt at 27 C with 1.98 V and 3.0 V, ff_hot_low_high is ff at 85 C with 1.62 V and 3.6 V, and ss_cold_low_high is ss at -40 C with 1.62 V and 3.6 V. Each process keeps its own resistors and capacitors, as at the other crossings.
@@ -331,23 +331,23 @@ VDD and VDDPA move independently, so five more crossings split them. Each is nam
 | cell_op | cs_rating_off | 1.10 V | 0.94 V | 1.07 V | 1.52 V | 1.27 V |
 | cell_op | cs_drain | 0.76 V | 0.71 V | 0.79 V | 1.22 V | 1.05 V |
 | cell_op | cs_saturation_margin | 0.26 V | 0.36 V | 0.38 V | 0.78 V | 0.71 V |
-| compression | op1db | 16.98 dBm | 17.39 dBm | 17.34 dBm | 17.87 dBm | 17.91 dBm |
-| compression | cs_rating | 1.15 V | 1.07 V | 1.18 V | 1.67 V | 1.47 V |
-| compression | cs_vdg_rating | 1.35 V | 1.36 V | 1.37 V | 1.59 V | 1.32 V |
-| compression | pae | 25.77 % | 31.40 % | 28.10 % | 25.45 % | 31.23 % |
-| detector | detector | 0.54 dB | 0.66 dB | 0.64 dB | 0.48 dB | 0.69 dB |
-| sparam | gain | 14.89 dB | 16.22 dB | 15.49 dB | 15.39 dB | 16.29 dB |
-| sparam | stability_k | 1.19 | 1.18 | 1.19 | 1.17 | 1.17 |
+| compression | op1db | 16.86 dBm | 17.27 dBm | 17.19 dBm | 17.71 dBm | 17.77 dBm |
+| compression | cs_rating | 1.16 V | 1.07 V | 1.17 V | 1.66 V | 1.45 V |
+| compression | cs_vdg_rating | 1.34 V | 1.35 V | 1.36 V | 1.59 V | 1.34 V |
+| compression | pae | 25.08 % | 30.64 % | 27.17 % | 24.58 % | 30.40 % |
+| detector | detector | 0.53 dB | 0.67 dB | 0.65 dB | 0.48 dB | 0.70 dB |
+| sparam | gain | 14.86 dB | 16.19 dB | 15.45 dB | 15.36 dB | 16.26 dB |
+| sparam | stability_k | 1.18 | 1.18 | 1.20 | 1.20 | 1.17 |
 | sparam | stability_delta | 0.73 | 0.73 | 0.73 | 0.73 | 0.73 |
 | startup | startup | 0.09 us | 0.08 us | 0.08 us | 0.10 us | 0.15 us |
-| system | function | 16.24 dB | 17.01 dB | 16.16 dB | 15.62 dB | 17.09 dB |
+| system | function | 16.21 dB | 17.00 dB | 16.14 dB | 15.59 dB | 17.09 dB |
 | system | replica | 4.00 % | 3.39 % | 1.31 % | 1.11 % | 2.92 % |
 | system | iq | 60.11 mA | 51.96 mA | 59.54 mA | 61.49 mA | 46.94 mA |
 | system | iq_all | 60.11 mA | 51.96 mA | 59.54 mA | 61.49 mA | 46.94 mA |
 | system | array_current | 59.07 mA | 51.05 mA | 58.33 mA | 60.15 mA | 46.07 mA |
 | system | replica_signed | -4.00 % | -3.39 % | -1.31 % | 1.11 % | -2.92 % |
-| zcg | zcg_envelope | 5.82 ohm | 5.82 ohm | 5.82 ohm | 5.81 ohm | 5.82 ohm |
-| zcg | zcg_2f0 | 2.56 ohm | 2.46 ohm | 2.23 ohm | 1.95 ohm | 2.49 ohm |
+| zcg | zcg_envelope | 7.53 ohm | 7.00 ohm | 7.22 ohm | 7.28 ohm | 6.82 ohm |
+| zcg | zcg_2f0 | 3.04 ohm | 2.98 ohm | 2.64 ohm | 2.26 ohm | 2.99 ohm |
 <!-- end split -->
 
 With 1 mohm in place of the board's 2 ohm on VCG (a true 0 ohm stalls ngspice), at the three corners:
@@ -355,9 +355,9 @@ With 1 mohm in place of the board's 2 ohm on VCG (a true 0 ohm stalls ngspice), 
 <!-- damping: generated by doc/tables.py from doc/results/crossings.csv -->
 | Bench | Row | tt_vcg0 | ss_cold_vcg0 | ff_hot_vcg0 |
 |---|---|---|---|---|
-| evenmode | stability_even | 1.112e-06 | 1.23e-06 | 1.027e-06 |
-| zcg | zcg_envelope | 2.32 ohm | 2.32 ohm | 2.31 ohm |
-| zcg | zcg_2f0 | 2.24 ohm | 2.47 ohm | 1.95 ohm |
+| evenmode | stability_even | 1.056e-06 | 1.319e-06 | 9.358e-07 |
+| zcg | zcg_envelope | 4.11 ohm | 4.02 ohm | 4.18 ohm |
+| zcg | zcg_2f0 | 2.64 ohm | 2.98 ohm | 2.26 ohm |
 <!-- end damping -->
 
 One case misses there and is listed in signoff/pending. The quiescent current is 65.03 mA at tt with the resistors low against 65 mA, because the array current follows the reference resistor. A 0.3% longer degeneration resistor in bias_ref gave 64.80 mA there in a scratch run (doc/failures.rst, "Quiescent current after the retune") and is not yet taken in. The replica reading, trimmed against the sense string at test, lies within 4.2% at every crossing (worst -4.14% at ss_hot_low). With the supplies split, the replica's drain in cs_bias stays within 20 mV of the array's CS drains (bias_op, and a scratch copy of the system bench that probes both). OP1dB is at least 16.78 dBm (ss_hot_low), the CS drain peak at most 1.67 V (ff_hot_low_high) and the CS drain-to-gate peak at most 1.59 V, so the margins table above holds at every crossing.
