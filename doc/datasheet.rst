@@ -210,16 +210,16 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - Bench
    * - Gain from 1.4 to 2.0 GHz
      - at least 11 dB
-     - 15.58 dB
-     - 16.07 dB
-     - 15.47 dB
+     - 15.55 dB
+     - 16.04 dB
+     - 15.44 dB
      - extracted pa_array
      - sparam
    * - Rollett K factor from 0.1 to 6 GHz
      - at least 1
-     - 1.18
-     - 1.18
-     - 1.18
+     - 1.19
+     - 1.17
+     - 1.21
      - extracted pa_array
      - sparam
    * - Magnitude of the S-parameter determinant from 0.1 to 6 GHz
@@ -231,63 +231,63 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - sparam
    * - Even-mode kick into both CG rails and the drain centre tap: peak ringing from 30 to 40 ns over the first peak
      - at most 0.1
-     - 1.396e-06
-     - 1.58e-06
-     - 1.133e-06
+     - 1.292e-06
+     - 1.556e-06
+     - 1.014e-06
      - extracted pa_array
      - evenmode
    * - Output 1 dB compression point at 1.85 GHz
      - at least 14 dBm
-     - 17.71 dBm
-     - 17.10 dBm
-     - 18.13 dBm
+     - 17.59 dBm
+     - 17.01 dBm
+     - 17.94 dBm
      - extracted pa_array
      - compression
    * - Peak drain voltage of the common-source devices, up to 3 dB past compression
      - at most 1.8 V
-     - 1.37 V
-     - 1.08 V
-     - 1.68 V
+     - 1.36 V
+     - 1.07 V
+     - 1.66 V
      - extracted pa_array
      - compression
    * - Upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz, 3 dB back-off
      - at most 1.5 dB
-     - 0.46 dB
-     - 0.76 dB
+     - 0.53 dB
+     - 0.86 dB
      - 0.22 dB
      - extracted pa_array
      - twotone
    * - The same asymmetry under fixed-seed mismatch, worst of 10 mismatch samples
      - at most 1.5 dB
-     - 0.50 dB
+     - 0.59 dB
      - not run
      - not run
      - extracted pa_array
      - twotone
    * - IMD3, worse sideband, 50 MHz spacing at 1.85 GHz, 6 dB back-off
      - at most -25 dBc
-     - -40.21 dBc
-     - -39.74 dBc
-     - -40.42 dBc
+     - -40.37 dBc
+     - -39.84 dBc
+     - -40.56 dBc
      - extracted pa_array
      - twotone
    * - CG gate impedance of each half from 1 to 100 MHz
      - at most 8 ohm
-     - 5.82 ohm
-     - 5.82 ohm
-     - 5.81 ohm
+     - 7.13 ohm
+     - 7.00 ohm
+     - 7.28 ohm
      - extracted pa_array
      - zcg
    * - CG gate impedance of each half from 2.8 to 4.0 GHz
      - at most 8 ohm
-     - 2.24 ohm
-     - 2.47 ohm
-     - 1.95 ohm
+     - 2.65 ohm
+     - 2.99 ohm
+     - 2.26 ohm
      - extracted pa_array
      - zcg
    * - Output power inferred from TEST against true, 0 to 14 dBm at 1.85 GHz, after a one-point trim at 10 dBm
      - at most 1.5 dB
-     - 0.67 dB
+     - 0.68 dB
      - 0.68 dB
      - 0.48 dB
      - extracted pa_array
@@ -301,16 +301,16 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - system
    * - Whole circuit from reset and enable, CW gain at 1.85 GHz, typical
      - at least 11 dB
-     - 16.23 dB
+     - 16.22 dB
      - no row
      - no row
      - extracted pa_array
      - system
    * - Whole circuit from reset and enable, CW gain at 1.85 GHz
      - at least 11 dB
-     - 16.23 dB
-     - 16.92 dB
-     - 15.67 dB
+     - 16.22 dB
+     - 16.91 dB
+     - 15.64 dB
      - extracted pa_array
      - system
    * - Reference settled to 95% after a VDD ramp, within the sequencer's wait
@@ -322,21 +322,21 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - startup
    * - Modelled upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz
      - at most 1.5 dB
-     - 0.47 dB
-     - 0.64 dB
-     - 0.31 dB
+     - 0.48 dB
+     - 0.69 dB
+     - 0.30 dB
      - model, parameters from extracted pa_array
      - model
    * - Modelled against transistor asymmetry, 50 MHz spacing at 1.85 GHz
      - at most 1 dB
-     - 0.00 dB
-     - 0.11 dB
-     - 0.09 dB
+     - 0.05 dB
+     - 0.17 dB
+     - 0.07 dB
      - model against extracted pa_array
      - model_check
    * - PAE at compression (stretch)
      - at least 25 %
-     - 28.43 %
+     - 27.72 %
      - no row
      - no row
      - extracted pa_array
@@ -344,7 +344,7 @@ The rows below are those of the specification, each judged by ``signoff run sign
    * - Modelled asymmetry, 10 to 50 MHz spacing across 1.4 to 2.0 GHz (stretch)
      - at most 1 dB
      - 0.77 dB
-     - 1.31 dB
+     - 0.87 dB
      - 0.59 dB
      - model, parameters from extracted pa_array
      - model
@@ -364,14 +364,14 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - logic
    * - Worst setup slack of kowda_ctrl at the slow and fast corners
      - at least 0 ns
-     - 13.99 ns
+     - 13.94 ns
      - no row
      - no row
      - routed sky130hd netlist
      - flow
    * - Worst hold slack of kowda_ctrl at the slow and fast corners
      - at least 0 ns
-     - 0.14 ns
+     - 0.16 ns
      - no row
      - no row
      - routed sky130hd netlist
@@ -392,23 +392,23 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - system
    * - Peak drain-to-source voltage of the CG devices up to 3 dB past compression and with the CS off, against the documented operating range of nfet_g5v0d10v5
      - at most 10.5 V
-     - 5.47 V
-     - 5.12 V
-     - 5.81 V
+     - 5.42 V
+     - 5.07 V
+     - 5.77 V
      - extracted pa_array
      - compression
    * - Peak gate-to-source voltage of the CG devices up to 3 dB past compression and with the CS off, against the documented operating range of nfet_g5v0d10v5
      - at most 5.5 V
-     - 1.85 V
-     - 1.74 V
+     - 1.86 V
+     - 1.75 V
      - 1.95 V
      - extracted pa_array
      - compression
    * - Peak drain-to-gate voltage of the CS devices up to 3 dB past compression and with the CS off, at rest and with that input applied, against the documented operating range of nfet_01v8
      - at most 1.8 V
-     - 1.29 V
-     - 1.34 V
-     - 1.58 V
+     - 1.30 V
+     - 1.32 V
+     - 1.59 V
      - extracted pa_array
      - compression
    * - Overshoot of the replica drain loop in cs_bias after an 8 uA step drawn from its drain reference, which shows the loop stable with margin
@@ -420,178 +420,178 @@ The rows below are those of the specification, each judged by ``signoff run sign
      - bias_op
    * - OP1dB of the adaptive mode over the fixed mode's at 1.85 GHz, from one deck, against half the 0.30 dB that the tap study gives the best rising law at tt
      - at least 0.15 dB
-     - not run
+     - 0.38 dB
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - compression_adapt
    * - Output power of the adaptive mode over the fixed mode's at one input, 3 dB past the fixed mode's 1 dB point, from one deck
      - at least 0 dB
-     - not run
+     - 0.01 dB
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - compression_adapt
    * - The 1 dB raise of OP1dB that the adaptive mode aims at (stretch)
      - at least 1 dB
-     - not run
+     - 0.38 dB
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - compression_adapt
    * - Output 1 dB compression point at 1.85 GHz in the adaptive mode
      - at least 14 dBm
-     - not run
+     - 17.97 dBm
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - compression_adapt
    * - PAE at compression in the adaptive mode, with the driver's own supply current (stretch)
      - at least 25 %
-     - not run
+     - 25.71 %
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - compression_adapt
    * - Supply current of cg_track at the adaptive mode's OP1dB, which the PAE above includes
      - at most 15 mA
-     - not run
+     - 12.20 mA
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - compression_adapt
    * - Peak CS drain voltage in the adaptive mode, up to 3 dB past compression and with the CS off
      - at most 1.8 V
-     - not run
+     - 1.31 V
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - compression_adapt
    * - Peak CS drain-to-gate voltage in the adaptive mode, up to 3 dB past compression and with the CS off
      - at most 1.8 V
-     - not run
+     - 1.39 V
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - compression_adapt
    * - Peak CG drain-to-source voltage in the adaptive mode, up to 3 dB past compression and with the CS off
      - at most 10.5 V
-     - not run
+     - 5.54 V
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - compression_adapt
    * - Peak CG gate-to-source voltage in the adaptive mode, up to 3 dB past compression and with the CS off
      - at most 5.5 V
-     - not run
+     - 1.85 V
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - compression_adapt
    * - Upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz, 3 dB below the adaptive mode's own OP1dB
      - at most 1.5 dB
-     - not run
+     - 0.87 dB
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - twotone_adapt
    * - IMD3, worse sideband, 50 MHz spacing at 1.85 GHz, 6 dB below the adaptive mode's own OP1dB
      - at most -25 dBc
-     - not run
+     - -40.38 dBc
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - twotone_adapt
    * - CG gate impedance of each half from 1 to 100 MHz, driver on, at every rail level from rest to the clamp
      - at most 8 ohm
-     - not run
+     - 7.65 ohm
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - zcg_adapt
    * - CG gate impedance of each half from 2.8 to 4.0 GHz, driver on, at every rail level from rest to the clamp
      - at most 8 ohm
-     - not run
+     - 2.59 ohm
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - zcg_adapt
    * - Gain from 1.4 to 2.0 GHz in the adaptive mode
      - at least 11 dB
-     - not run
+     - 15.12 dB
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - sparam_adapt
    * - Rollett K factor from 0.1 to 6 GHz in the adaptive mode
      - at least 1
-     - not run
+     - 1.16
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - sparam_adapt
    * - Magnitude of the S-parameter determinant from 0.1 to 6 GHz in the adaptive mode
      - at most 1
-     - not run
+     - 0.73
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - sparam_adapt
    * - Quiescent current from both supplies in the adaptive mode, from reset through kowda_ctrl
      - at most 65 mA
-     - not run
+     - 63.45 mA
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - system_adapt
    * - Whole circuit from reset and enable with MODE high, CW gain at 1.85 GHz
      - at least 11 dB
-     - not run
+     - 16.01 dB
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - system_adapt
    * - CG gate swing over the output envelope at 10 MHz, two tones at 1.85 GHz 3 dB below the adaptive mode's own OP1dB
      - at least 0.02 V/V
-     - not run
+     - 0.10 V/V
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - envelope
    * - CG gate swing over the output envelope at 50 MHz, two tones at 1.85 GHz 3 dB below the adaptive mode's own OP1dB
      - at least 0.02 V/V
-     - not run
+     - 0.11 V/V
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - envelope
    * - Envelope gain at 50 MHz spacing over that at 10 MHz
      - at least 0.7
-     - not run
+     - 1.12
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - envelope
    * - Lag of the CG gate behind the output envelope at 10 MHz spacing
      - at least -30 deg and at most 30 deg
-     - not run
+     - 2.56 deg
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - envelope
    * - Lag of the CG gate behind the output envelope at 50 MHz spacing
      - at least -30 deg and at most 30 deg
-     - not run
+     - 18.74 deg
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - envelope
    * - Largest departure of the CG rail from its settled level from 30 ns after a 5 mA, 1 ns kick, over the first peak, under a CW tone 3 dB past the adaptive mode's own compression point
      - at most 0.1
-     - not run
+     - 0.00
      - no row
      - no row
-     - not run
+     - extracted pa_array
      - kick
 
 .. end results
@@ -613,128 +613,128 @@ In the adaptive mode (MODE high) the CG rails rest at 0.55 VDDPA and rise with t
      - Adaptive bench
    * - Output 1 dB compression point at 1.85 GHz in the adaptive mode
      - at least 14 dBm
-     - 17.71 dBm
-     - not run
+     - 17.59 dBm
+     - 17.97 dBm
      - compression_adapt
    * - PAE at compression in the adaptive mode, with the driver's own supply current (stretch)
      - at least 25 %
-     - 28.43 %
-     - not run
+     - 27.72 %
+     - 25.71 %
      - compression_adapt
    * - Upper minus lower IMD3, magnitude, 50 MHz spacing at 1.85 GHz, 3 dB below the adaptive mode's own OP1dB
      - at most 1.5 dB
-     - 0.46 dB
-     - not run
+     - 0.53 dB
+     - 0.87 dB
      - twotone_adapt
    * - IMD3, worse sideband, 50 MHz spacing at 1.85 GHz, 6 dB below the adaptive mode's own OP1dB
      - at most -25 dBc
-     - -40.21 dBc
-     - not run
+     - -40.37 dBc
+     - -40.38 dBc
      - twotone_adapt
    * - CG gate impedance of each half from 1 to 100 MHz, driver on, at every rail level from rest to the clamp
      - at most 8 ohm
-     - 5.82 ohm
-     - not run
+     - 7.13 ohm
+     - 7.65 ohm
      - zcg_adapt
    * - CG gate impedance of each half from 2.8 to 4.0 GHz, driver on, at every rail level from rest to the clamp
      - at most 8 ohm
-     - 2.24 ohm
-     - not run
+     - 2.65 ohm
+     - 2.59 ohm
      - zcg_adapt
    * - Gain from 1.4 to 2.0 GHz in the adaptive mode
      - at least 11 dB
-     - 15.58 dB
-     - not run
+     - 15.55 dB
+     - 15.12 dB
      - sparam_adapt
    * - Rollett K factor from 0.1 to 6 GHz in the adaptive mode
      - at least 1
-     - 1.18
-     - not run
+     - 1.19
+     - 1.16
      - sparam_adapt
    * - Quiescent current from both supplies in the adaptive mode, from reset through kowda_ctrl
      - at most 65 mA
      - 57.35 mA
-     - not run
+     - 63.45 mA
      - system_adapt
    * - Whole circuit from reset and enable with MODE high, CW gain at 1.85 GHz
      - at least 11 dB
-     - 16.23 dB
-     - not run
+     - 16.22 dB
+     - 16.01 dB
      - system_adapt
    * - Peak CS drain voltage in the adaptive mode, up to 3 dB past compression and with the CS off
      - at most 1.8 V
-     - 1.37 V
-     - not run
+     - 1.36 V
+     - 1.31 V
      - compression_adapt
    * - Peak CS drain-to-gate voltage in the adaptive mode, up to 3 dB past compression and with the CS off
      - at most 1.8 V
-     - 1.29 V
-     - not run
+     - 1.30 V
+     - 1.39 V
      - compression_adapt
    * - Peak CG drain-to-source voltage in the adaptive mode, up to 3 dB past compression and with the CS off
      - at most 10.5 V
-     - 5.47 V
-     - not run
+     - 5.42 V
+     - 5.54 V
      - compression_adapt
    * - Peak CG gate-to-source voltage in the adaptive mode, up to 3 dB past compression and with the CS off
      - at most 5.5 V
+     - 1.86 V
      - 1.85 V
-     - not run
      - compression_adapt
    * - OP1dB of the adaptive mode over the fixed mode's at 1.85 GHz, from one deck, against half the 0.30 dB that the tap study gives the best rising law at tt
      - at least 0.15 dB
      - 
-     - not run
+     - 0.38 dB
      - compression_adapt
    * - Output power of the adaptive mode over the fixed mode's at one input, 3 dB past the fixed mode's 1 dB point, from one deck
      - at least 0 dB
      - 
-     - not run
+     - 0.01 dB
      - compression_adapt
    * - The 1 dB raise of OP1dB that the adaptive mode aims at (stretch)
      - at least 1 dB
      - 
-     - not run
+     - 0.38 dB, missed
      - compression_adapt
    * - Supply current of cg_track at the adaptive mode's OP1dB, which the PAE above includes
      - at most 15 mA
      - 
-     - not run
+     - 12.20 mA
      - compression_adapt
    * - Magnitude of the S-parameter determinant from 0.1 to 6 GHz in the adaptive mode
      - at most 1
      - 
-     - not run
+     - 0.73
      - sparam_adapt
    * - CG gate swing over the output envelope at 10 MHz, two tones at 1.85 GHz 3 dB below the adaptive mode's own OP1dB
      - at least 0.02 V/V
      - 
-     - not run
+     - 0.10 V/V
      - envelope
    * - CG gate swing over the output envelope at 50 MHz, two tones at 1.85 GHz 3 dB below the adaptive mode's own OP1dB
      - at least 0.02 V/V
      - 
-     - not run
+     - 0.11 V/V
      - envelope
    * - Envelope gain at 50 MHz spacing over that at 10 MHz
      - at least 0.7
      - 
-     - not run
+     - 1.12
      - envelope
    * - Lag of the CG gate behind the output envelope at 10 MHz spacing
      - at least -30 deg and at most 30 deg
      - 
-     - not run
+     - 2.56 deg
      - envelope
    * - Lag of the CG gate behind the output envelope at 50 MHz spacing
      - at least -30 deg and at most 30 deg
      - 
-     - not run
+     - 18.74 deg
      - envelope
    * - Largest departure of the CG rail from its settled level from 30 ns after a 5 mA, 1 ns kick, over the first peak, under a CW tone 3 dB past the adaptive mode's own compression point
      - at most 0.1
      - 
-     - not run
+     - 0.00
      - kick
 
 .. end mode
@@ -755,9 +755,9 @@ The drawn core's own configuration (``signoff run signoff/kowda_core.toml``) add
      - Bench
    * - CG gate impedance of each half, worse of 1 to 100 MHz and 2.8 to 4.0 GHz, on the extracted core
      - at most 8 ohm
-     - 5.82 ohm
-     - 5.82 ohm
-     - 5.81 ohm
+     - 7.13 ohm
+     - 7.00 ohm
+     - 7.28 ohm
      - extracted
      - zcg
 
@@ -902,10 +902,9 @@ Known limitations
 
 The following rows are missed and stay open in signoff/pending:
 
-- The modelled asymmetry from 10 to 50 MHz spacing across the band reaches 1.32 dB at ss_cold against the stretch goal of 1 dB, at 1.5 GHz and 50 MHz spacing (0.77 and 0.59 dB at tt and ff_hot; model bench, parameters from the extracted core).
 - The quiescent current is 65.03 mA at tt with the resistors and capacitors low against 65 mA (``make crossings``, extracted core). The limit applies at typical, where it is 57.35 mA.
 - The adaptive mode raises OP1dB by about 0.4 dB at tt against the 1 dB aim (compression_adapt, a stretch row). It does so by flattening the gain curve: its small-signal gain is about 0.2 dB lower, and from compression up its output at one input is within a few hundredths of a dB of the fixed mode's.
 
-The adaptive mode is characterised at tt only. At ff_hot its driver's bias, taken from VDDPA over a res_high_po, rises to about 15 mA (a scratch run of the compression bench), and its corners, mismatch and drawing are later work. cg_track's mirrors are written with a multiplier, so a mismatch run would give each mirror one draw.
+The adaptive mode is characterised at tt only. At ff_hot its driver's bias, taken from VDDPA over a res_high_po, rises to about 15 mA (the design review's run of compression_adapt at ff_hot), and its corners, mismatch and drawing are later work. cg_track's mirrors are written with a multiplier, so a mismatch run would give each mirror one draw.
 
 The input is tuned off its match so that the feedback loop's tilt offsets the devices' own IMD3 asymmetry. The input return loss is 12.2, 14.3 and 10.5 dB at 1.85 GHz at tt, ss_cold and ff_hot, and 9.0, 9.4 and 9.3 dB at worst from 1.4 to 2.0 GHz (S-parameters of the sparam bench in the signoff run at commit 0f72be6, extracted core).

@@ -55,7 +55,7 @@ Sideband tilt from the feedback loop
    Part of the asymmetry is linear. The transimpedance from a current across the drains to RFOUT rose 0.28 dB from 1.825 to 1.875 GHz at tt, and its curvature over the four two-tone frequencies, (Z(2f2-f1) - Z(f2)) - (Z(2f1-f2) - Z(f1)) in dB, lifts the upper sideband by 0.55 dB whatever the devices do (scratch .ac as above). The tilt comes from the RC shunt feedback, whose loop gain peaks at the input network's resonance, which left a transimpedance dip near 1.6 GHz. The output balun moved it by less than 0.1 dB, and the input balun's tuning moves it directly. With the 3.6 nH output balun and the 0.65 tap, balun_in's shunt capacitors at 1.62 pF in place of 2.31 pF and its gate capacitor at 0.13 pF in place of 0.28 pF gave 0.78, 1.14 and 0.46 dB at tt, ss_cold and ff_hot, and 1.47 pF with the same gate capacitor 0.64, 0.98 and 0.33 dB (twotone, extracted, scratch copies). The linear term moves about 0.4 dB between ss_cold and ff_hot with the MIM corner (-0.02 and -0.38 dB with 1.47 pF), so no one tuning nulls it everywhere, and ss_cold, where the devices' own asymmetry is largest, sets the tuning. The gates now carry no capacitor and the shunt capacitors are 1.71 pF, which gives 0.47 dB at tt and 0.78 dB at ss_cold (twotone, extracted, scratch copy) and a worst input return loss across 1.4 to 2.0 GHz of 9.0, 9.4 and 9.3 dB at tt, ss_cold and ff_hot (sparam S-parameters of the signoff run at commit 0f72be6).
 
 Modelled asymmetry across the band after the output retune
-   The stretch row model_asym_sweep (at most 1 dB from 10 to 50 MHz spacing across 1.4 to 2.0 GHz) had three attempts on the retuned core. With the earlier output balun and 0.70 tap, 1.84 pF on the input primary and no gate capacitor met it at 0.69, 0.81 and 0.81 dB at tt, ss_cold and ff_hot ("Modelled asymmetry across the band", above), but that design left OP1dB at 14.51 dBm at ss_cold and PAE at 16.1%. With the 3.6 nH output balun and the 0.65 tap, 1.47 pF and a 0.13 pF gate capacitor gave 0.95, 1.30 and 0.74 dB (model bench, extracted), and the kept 1.71 pF with no gate capacitor gives 0.77, 1.32 and 0.59 dB (signoff run at commit 0f72be6). At ss_cold the largest value lies at 1.5 GHz and 50 MHz spacing (1.32 dB), near the input network's resonance, where the loop's tilt is steepest, and at 1.85 GHz it is 0.64 dB (model grid at ss_cold, scratch run from the bench's fitted devices). Moving the input resonance away from 1.5 GHz also moves the tilt at 1.85 GHz, on which the headline row's offset rests. That was not tried, and the row stays open at ss_cold.
+   The stretch row model_asym_sweep (at most 1 dB from 10 to 50 MHz spacing across 1.4 to 2.0 GHz) had three attempts on the retuned core. With the earlier output balun and 0.70 tap, 1.84 pF on the input primary and no gate capacitor met it at 0.69, 0.81 and 0.81 dB at tt, ss_cold and ff_hot ("Modelled asymmetry across the band", above), but that design left OP1dB at 14.51 dBm at ss_cold and PAE at 16.1%. With the 3.6 nH output balun and the 0.65 tap, 1.47 pF and a 0.13 pF gate capacitor gave 0.95, 1.30 and 0.74 dB (model bench, extracted), and the kept 1.71 pF with no gate capacitor gives 0.77, 1.32 and 0.59 dB (signoff run at commit 0f72be6). At ss_cold the largest value lies at 1.5 GHz and 50 MHz spacing (1.32 dB), near the input network's resonance, where the loop's tilt is steepest, and at 1.85 GHz it is 0.64 dB (model grid at ss_cold, scratch run from the bench's fitted devices). Moving the input resonance away from 1.5 GHz also moves the tilt at 1.85 GHz, on which the headline row's offset rests. That was not tried, and the row stays open at ss_cold. With cg_track present the row came to 0.77, 0.87 and 0.59 dB at tt, ss_cold and ff_hot (the ``.ci/run`` of commit eaa0753), met at every corner, and it left signoff/pending. Which of the block's loads on the core moved it was not isolated.
 
 CG tap against the CS drain rating
    With the retuned output the CS drain peak at ff_hot rose with the drive, to 1.73 V with the tap at 0.667 of VDDPA (compression at ff_hot, extracted, scratch copy). At 0.65 it is 1.68 V at ff_hot and 1.67 V at ff_rc_high, and OP1dB is 17.19 dBm at ss_cold and 16.83 dBm at ss_hot_low, where VDDPA is 3.0 V (compression, extracted, scratch copies of the bench and of the crossings). The divider is now twenty units of 760 ohm with the tap seven units down, which keeps its Thevenin resistance at 3.47 kohm.
