@@ -856,14 +856,14 @@ The tester drives RFIN with a CW tone at 1.85 GHz, loads TEST with at most 10 pF
 
 The detector is read once the part has been enabled and READY is high:
 
-4. Select the detector (TSEL = 01) and wait at least 4 CLK cycles plus 200 ns from the rising edge of CLK that first samples it (14 cycles at 50 MHz, 6 cycles at 10 MHz). SEL_DET rises on the fourth edge after it.
-5. With the RF off, read TEST. This is the zero, V_zero.
+4. With the RF off, select the detector (TSEL = 01). SEL_DET rises on the fourth rising edge of CLK after the edge that first samples it. TEST falls from the replica's level only as fast as the detector's bias sink discharges the pin, so wait until TEST has settled, when two readings 1 us apart agree within 1 mV.
+5. With the RF still off, read the settled TEST. This is the zero, V_zero.
 6. Set the output to 10 dBm, measured at RFOUT, and read TEST. This is the detector trim, V_det.
 7. Any later reading V converts to output power by one fixed law, the same at every corner:
 
    P = 10 dBm + 10 n log10((V - V_zero) / (V_det - V_zero)), with n = 1.3
 
-The detector law holds the inferred power within 1.5 dB of the true power from 0 to 14 dBm at the three corners. The trim takes the sense string's absolute value out of the replica law, which leaves the replica's own ratio to the array and the drop across the mux's pass device during the trim. The system bench applies steps 1 to 3 as written, and the post script prints the string that it trimmed to (rep_trim_kohm).
+The detector law holds the inferred power within 1.5 dB of the true power from 0 to 14 dBm at the three corners. The detector row's figure is the worst over the detector bench's steps inside 0 to 14 dBm. At ss_cold and ff_hot the highest of those steps lies below 14 dBm, where the error is largest, so there the figure understates the error at the top of the range. The trim takes the sense string's absolute value out of the replica law, which leaves the replica's own ratio to the array and the drop across the mux's pass device during the trim. The system bench applies steps 1 to 3 as written, and the post script prints the string that it trimmed to (rep_trim_kohm). No bench applies steps 4 and 5 after the replica: the detector bench selects the detector from its operating point, so its zero is settled from the start, and the system bench reads TEST only with the tone on.
 
 Model
 -----

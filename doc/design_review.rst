@@ -353,3 +353,21 @@ The second mode, cg_track with its control and benches, was reviewed at commit 0
      - minor
      - Both written.
      - none.
+
+Review of the tester procedure
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The zero was read 200 ns after SEL_DET, before TEST settled from the replica's level. The detector figure omits the range's top at two corners.
+     - serious
+     - Zero read once settled; the figure's span stated.
+     - none
