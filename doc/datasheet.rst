@@ -857,7 +857,7 @@ The tester drives RFIN with a CW tone at 1.85 GHz, loads TEST with at most 10 pF
 The detector is read once the part has been enabled and READY is high:
 
 4. With the RF off, select the detector (TSEL = 01). SEL_DET rises on the fourth rising edge of CLK after the edge that first samples it. TEST falls from the replica's level only as fast as the detector's bias sink discharges the pin, so wait until TEST has settled, when two readings 1 us apart agree within 1 mV.
-5. With the RF still off, read the settled TEST. This is the zero, V_zero.
+5. Read the settled TEST. This is the zero, V_zero.
 6. Set the output to 10 dBm, measured at RFOUT, and read TEST. This is the detector trim, V_det.
 7. Any later reading V converts to output power by one fixed law, the same at every corner:
 

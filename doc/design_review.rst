@@ -367,7 +367,7 @@ Review of the tester procedure
      - Fix
      - Covered by
    * - 1
-     - The zero was read 200 ns after SEL_DET, before TEST settled from the replica's level. The detector figure omits the range's top at two corners.
+     - The zero was read 200 ns after SEL_DET, before TEST settled. The detector row's figure omits the range's top at two corners.
      - serious
-     - Zero read once settled; the figure's span stated.
-     - none
+     - Zero read once settled; span stated.
+     - detector bench at ss_cold and ff_hot; none for the settling.

@@ -473,13 +473,13 @@ The tap study's figures come from make tap-study at commit dc451be, extracted co
 
 ## Tester reading
 
-The tester selects the detector and, with the RF off, reads TEST once it has settled (the zero, V_zero; doc/datasheet.rst, tester procedure), then at 10 dBm output (the one-point trim, V_det), and converts every later reading with one fixed law, the same at every corner:
+The tester selects the detector and, with the RF off, reads TEST once it has settled (the zero, V_zero; the datasheet's tester procedure), then at 10 dBm output (the one-point trim, V_det), and converts every later reading with one fixed law, the same at every corner:
 
 P = 10 dBm + 10 n log10((V - V_zero) / (V_det - V_zero)), with n = 1.3.
 
 The law is kept in kowda/detector.py. The detector row's figure is the worst over the detector bench's steps inside 0 to 14 dBm. At ss_cold and ff_hot the highest of those steps lies below 14 dBm, where the error is largest, so there the figure understates the error at the top of the range.
 
-The array quiescent current is read from REP with SEL_REP high. The sense string's absolute value moves with the resistor corner, so the tester first forces I_trim = 90 uA into TEST with TSEL at 10 before BIAS_EN, while the replica is still off, and reads V_trim (doc/datasheet.rst, tester procedure). Then:
+The array quiescent current is read from REP with SEL_REP high. The sense string's absolute value moves with the resistor corner, so the tester first forces I_trim = 90 uA into TEST with TSEL at 10 before BIAS_EN, while the replica is still off, and reads V_trim (the datasheet's tester procedure). Then:
 
 I_array = 640 REP I_trim / V_trim. The law is kept in kowda/replica.py, and the system bench holds the reading to 5% at every corner (the project's own row `replica`) and at every crossing.
 
